@@ -1,0 +1,29 @@
+# Build every layout and netlist into build/, check them, then sign off each configuration.
+PYTHON ?= python3
+CELLS := nabias_ncore nabias_pmirror
+CONFIGS := signoff/nabias.toml
+
+.PHONY: all build check signoff test clean
+
+all: build check signoff
+
+build:
+	$(PYTHON) -m inulay.build --out build $(CELLS)
+
+check: build
+	@for cell in $(CELLS); do \
+		$(PYTHON) -m inulay.checks.centroid build/gds/$$cell.gds build/match/$$cell.json || exit 1; \
+	done
+
+signoff: build
+	@for config in $(CONFIGS); do \
+		report=build/$$(basename $$config .toml).signoff.txt; \
+		signoff run $$config | tee $$report; \
+		tail -n 1 $$report | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

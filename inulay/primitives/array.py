@@ -1,0 +1,179 @@
+"""Matched arrays of equal units: placed in order with dummies, ringed, routed and labelled."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from inulay import placement, route
+from inulay.devices import GRID, HALF_PAD, Library, new_layout
+from inulay.guard import Ring
+
+ARRAY_GAP = GRID
+RING_MARGIN = 750
+PORT_OFFSET = 3 * GRID
+ROUTER_MARGIN = 3
+TGO_OVER_RING = 270
+
+
+@dataclass
+class Block:
+    """One matched array: its devices share a unit size and are placed in one order."""
+
+    name: str
+    devices: list
+    kind: str = "common_centroid"
+    rows: int = 1
+
+
+def _orders(block, counts):
+    if block.kind == "common_centroid":
+        return placement.common_centroid_2d(counts, block.rows)
+    if block.kind == "interdigitated":
+        sequence = placement.interdigitated(counts)
+        if len(sequence) % block.rows:
+            raise ValueError(f"{block.name}: {len(sequence)} units do not fill {block.rows} rows")
+        columns = len(sequence) // block.rows
+        return [sequence[index * columns:(index + 1) * columns] for index in range(block.rows)]
+    raise ValueError(f"{block.name}: unknown order {block.kind!r}")
+
+
+class ArrayLayout:
+    def __init__(self, circuit, blocks, supply, layout=None, library=None):
+        self.circuit = circuit
+        self.blocks = blocks
+        self.supply = supply
+        self.layout = layout or new_layout()
+        self.library = library or Library(self.layout)
+        self.cell = self.layout.create_cell(circuit.name)
+        self.placed = []
+        self.groups = []
+
+    def _unit_for(self, block):
+        devices = [self.circuit.device(name) for name in block.devices]
+        sizes = {(device.kind, device.w, device.l) for device in devices}
+        if len(sizes) != 1:
+            raise ValueError(f"{block.name}: devices {block.devices} differ in kind or size")
+        kind, w, l = sizes.pop()
+        for device in devices:
+            if device.b != self.supply:
+                raise ValueError(f"{device.name}: bulk {device.b} is not the ring's net {self.supply}")
+        return kind, self.library.mos(kind, w, l)
+
+    def place(self):
+        kinds = set()
+        layers = []
+        for block in self.blocks:
+            kind, unit = self._unit_for(block)
+            kinds.add(kind)
+            counts = {name: self.circuit.device(name).units for name in block.devices}
+            rows = placement.with_dummies(_orders(block, counts))
+            layers.append((block, unit, rows))
+        if len(kinds) != 1:
+            raise ValueError("an array holds NMOS or PMOS units, not both")
+        self.kind = kinds.pop()
+
+        widest = max(len(rows[0]) * unit.pitch[0] for _, unit, rows in layers)
+        node_y = 0
+        previous = None
+        for block, unit, rows in layers:
+            width = len(rows[0]) * unit.pitch[0]
+            left = ((widest - width) // 2) // GRID * GRID
+            if previous is not None:
+                node_y += unit.pitch[1] + ARRAY_GAP
+            self.groups.append({"name": block.name, "kind": block.kind,
+                                "step_um": [unit.pitch[0] / 1000, unit.pitch[1] / 1000],
+                                "devices": list(block.devices)})
+            for row_index, row in enumerate(rows):
+                if row_index:
+                    node_y += unit.pitch[1]
+                for column, name in enumerate(row):
+                    node_x = left + column * unit.pitch[0]
+                    origin = (node_x - unit.origin_offset[0], node_y - unit.origin_offset[1])
+                    self.cell.insert(db.CellInstArray(unit.cell.cell_index(), db.Trans(*origin)))
+                    self.placed.append((name, unit, origin))
+            previous = block
+
+    def _terminals(self):
+        nets = {}
+        terminals = []
+        for name, unit, origin in self.placed:
+            device_nets = None if name == placement.DUMMY else self.circuit.device(name).nets()
+            for key, pins in unit.terminals.items():
+                net = self.supply if device_nets is None else device_nets[key]
+                nodes = []
+                metal = {}
+                for x, y in pins.nodes:
+                    node = ((x + origin[0]) // GRID, (y + origin[1]) // GRID)
+                    if (x + origin[0]) % GRID or (y + origin[1]) % GRID:
+                        raise AssertionError(f"unit node {x, y} at {origin} is off the grid")
+                    nodes.append(node)
+                    metal[node] = [box.moved(*origin) for box in pins.metal.get((x, y), [])]
+                terminal = route.Terminal(net, nodes, metal=metal, name=f"{name}.{key}")
+                nets.setdefault(net, []).append(terminal)
+                terminals.append(terminal)
+        return nets, terminals
+
+    def build(self, ports):
+        self.place()
+        bbox = self.cell.bbox()
+        ring = Ring(
+            (bbox.left - RING_MARGIN) // GRID * GRID,
+            (bbox.bottom - RING_MARGIN) // GRID * GRID,
+            -(-(bbox.right + RING_MARGIN) // GRID) * GRID,
+            -(-(bbox.top + RING_MARGIN) // GRID) * GRID,
+            "p" if self.kind == "nmos" else "n",
+        )
+        ring.draw(self.cell, self.library)
+        outer = ring.outer_box()
+        oxide = outer.enlarged(TGO_OVER_RING, TGO_OVER_RING) if self.kind == "nmos" else outer
+        self.cell.shapes(self.library.index("ThickGateOx")).insert(oxide)
+
+        nets, terminals = self._terminals()
+        ring_terminal = route.Terminal(self.supply, [(x // GRID, y // GRID) for x, y in ring.nodes()],
+                                       joined=True, name="ring")
+        nets.setdefault(self.supply, []).append(ring_terminal)
+        terminals.append(ring_terminal)
+
+        port_row = (ring.top + PORT_OFFSET) // GRID
+        signal_ports = [port for port in ports if port != self.supply]
+        for port in signal_ports:
+            if port not in nets:
+                raise ValueError(f"port {port} is on no device of {self.circuit.name}")
+
+        def mean_x(port):
+            nodes = [node for terminal in nets[port] for node in terminal.nodes]
+            return sum(node[0] for node in nodes) / len(nodes)
+
+        first, last = ring.left // GRID + 2, ring.right // GRID - 2
+        ordered = sorted(signal_ports, key=mean_x)
+        slots = len(ordered)
+        port_nodes = {}
+        for position, port in enumerate(ordered):
+            i = first + round((last - first) * (position + 0.5) / slots)
+            port_nodes[port] = (i, port_row)
+            terminal = route.Terminal(port, [(i, port_row)], layer=route.METAL3, name=f"port {port}")
+            nets[port].append(terminal)
+            terminals.append(terminal)
+
+        bounds = (ring.left // GRID - ROUTER_MARGIN, ring.bottom // GRID - ROUTER_MARGIN,
+                  ring.right // GRID + ROUTER_MARGIN, port_row + 1)
+        router = route.Router(bounds)
+        result = router.route([route.Net(name, members) for name, members in nets.items()])
+        route.draw(self.cell, self.library, result, terminals)
+        self._labels(port_nodes, ring)
+        self.ring = ring
+        return self.cell
+
+    def _labels(self, port_nodes, ring):
+        index = self.library.index
+        for port, (i, j) in port_nodes.items():
+            x, y = i * GRID, j * GRID
+            self.cell.shapes(index("Metal3.pin")).insert(db.Box(x - HALF_PAD, y - 100, x + HALF_PAD, y + 100))
+            self.cell.shapes(index("Metal3.text")).insert(db.Text(port, db.Trans(x, y)))
+        x, y = (ring.left + ring.right) // 2, ring.bottom
+        self.cell.shapes(index("Metal1.pin")).insert(db.Box(x - 500, y - 150, x + 500, y + 150))
+        self.cell.shapes(index("Metal1.text")).insert(db.Text(self.supply, db.Trans(x, y)))
+
+    def match_spec(self, ports):
+        devices = {device.name: {"d": device.d, "g": device.g, "s": device.s} for device in self.circuit.devices}
+        return {"cell": self.circuit.name, "devices": devices, "ports": list(ports), "groups": self.groups}
