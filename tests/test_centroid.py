@@ -39,7 +39,7 @@ class Canvas:
         self.cell.shapes(index).insert(db.DText(text, point[0], point[1]))
 
     def finger(self, x, y, left=None, gate=None, right=None, width=WIDTH):
-        """A unit device in the kit's nmosHV shape; returns the x of its S/D strips and its gate pad centre."""
+        """A unit device shaped like the kit's nmosHV, returning the x of its S/D strips and its gate pad centre."""
         bottom = y + (WIDTH - width) / 2
         head = y + WIDTH + 0.42
         self.box("Activ", x, bottom, x + LENGTH + 0.68, bottom + width)
@@ -300,6 +300,32 @@ def test_unmatched_finger_fails(tmp_path):
     result = centroid.check(gds, write_spec(tmp_path / "row.json", ROW_DEVICES, ROW_PORTS, [group]))
     assert not result.passed
     assert "fits no device" in result.reason
+
+
+def test_shorted_labels_fail(tmp_path):
+    canvas = row("DABBAD")
+    canvas.label("Metal1.text", "G", (0.17, 0.3))
+    gds = canvas.save(tmp_path / "row.gds")
+    group = {"name": "pair", "kind": "common_centroid", "step_um": STEP, "devices": ["A", "B"]}
+    result = centroid.check(gds, write_spec(tmp_path / "row.json", ROW_DEVICES, ROW_PORTS, [group]))
+    assert not result.passed
+    assert "labels G, VSS sit on one net" in result.reason
+
+
+def test_bent_finger_reads_both_sides(tmp_path):
+    canvas = Canvas()
+    canvas.box("Activ", 0, 0, 3, 2)
+    canvas.box("GatPoly", 1, -0.18, 1.5, 1)
+    canvas.box("GatPoly", 1, 0.5, 3.6, 1)
+    for name, (x, y) in (("S", (0.38, 1.48)), ("D", (2.28, 0.18)), ("G", (3.38, 0.75))):
+        canvas.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        canvas.box("Metal1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
+        canvas.label("Metal1.text", name, (x, y))
+    finger, = centroid.extract(canvas.save(tmp_path / "bent.gds"), "matched")
+    assert finger.gate == "G"
+    assert set(finger.sides) == {"S", "D"}
+    # area centroid of the L, not the centre of its box
+    assert finger.centre == pytest.approx((1.85, 0.65))
 
 
 # Fixpoint

@@ -16,7 +16,7 @@ CENTROID_FRACTION = 0.01
 TOLERANCE_UM = 1e-6
 TERMINALS = ("d", "g", "s")
 
-# Metal stack bottom up, each metal followed by the via above it.
+# Metal stack, bottom up
 STACK = (
     ("Metal1", "Via1"),
     ("Metal2", "Via2"),
@@ -298,24 +298,45 @@ def extract(gds_path, cell_name, kit=None):
     # Fingers
     fingers = []
     for polygon in gates.each_merged():
-        box = polygon.bbox()
-        centre = ((box.left + box.right) / 2 * layout.dbu, (box.bottom + box.top) / 2 * layout.dbu)
+        centre = _centre(polygon, layout.dbu)
         where = f"({centre[0]:.3f}, {centre[1]:.3f})"
         # A hull point of the finger lies on its own poly, edges included.
         gate = indexes["poly"].find(next(polygon.each_point_hull()))
         if len(gate) != 1:
             raise CheckError(f"finger at {where} has no single gate net")
-        sides = []
+        touched = []
         for edge in polygon.each_edge():
-            owners = _outside(polygon, edge, indexes["diffusion"])
-            if len(owners) > 1:
-                raise CheckError(f"finger at {where} touches two S/D nets on one side")
-            if owners:
-                sides.append(net_of(owners.pop()))
-        if len(sides) != 2:
-            raise CheckError(f"finger at {where} has S/D on {len(sides)} sides, expected 2")
-        fingers.append(Finger(centre, net_of(gate.pop()), tuple(sides)))
+            touched.extend(net_of(owner) for owner in _outside(polygon, edge, indexes["diffusion"]))
+        distinct = list(dict.fromkeys(touched))
+        if len(touched) < 2 or len(distinct) > 2:
+            raise CheckError(
+                f"finger at {where} touches S/D on {len(touched)} edges with {len(distinct)} nets, "
+                "expected two sides"
+            )
+        sides = (distinct[0], distinct[-1])
+        fingers.append(Finger(centre, net_of(gate.pop()), sides))
     return fingers
+
+
+def _centre(polygon, dbu):
+    """Area centroid in um, holes taken out."""
+    area = moment_x = moment_y = 0.0
+    contours = [list(polygon.each_point_hull())]
+    contours += [list(polygon.each_point_hole(hole)) for hole in range(polygon.holes())]
+    for position, points in enumerate(contours):
+        signed = cx = cy = 0.0
+        for first, second in zip(points, points[1:] + points[:1]):
+            cross = first.x * second.y - second.x * first.y
+            signed += cross
+            cx += (first.x + second.x) * cross
+            cy += (first.y + second.y) * cross
+        if signed == 0:
+            continue
+        weight = abs(signed) / 2 * (1 if position == 0 else -1)
+        area += weight
+        moment_x += weight * cx / (3 * signed)
+        moment_y += weight * cy / (3 * signed)
+    return (moment_x / area * dbu, moment_y / area * dbu)
 
 
 def _outside(polygon, edge, index):
@@ -388,7 +409,7 @@ def bind(fingers, spec):
     active = [finger for finger in fingers if not finger.dummy]
     if not active:
         raise CheckError("every finger is a dummy")
-    labels = {net for finger in active for net in (finger.gate, *finger.sides) if _labelled(net)}
+    labels = {net for finger in fingers for net in (finger.gate, *finger.sides) if _labelled(net)}
     binding = _Binding(spec.ports, labels)
     devices = sorted(spec.devices.items())
     owner = {}
@@ -404,7 +425,12 @@ def bind(fingers, spec):
                     if forward is not None:
                         options.setdefault(name, []).append(forward)
             if not options:
-                raise CheckError(f"finger at {_where(finger)} with {_nets(finger)} fits no device")
+                message = f"finger at {_where(finger)} with {_nets(finger)} fits no device"
+                used = {net for _, terminals in devices for net in terminals.values()}
+                unlabelled = sorted((spec.ports & used) - labels)
+                if unlabelled:
+                    message += f" (ports with no label on a finger net: {', '.join(unlabelled)})"
+                raise CheckError(message)
             if len(options) > 1:
                 continue
             (name, choices), = options.items()

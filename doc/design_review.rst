@@ -1,0 +1,203 @@
+Design review
+=============
+
+This table holds the findings of the design review of the plan (our
+architecture for the library and the bias cell), R1 to R17, followed by three
+cases from a second review, S1 to S3. Each row gives the failing case, its
+severity, the fix the plan now carries and the test or run that covers it.
+Where the part that carries the fix is not built yet, the row names that part,
+and its coverage is filled in once the part is built and its test or run
+passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. Start-up too slow at the slope-meeting sizing
+     - With mr = 4, L15 = 900 um, L14 = 571 um, a 20 x 20 um C1 and M16 on the
+       NMOS gate line, the loop settles in 4.5 ms at tt, 27 C, 3.3 V and in
+       5.8 ms at ss, -20 C, 2.97 V after a 1 ms ramp. The kick of C1 ends with
+       the ramp, and the loop then charges node g with only mr x Iref.
+     - serious
+     - M16 is driven from the M15 branch or node g, so the start-up stays
+       engaged until the loop current is established. C1 is sized over the
+       whole grid with both cap corners, which the locked corners now pair
+       with the process extremes.
+     - Not built yet. The bias cell nabias with its start-up carries the fix.
+   * - R2. Slope set by mr x L15 and met only at the window edge
+     - Sizing by L15/mr of about 200 um gives 16 to 17 pA/K at mr = 2. With
+       cascodes, mr x L15 = 3,600 um gives 12.9 pA/K, only 0.1 pA/K inside the
+       limit.
+     - serious
+     - The plan states the rule as mr x L15 and treats slope margin, start-up,
+       supply current, mismatch and area as one budget.
+     - Not built yet. The sizing study carries the fix.
+   * - R3. False operating points of the unit stacks at -20 C
+     - With M14 and M15 as stacks of about 10 um units, gmin and source
+       stepping fail at -20 C, and the transient-op fallback reports success
+       with 0.85 nA or 155 to 166 nA where a settled transient gives 2.6 nA.
+       The slope, line and start-up figures are then wrong.
+     - serious
+     - DC figures are reached by continuation from 27 C. The post step rejects
+       a run that fell back to transient op or breaks Kirchhoff's law (supply
+       against (3 + mr) x Iout within 1%, equal current in the units of each
+       stack). The slope is held against a settled transient, and a test keeps
+       ss at -20 C.
+     - Not built yet. The benches and ``inulay/measure.py`` carry the fix.
+   * - R4. Mismatch far above the stretch limit
+     - With 3 x 6 um core units, 30 to 100 mismatch seeds give sigma/mean of
+       25 to 33% against 5%, because 1 mV of offset on the NMOS pair moves
+       Iref by 11%.
+     - serious
+     - The sizing study carries unit areas and a mismatch term (5% needs about
+       5,750 um2 of matched gate) and names the stretch row that is given up.
+     - Not built yet. The sizing study carries the fix.
+   * - R5. Guard-ring cells fail signoff LVS
+     - A p+ ring drawn as a cell of its own has only a ptap1 in its schematic.
+       Taps are wires, so signoff refuses the cell as holding no device.
+     - serious
+     - Every guard-ring case is drawn around a unit device whose terminals are
+       ports.
+     - Not built yet. The guard-ring cells of ``signoff/primitives.toml``
+       carry the fix.
+   * - R6. Primitive configuration cannot pass its spec check
+     - An analog configuration with corners and no ``[[spec]]`` row stops, so
+       ``primitives:spec:*`` could never close.
+     - serious
+     - The project's configuration carries binding rows for each mirror cell,
+       the bench's deviation from the hand model, tight enough to catch a
+       factor of 2. The rows are locked once they exist.
+     - Not built yet. The primitive cells of ``signoff/primitives.toml`` carry
+       the fix.
+   * - R7. Centroid check passed the planted swap
+     - An adjacent swap turns ABBA into BABA and moves the centroids exactly
+       one step apart, which a one-step tolerance accepts. The same tolerance
+       also accepts plain ABAB as common centroid.
+     - serious
+     - A common-centroid array needs coincident finger centroids within 1% of
+       the placement grid step, and every array keeps each device within one
+       step of its partner. The fault is planted as an adjacent swap.
+     - ``inulay/checks/centroid.py`` with ``tests/test_centroid.py``, which
+       meets each bound just inside and just past. The fault ``centroid_swap``
+       (``tests/faults/centroid_swap.patch``, one adjacent swap in the first
+       array of each sub-cell) is run by the ``[[fault]]`` entry in ``signoff/nabias.toml`` and
+       must be caught by the check.
+   * - R8. Hand model cannot read the extracted netlist
+     - signoff renumbers the devices of an extracted netlist, so a post step
+       that reads ``@m...[gm]`` voids the run.
+     - serious
+     - The hand model reads gm, gds and capacitances from a schematic .op and
+       is compared with the bench's figures on the schematic and after
+       extraction.
+     - Not built yet. The mirror benches and the hand model carry the fix.
+   * - R9. MIM plates above the routing metals
+     - The plates of the cmim PCell are on Metal5 and TopMetal1, out of reach
+       of a router that stays on Metal1 to Metal3.
+     - minor
+     - The capacitor primitive draws the via stack down to Metal3 pins, and
+       the LEF covers Metal4 to TopMetal1.
+     - Not built yet. The MIM capacitor primitive carries the fix.
+   * - R10. Output load that forward-biases IOUT
+     - A client's NMOS diode holds IOUT at 0.41 to 0.49 V, while a 1.0 V
+       source on IOUT forward-biases the output PMOS drain junction during the
+       VDD ramp (-4.7 to -20.9 uA).
+     - minor
+     - Every bench sinks IOUT into a 3/6 um hv NMOS diode, and a compliance
+       bench measures the output range.
+     - Not built yet. The benches carry the fix.
+   * - R11. PWL supply at 0 V in .op
+     - ngspice takes a supply given only as PWL to be 0 V in its .op.
+     - minor
+     - The start-up supply is given as ``DC {vdd} PWL(...)``.
+     - Not built yet. The startup bench carries the fix.
+   * - R12. Trapezoidal integration error in the start-up transient
+     - With trapezoidal integration the transient ends 3.9% below the .op at
+       sf, -20 C, 3.63 V.
+     - minor
+     - The startup bench uses gear integration and holds the end of the
+       transient to the .op within 1%.
+     - Not built yet. The startup bench and ``inulay/measure.py`` carry the
+       fix.
+   * - R13. Locked row missed its schematic item
+     - A locked row ``NAME:spec:ROW`` did not cover the item ``ROW/schematic``.
+     - minor
+     - The locked rows are ``NAME:spec:ROW*``.
+     - ``signoff/pending`` uses rows of the form ``nabias:spec:ROW*``.
+       signoff's lock check, which holds the pending list to the locked one,
+       runs on every ``signoff run``.
+   * - R14. Stacks carry less current than one long device
+     - A stack of units carries 6% less current than one long device of the
+       same total L.
+     - minor
+     - Sizing is done on the stacks.
+     - Not built yet. The sizing study carries the fix.
+   * - R15. Body effect missing from V_R
+     - The bulk of the wide device is at VSS, so V_R is near UT ln K (17.8 mV)
+       plus a body-effect term rather than n UT ln K.
+     - minor
+     - The sympy derivation models the body effect.
+     - Not built yet. The sizing study carries the fix.
+   * - R16. Simulation time of the sizing
+     - One start-up point on the stacked sketch took 16 s plus 26 s, and one
+       sizing evaluation about 51 s, too slow for an optimisation inside CI.
+     - minor
+     - The optimisation runs in ``make size`` outside CI and writes committed
+       parameters. CI time is budgeted from a timed run.
+     - Not built yet. The sizing study carries the fix.
+   * - R17. Errors in the feasibility sweep
+     - The sweep read 25 C as 27 C, took the slope from its end points and
+       loaded the output with 1.5 V.
+     - minor
+     - The sweep now reads 27 C, fits the slope by least squares and sinks the
+       output into a diode.
+     - The feasibility sweep is a study outside the project, and its corrected
+       form is where the project's sizing starts. The project's own sweep is
+       not built yet.
+   * - S1. Start-up not re-armed after a brown-out
+     - After VDD drops to 0.5 V for 5 ms and returns in 1 ms, the charge left
+       on node g (about 25 pF at 0.9 V, drained only through M15 at about
+       0.2 nA) keeps M16 on, so the start-up node stays low, M1 stays off and
+       the loop regrows from leakage in unbounded time. Both start-up
+       transients of the bench begin fully discharged, so no row sees it.
+     - serious
+     - The start-up must be re-armed at DC by a weak pull-up on its node, which
+       sensed loop current releases rather than charge stored on g. The
+       startup bench gains brown-out runs held to 3 ms.
+     - Not built yet. The bias cell nabias with its start-up carries the fix
+       (open item ``inulay:cell:nabias``).
+   * - S2. Mirror rows judge a mirror by its own operating point
+     - The hand model of each mirror is built from that mirror's own operating
+       point, so a mirror whose lower device is in triode (output resistance
+       down by ten) passes, and so does a 1:2 mirror that delivers 1:1.6.
+     - serious
+     - Each mirror cell also gets binding rows at every corner for ratio error
+       against the requested ratio, least output resistance and greatest
+       compliance voltage. Their limits come from the parameter set, never
+       from the simulated operating point.
+     - Not built yet. The mirror benches carry the fix (open item
+       ``inulay:bench:mirrors``).
+   * - S3. Crossing runs blind to a start-up miss
+     - For the four cap pairings that the locked corners do not hold (ss and
+       fs with wcs, ff and sf with bcs), the crossing runs would use the dc
+       bench. Its .op leaves C1 open, so a start-up miss cannot show.
+     - serious
+     - For those four pairings the startup bench runs on the extracted
+       netlist at the temperatures and supplies of the startup rows.
+     - Not built yet. The crossing runs carry the fix (open item
+       ``inulay:study:crossings``).
+
+Checked and sound
+-----------------
+
+The design review of the plan found the remaining budget sound on the
+feasibility sketch, and the figures here are its own, not results of the
+project's runs. By them the supply current is 7.00 x Iout at ff, 85 C, 3.63 V
+(33.85 nA, a 15% margin) with 3.8 pA of start-up leakage, every mirror device
+keeps at least 0.67 V at 2.97 V, ss, -20 C, Iref moves 0.08% from 2.97 to
+3.63 V, noise from 1 Hz to 1 kHz is 0.28% of Iref, and M14 sits well in triode
+(19.5 mV across it against about 0.29 V of overdrive).
