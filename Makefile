@@ -1,6 +1,7 @@
 # Build every layout and netlist into build/, check them, then sign off each configuration.
 PYTHON ?= python3
-CELLS := nabias_ncore nabias_pmirror
+LAYOUTS := nabias_ncore nabias_pmirror
+CELLS := $(LAYOUTS) nabias
 CONFIGS := signoff/nabias.toml
 
 .PHONY: all build check signoff test clean
@@ -11,7 +12,7 @@ build:
 	$(PYTHON) -m inulay.build --out build $(CELLS)
 
 check: build
-	@for cell in $(CELLS); do \
+	@for cell in $(LAYOUTS); do \
 		$(PYTHON) -m inulay.checks.centroid build/gds/$$cell.gds build/match/$$cell.json || exit 1; \
 	done
 

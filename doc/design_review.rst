@@ -28,7 +28,10 @@ passes.
        engaged until the loop current is established. C1 is sized over the
        whole grid with both cap corners, which the locked corners now pair
        with the process extremes.
-     - Not built yet. The bias cell nabias with its start-up carries the fix.
+     - Schematic only. M16 has gate g and is in series with M17 on the NMOS
+       gate line x. The startup rows run at all 45 conditions in
+       ``signoff run signoff/nabias.toml`` and still miss 3 ms (3.56 and
+       3.94 ms worst), which is left to the sizing study.
    * - R2. Slope set by mr x L15 and met only at the window edge
      - Sizing by L15/mr of about 200 um gives 16 to 17 pA/K at mr = 2. With
        cascodes, mr x L15 = 3,600 um gives 12.9 pA/K, only 0.1 pA/K inside the
@@ -48,7 +51,11 @@ passes.
        against (3 + mr) x Iout within 1%, equal current in the units of each
        stack). The slope is held against a settled transient, and a test keeps
        ss at -20 C.
-     - Not built yet. The benches and ``inulay/measure.py`` carry the fix.
+     - The benches reach every temperature by a .dc temp sweep from 27 C and
+       start from a .nodeset. ``inulay/measure.py`` refuses a log with the
+       transient-op fallback and a point that breaks Kirchhoff's law
+       (``tests/test_measure.py``). ``tests/test_second_methods.py`` holds the
+       ss, -20 C point to a settled transient.
    * - R4. Mismatch far above the stretch limit
      - With 3 x 6 um core units, 30 to 100 mismatch seeds give sigma/mean of
        25 to 33% against 5%, because 1 mV of offset on the NMOS pair moves
@@ -109,20 +116,23 @@ passes.
      - minor
      - Every bench sinks IOUT into a 3/6 um hv NMOS diode, and a compliance
        bench measures the output range.
-     - Not built yet. The benches carry the fix.
+     - Every bench of ``benches/`` sinks IOUT into XLOAD, a 3/6 um hv NMOS
+       diode. The compliance bench alone drives IOUT from a source.
    * - R11. PWL supply at 0 V in .op
      - ngspice takes a supply given only as PWL to be 0 V in its .op.
      - minor
      - The start-up supply is given as ``DC {vdd} PWL(...)``.
-     - Not built yet. The startup bench carries the fix.
+     - The supply of ``benches/startup.sp`` and ``benches/brownout.sp`` is
+       written ``DC {vdd} PWL(...)``.
    * - R12. Trapezoidal integration error in the start-up transient
      - With trapezoidal integration the transient ends 3.9% below the .op at
        sf, -20 C, 3.63 V.
      - minor
      - The startup bench uses gear integration and holds the end of the
        transient to the .op within 1%.
-     - Not built yet. The startup bench and ``inulay/measure.py`` carry the
-       fix.
+     - Gear integration in the startup bench. ``settling_time`` in
+       ``inulay/measure.py`` gives no value when the end is more than 1% from
+       the .op (``tests/test_measure.py``).
    * - R13. Locked row missed its schematic item
      - A locked row ``NAME:spec:ROW`` did not cover the item ``ROW/schematic``.
      - minor
@@ -165,11 +175,16 @@ passes.
        the loop regrows from leakage in unbounded time. Both start-up
        transients of the bench begin fully discharged, so no row sees it.
      - serious
-     - The start-up must be re-armed at DC by a weak pull-up on its node, which
-       sensed loop current releases rather than charge stored on g. The
-       startup bench gains brown-out runs held to 3 ms.
-     - Not built yet. The bias cell nabias with its start-up carries the fix
-       (open item ``inulay:cell:nabias``).
+     - The release must follow sensed loop current, not charge stored on g, and
+       the start-up should be re-armed at DC by a weak pull-up on its node.
+       Brown-out runs are held to 3 ms.
+     - Fixed at the cause in the schematic. The release of the start-up runs
+       through M16 (gate g) in series with M17 (gate x), and x falls with the
+       loop current, so charge on g can't hold the start-up off. Our row
+       ``startup_slow_brownout`` runs ``benches/brownout.sp`` at every corner
+       and -20, 27 and 85 C. It restarts every time but misses 3 ms at 9 of 15
+       conditions (3.89 ms worst), and a DC re-arm is not built. Both are open
+       under ``nabias:spec:startup_slow*`` and ``inulay:cell:nabias``.
    * - S2. Mirror rows judge a mirror by its own operating point
      - The hand model of each mirror is built from that mirror's own operating
        point, so a mirror whose lower device is in triode (output resistance

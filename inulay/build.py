@@ -6,12 +6,27 @@ import sys
 from pathlib import Path
 
 from inulay import netlist
+from inulay.bias import nabias
 from inulay.bias.cells import CELLS
+
+# cells with a schematic only, until their layout is drawn
+SCHEMATIC_ONLY = {"nabias": nabias.circuit}
+
+
+def build_schematic(name, folder):
+    circuit = SCHEMATIC_ONLY[name]()
+    (folder / "netlist").mkdir(parents=True, exist_ok=True)
+    (folder / "netlist" / f"{name}.spice").write_text(netlist.spice(circuit, with_cells=False))
+    print(f"{name}: schematic only, {len(circuit.devices)} devices and {len(circuit.instances)} sub-cells")
 
 
 def build_cell(name, folder):
-    circuit_for, layout_for = CELLS[name]
-    circuit = circuit_for()
+    if name in SCHEMATIC_ONLY:
+        return build_schematic(name, folder)
+    size = nabias.sizing()
+    core, mirror = nabias.subcells(size)
+    circuit = {"nabias_ncore": core, "nabias_pmirror": mirror}[name]
+    layout_for = CELLS[name][1]
     array = layout_for(circuit)
     cell = array.build(circuit.ports)
 
@@ -26,11 +41,11 @@ def build_cell(name, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cells", nargs="*", default=sorted(CELLS))
+    parser.add_argument("cells", nargs="*", default=sorted(CELLS) + sorted(SCHEMATIC_ONLY))
     parser.add_argument("--out", default="build")
     arguments = parser.parse_args(argv)
     for name in arguments.cells:
-        if name not in CELLS:
+        if name not in CELLS and name not in SCHEMATIC_ONLY:
             print(f"unknown cell {name}", file=sys.stderr)
             return 1
         build_cell(name, Path(arguments.out))

@@ -32,11 +32,42 @@ class Mos:
 
 
 @dataclass
+class Mim:
+    """A cap_cmim of the kit; the top plate (plus) comes first."""
+
+    name: str
+    plus: str
+    minus: str
+    w: float
+    l: float
+
+    def nets(self):
+        return {"plus": self.plus, "minus": self.minus}
+
+
+@dataclass
+class Instance:
+    """One instance of a subcircuit of our own; never multiplied with m=."""
+
+    name: str
+    cell: object
+    nets: list
+
+    def __post_init__(self):
+        if len(self.nets) != len(self.cell.ports):
+            raise ValueError(f"{self.name}: {len(self.nets)} nets for the {len(self.cell.ports)} ports of {self.cell.name}")
+
+    def net_map(self):
+        return dict(zip(self.cell.ports, self.nets))
+
+
+@dataclass
 class Circuit:
     name: str
     ports: list
     devices: list = field(default_factory=list)
     title: str = ""
+    instances: list = field(default_factory=list)
 
     def device(self, name):
         for device in self.devices:
@@ -50,6 +81,19 @@ class Circuit:
             for net in device.nets().values():
                 if net not in found:
                     found.append(net)
+        for instance in self.instances:
+            for net in instance.nets:
+                if net not in found:
+                    found.append(net)
+        return found
+
+    def cells(self):
+        """Subcircuits of our own below this one, deepest first, each once."""
+        found = []
+        for instance in self.instances:
+            for cell in instance.cell.cells() + [instance.cell]:
+                if all(cell.name != other.name for other in found):
+                    found.append(cell)
         return found
 
 
@@ -58,13 +102,30 @@ def _um(value):
     return f"{text}u"
 
 
-def spice(circuit):
-    """The circuit as one .subckt. Units of a device are merged into m= on the kit device."""
-    lines = [f"* {circuit.title or circuit.name}", f".subckt {circuit.name} {' '.join(circuit.ports)}"]
+def _subckt(circuit):
+    lines = [f".subckt {circuit.name} {' '.join(circuit.ports)}"]
+    for instance in circuit.instances:
+        lines.append(f"X{instance.name} {' '.join(instance.nets)} {instance.cell.name}")
     for device in circuit.devices:
+        if isinstance(device, Mim):
+            lines.append(f"X{device.name} {device.plus} {device.minus} cap_cmim w={_um(device.w)} l={_um(device.l)}")
+            continue
         lines.append(
             f"X{device.name} {device.d} {device.g} {device.s} {device.b} {device.model} "
             f"w={_um(device.w)} l={_um(device.l)} ng=1 m={device.units}"
         )
     lines.append(f".ends {circuit.name}")
+    return lines
+
+
+def spice(circuit, with_cells=True):
+    """The circuit as .subckt, after the subcircuits of our own that it uses.
+    Units of a kit device are merged into m= on that device."""
+    lines = [f"* {circuit.title or circuit.name}"]
+    if with_cells:
+        for cell in circuit.cells():
+            lines += [""] + _subckt(cell)
+        if circuit.instances:
+            lines.append("")
+    lines += _subckt(circuit)
     return "\n".join(lines) + "\n"

@@ -37,3 +37,43 @@ def test_bad_devices_are_refused():
         netlist.Mos("M1", "njfet", "d", "g", "s", "b", 3, 3)
     with pytest.raises(ValueError):
         netlist.Mos("M1", "nmos", "d", "g", "s", "b", 3, 3, units=0)
+
+
+def test_bias_cell_lists_every_stack_unit():
+    from inulay.bias import nabias
+
+    size = nabias.sizing()
+    circuit = nabias.circuit(size)
+    names = [device.name for device in circuit.devices]
+    assert sum(name.startswith("M14_") for name in names) == size["stack"]["m14_units"]
+    assert sum(name.startswith("M15_") for name in names) == size["stack"]["m15_units"]
+    for device in circuit.devices:
+        if isinstance(device, netlist.Mos):
+            assert device.w >= 3 and device.l >= 3
+            if device.name.startswith(("M14_", "M15_")):
+                assert device.l <= 10 and device.units == 1
+
+
+def test_bias_cell_repeats_instances_and_puts_no_m_on_them():
+    from inulay.bias import nabias
+
+    text = netlist.spice(nabias.circuit())
+    for line in text.splitlines():
+        if line.startswith("X") and "sg13_hv_" not in line and "cap_cmim" not in line:
+            assert "m=" not in line, line
+    assert text.count(".subckt nabias_ncore") == 1
+
+
+def test_stack_chains_its_units():
+    from inulay.primitives.stack import stack
+
+    units = stack("M15", "nmos", "g", "g", "VSS", "VSS", 3, 10, 3)
+    assert [(unit.d, unit.s) for unit in units] == [("g", "m15_1"), ("m15_1", "m15_2"), ("m15_2", "VSS")]
+    with pytest.raises(ValueError):
+        stack("M15", "nmos", "g", "g", "VSS", "VSS", 3, 10, 0)
+
+
+def test_instance_with_wrong_net_count_is_refused():
+    circuit = cells.ncore_circuit()
+    with pytest.raises(ValueError):
+        netlist.Instance("nc", circuit, ["a", "b"])

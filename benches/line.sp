@@ -1,0 +1,27 @@
+nabias line: output current at five supplies from 2.97 to 3.63 V, each reached from 27 C by continuation
+X1 vdd 0 iout nabias
+VDD vdd 0 DC {vdd}
+VSENSE iout load DC 0
+XLOAD load load 0 0 sg13_hv_nmos w=3u l=6u ng=1 m=1
+* Starting guess at 27 C, so that the stacks converge without stepping; the PMOS gate lines track the supply.
+.nodeset v(x1.pg)={vdd-0.53} v(x1.pc)={vdd-1.29} v(x1.nc)=0.96 v(x1.x)=0.42 v(x1.g)=0.89 v(x1.s)=0.018
++ v(x1.su)=0 v(x1.rel)=0 v(x1.xnc.y)=0.42 v(x1.xpm.a6)={vdd-0.53} v(x1.xpm.a10)={vdd-0.53} v(x1.xpm.a12)={vdd-0.53}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+let target = $temp
+let step = 1
+if target < 27
+  let step = -1
+end
+save i(vsense) i(vdd) @n.x1.xm14_1.nsg13_hv_nmos[ids] @n.x1.xm14_2.nsg13_hv_nmos[ids] @n.x1.xm15_1.nsg13_hv_nmos[ids] @n.x1.xm15_2.nsg13_hv_nmos[ids] @n.x1.xpm.xm6.nsg13_hv_pmos[ids] @n.x1.xpm.xm8.nsg13_hv_pmos[ids] @n.x1.xpm.xm10.nsg13_hv_pmos[ids] @n.x1.xpm.xm12.nsg13_hv_pmos[ids]
+foreach supply 2.97 3.135 3.3 3.465 3.63
+  alterparam vdd = $supply
+  reset
+  save i(vsense) i(vdd) @n.x1.xm14_1.nsg13_hv_nmos[ids] @n.x1.xm14_2.nsg13_hv_nmos[ids] @n.x1.xm15_1.nsg13_hv_nmos[ids] @n.x1.xm15_2.nsg13_hv_nmos[ids] @n.x1.xpm.xm6.nsg13_hv_pmos[ids] @n.x1.xpm.xm8.nsg13_hv_pmos[ids] @n.x1.xpm.xm10.nsg13_hv_pmos[ids] @n.x1.xpm.xm12.nsg13_hv_pmos[ids]
+  dc temp 27 $&target $&step
+  wrdata line_$supply i(vsense) i(vdd) @n.x1.xm14_1.nsg13_hv_nmos[ids] @n.x1.xm14_2.nsg13_hv_nmos[ids] @n.x1.xm15_1.nsg13_hv_nmos[ids] @n.x1.xm15_2.nsg13_hv_nmos[ids] @n.x1.xpm.xm6.nsg13_hv_pmos[ids] @n.x1.xpm.xm8.nsg13_hv_pmos[ids] @n.x1.xpm.xm10.nsg13_hv_pmos[ids] @n.x1.xpm.xm12.nsg13_hv_pmos[ids]
+end
+.endc
+.end

@@ -1,0 +1,53 @@
+"""The bias cell: a cascoded beta multiplier whose resistor is the triode stack M14, held by the diode stack M15."""
+
+import tomllib
+from pathlib import Path
+
+from inulay.bias import cells
+from inulay.netlist import Circuit, Instance, Mim, Mos
+from inulay.primitives.stack import stack
+
+SIZING = Path(__file__).with_name("sizing.toml")
+
+
+def sizing(path=SIZING):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def subcells(size):
+    core = cells.ncore_circuit(size["core"]["w"], size["core"]["l"], size["core"]["w"], size["core"]["l"],
+                               size["core"]["units"])
+    mirror = cells.pmirror_circuit(size["mirror"]["w"], size["mirror"]["l"], size["mirror"]["w"],
+                                   size["mirror"]["l"], size["mirror"]["units"], size["mr"])
+    return core, mirror
+
+
+def circuit(size=None):
+    size = size or sizing()
+    core, mirror = subcells(size)
+    bias = Circuit("nabias", ["VDD", "VSS", "IOUT"],
+                   title=f"nabias: cascoded beta-multiplier bias cell, mr = {size['mr']}")
+    bias.instances = [
+        Instance("pm", mirror, ["pg", "pc", "nc", "g", "IOUT", "VDD"]),
+        Instance("nc", core, ["nc", "x", "pc", "s", "VSS"]),
+    ]
+    stack_size = size["stack"]
+    bias.devices += stack("M14", "nmos", "s", "g", "VSS", "VSS", stack_size["w"], stack_size["unit_l"],
+                          stack_size["m14_units"])
+    bias.devices += stack("M15", "nmos", "g", "g", "VSS", "VSS", stack_size["w"], stack_size["unit_l"],
+                          stack_size["m15_units"])
+
+    # Start-up. C1 kicks su with the supply ramp, and M1 pulls the cascode gate line pc down, which
+    # takes pg down through M9. Pulling pg alone would leave the cascodes off, since pc follows VDD
+    # through their gate capacitance. The kick is released only through M16 and M17 in series: M16
+    # needs node g charged and M17 needs loop current on the NMOS gate line x, so charge left on g
+    # after a brown-out can't hold the start-up off.
+    start = size["startup"]
+    bias.devices += [
+        Mim("C1", "su", "VDD", start["c1_side"], start["c1_side"]),
+        Mos("M1", "nmos", "pc", "su", "VSS", "VSS", start["m1_w"], start["m1_l"]),
+        Mos("M16", "nmos", "su", "g", "rel", "VSS", start["m16_w"], start["m16_l"], start["m16_units"]),
+        Mos("M17", "nmos", "rel", "x", "VSS", "VSS", start["m17_w"], start["m17_l"], start["m17_units"]),
+    ]
+    return bias

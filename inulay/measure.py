@@ -1,0 +1,343 @@
+"""Post steps of the bias cell's benches: fits, settling time and the consistency of operating points.
+
+Each bench deck writes its vectors with wrdata into its run folder. `python3 -m inulay.measure BENCH`
+runs there as the bench's post step, refuses a run whose operating point can't be trusted and prints
+the bench's figures as "name = value".
+"""
+
+import math
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+SIZING = Path(__file__).resolve().parent / "bias" / "sizing.toml"
+
+KIRCHHOFF_TOLERANCE = 0.01
+SETTLING_BAND = 0.05
+FINAL_TOLERANCE = 0.01
+COMPLIANCE_BAND = 0.01
+# ngspice prints this when gmin and source stepping both failed and it fell back to a transient
+# operating point, which returns a non-physical point with no error for our stacked cell.
+FALLBACK_MARK = "transient op started"
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path.name} holds no data")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path.name} line {number}: {len(fields)} values for {len(names)} columns")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number} is not numeric") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path.name} holds a value that is not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(table, prefix):
+    matches = [name for name in table if name.lower().startswith(prefix.lower())]
+    if len(matches) != 1:
+        raise MeasureError(f"no single column {prefix!r} among {sorted(table)}")
+    return table[matches[0]]
+
+
+def check_log(text):
+    if not text.strip():
+        raise MeasureError("the simulator log is empty")
+    if FALLBACK_MARK in text.lower():
+        raise MeasureError("ngspice fell back to a transient operating point, which can't be trusted")
+
+
+def _close(value, reference, tolerance):
+    return abs(value - reference) <= tolerance * abs(reference)
+
+
+def check_kirchhoff(idd, iout, mr, stacks=(), branches=(), sources=None):
+    """Supply current against (3 + mr) x Iout, equal current in the units of each stack, and each
+    named branch against its expected share of Iout, all within 1%. Under mismatch the branches
+    differ, so sources (the PMOS mirror currents) are summed against the supply current instead and
+    branches are not compared."""
+    if iout <= 0:
+        raise MeasureError(f"output current {iout:.4g} A is not positive")
+    if sources is None:
+        expected = (3 + mr) * iout
+        if not _close(idd, expected, KIRCHHOFF_TOLERANCE):
+            raise MeasureError(f"supply current {idd:.5g} A is not (3 + {mr}) x Iout = {expected:.5g} A within 1%")
+    else:
+        total = sum(abs(current) for current in sources)
+        if not _close(idd, total, KIRCHHOFF_TOLERANCE):
+            raise MeasureError(f"supply current {idd:.5g} A is not the mirrors' sum {total:.5g} A within 1%")
+        branches = ()
+    for name, units in stacks:
+        first = units[0]
+        for index, unit in enumerate(units[1:], start=2):
+            if not _close(unit, first, KIRCHHOFF_TOLERANCE):
+                raise MeasureError(f"stack {name}: unit {index} carries {unit:.5g} A against {first:.5g} A")
+    for name, current, share in branches:
+        if not _close(current, share * iout, KIRCHHOFF_TOLERANCE):
+            raise MeasureError(f"branch {name} carries {current:.5g} A, not {share} x Iout within 1%")
+
+
+def slope(temperatures, currents):
+    """Least-squares slope of current against temperature, in A/K."""
+    temperatures = np.asarray(temperatures, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if temperatures.size < 2 or temperatures.size != currents.size:
+        raise MeasureError("a slope needs two or more points of temperature and current")
+    if np.ptp(temperatures) == 0:
+        raise MeasureError("a slope needs more than one temperature")
+    return float(np.polyfit(temperatures, currents, 1)[0])
+
+
+def settling_time(times, values, final, start=0.0):
+    """Last time the waveform is outside 5% of final, counted from start, which also drops the
+    samples before it; None when the waveform ends outside the band or its end is more than 1%
+    from final."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.size != values.size:
+        raise MeasureError("a settling time needs as many values as times")
+    kept = times >= start
+    times, values = times[kept], values[kept]
+    if times.size < 2:
+        raise MeasureError("a settling time needs a waveform of two or more points after its start")
+    if final <= 0:
+        raise MeasureError(f"final value {final:.4g} is not positive")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("waveform times do not increase")
+    if not _close(values[-1], final, FINAL_TOLERANCE):
+        return None
+    outside = np.abs(values - final) > SETTLING_BAND * final
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return max(times[0] - start, 0.0)
+    last = int(np.nonzero(outside)[0][-1])
+    # the crossing back into the band, between the last sample outside and the next one
+    edge = final * (1 + SETTLING_BAND * np.sign(values[last] - final))
+    t0, t1 = times[last], times[last + 1]
+    v0, v1 = values[last], values[last + 1]
+    crossing = t0 + (edge - v0) * (t1 - t0) / (v1 - v0)
+    return float(crossing - start)
+
+
+def line_change_pct(supplies, currents, nominal=3.3):
+    supplies = np.asarray(supplies, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if supplies.size < 2:
+        raise MeasureError("line regulation needs two or more supplies")
+    at_nominal = np.nonzero(np.isclose(supplies, nominal))[0]
+    if at_nominal.size != 1:
+        raise MeasureError(f"line regulation needs exactly one point at {nominal} V")
+    reference = currents[at_nominal[0]]
+    if reference <= 0:
+        raise MeasureError("output current at the nominal supply is not positive")
+    return float(100 * (currents.max() - currents.min()) / reference)
+
+
+def integrated_rms(frequencies, spectrum):
+    """rms of a noise density (unit/sqrt(Hz)) over its frequency span, trapezoidal in frequency."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    spectrum = np.asarray(spectrum, dtype=float)
+    if frequencies.size < 2 or frequencies.size != spectrum.size:
+        raise MeasureError("a noise integral needs a spectrum of two or more points")
+    if np.any(np.diff(frequencies) <= 0) or np.any(spectrum < 0):
+        raise MeasureError("noise spectrum is not increasing in frequency or has a negative density")
+    power = spectrum ** 2
+    return float(math.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequencies))))
+
+
+def compliance(voltages, currents, nominal_voltage):
+    """Output voltages between which the current stays within 1% of its value at nominal_voltage."""
+    voltages = np.asarray(voltages, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if voltages.size < 3 or np.any(np.diff(voltages) <= 0):
+        raise MeasureError("a compliance sweep needs increasing output voltages")
+    reference = float(np.interp(nominal_voltage, voltages, currents))
+    if reference <= 0:
+        raise MeasureError("output current at the nominal voltage is not positive")
+    inside = np.abs(currents - reference) <= COMPLIANCE_BAND * reference
+    centre = int(np.argmin(np.abs(voltages - nominal_voltage)))
+    if not inside[centre]:
+        raise MeasureError("the nominal output voltage is outside its own band")
+    low = high = centre
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    while high < voltages.size - 1 and inside[high + 1]:
+        high += 1
+    return float(voltages[low]), float(voltages[high])
+
+
+# bench post steps
+
+def _mr():
+    with open(SIZING, "rb") as handle:
+        return tomllib.load(handle)["mr"]
+
+
+def _operating_point(folder, name, mr, index=-1):
+    """Output and supply current of one point of a dc continuation, after the consistency checks."""
+    table = read_table(folder / name)
+    iout = column(table, "i(vsense)")[index]
+    idd = -column(table, "i(vdd)")[index]
+    units14 = [column(table, f"@n.x1.xm14_{unit}.")[index] for unit in (1, 2)]
+    units15 = [column(table, f"@n.x1.xm15_{unit}.")[index] for unit in (1, 2)]
+    sources = None
+    if os.environ.get("SIGNOFF_SEED"):
+        sources = [column(table, f"@n.x1.xpm.xm{device}.")[index] for device in (6, 8, 10, 12)]
+    check_kirchhoff(idd, iout, mr, stacks=[("M14", units14), ("M15", units15)],
+                    branches=[("M14", units14[0], 1), ("M15", units15[0], mr)], sources=sources)
+    return table, iout, idd
+
+
+def _target(table):
+    temperatures = column(table, "temp-sweep")
+    wanted = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not math.isclose(temperatures[-1], wanted, abs_tol=1e-6):
+        raise MeasureError(f"the continuation ended at {temperatures[-1]} C, not at the run's {wanted} C")
+
+
+def bench_dc(folder, mr):
+    table, iout, _ = _operating_point(folder, "dc.txt", mr)
+    _target(table)
+    return {"iref_na": iout * 1e9}
+
+
+def bench_supply(folder, mr):
+    table, _, idd = _operating_point(folder, "supply.txt", mr)
+    _target(table)
+    return {"idd_na": idd * 1e9}
+
+
+def bench_tempco(folder, mr):
+    temperatures, currents = [], []
+    for name in ("tempco_cold.txt", "tempco_hot.txt"):
+        table = read_table(folder / name)
+        for index in range(len(column(table, "temp-sweep"))):
+            _, iout, _ = _operating_point(folder, name, mr, index)
+            temperatures.append(column(table, "temp-sweep")[index])
+            currents.append(iout)
+    if min(temperatures) > -20 + 1e-6 or max(temperatures) < 85 - 1e-6:
+        raise MeasureError("the temperature sweeps do not span -20 to 85 C")
+    return {"slope_pa_per_k": slope(temperatures, currents) * 1e12}
+
+
+def bench_line(folder, mr):
+    supplies, currents = [], []
+    files = sorted(folder.glob("line_*"))
+    if len(files) < 2:
+        raise MeasureError("line regulation found fewer than two supply points")
+    for path in files:
+        table, iout, _ = _operating_point(folder, path.name, mr)
+        _target(table)
+        try:
+            supplies.append(float(path.name.split("_", 1)[1]))
+        except ValueError:
+            raise MeasureError(f"{path.name} does not name its supply") from None
+        currents.append(iout)
+    return {"iref_change_pct": line_change_pct(supplies, currents)}
+
+
+def bench_startup(folder, mr):
+    table, final, _ = _operating_point(folder, "startup_op.txt", mr)
+    _target(table)
+    figures = {}
+    for ramp in ("fast", "slow"):
+        wave = read_table(folder / f"startup_{ramp}.txt")
+        settle = settling_time(column(wave, "time"), column(wave, "i(vsense)"), final)
+        if settle is not None:
+            figures[f"settle_{ramp}_ms"] = settle * 1e3
+        else:
+            print(f"settle_{ramp}_ms has no value: the transient does not end within 1% of the .op",
+                  file=sys.stderr)
+    return figures
+
+
+BROWNOUT_RETURN = 13.01e-3
+
+
+def bench_brownout(folder, mr):
+    table, final, _ = _operating_point(folder, "brownout_op.txt", mr)
+    _target(table)
+    wave = read_table(folder / "brownout.txt")
+    settle = settling_time(column(wave, "time"), column(wave, "i(vsense)"), final, start=BROWNOUT_RETURN)
+    if settle is None:
+        print("settle_ms has no value: the transient does not end within 1% of the .op", file=sys.stderr)
+        return {}
+    return {"settle_ms": settle * 1e3}
+
+
+def bench_noise(folder, mr):
+    _, iout, _ = _operating_point(folder, "noise_op.txt", mr)
+    spectrum = read_table(folder / "noise.txt")
+    rms = integrated_rms(column(spectrum, "frequency"), column(spectrum, "onoise_spectrum"))
+    return {"inoise_pct": 100 * rms / iout}
+
+
+def bench_compliance(folder, mr):
+    table = read_table(folder / "compliance.txt")
+    low, high = compliance(column(table, "v-sweep"), column(table, "i(vout)"), 0.45)
+    return {"vmin_v": low, "vmax_v": high}
+
+
+BENCHES = {
+    "dc": bench_dc,
+    "supply": bench_supply,
+    "tempco": bench_tempco,
+    "line": bench_line,
+    "startup": bench_startup,
+    "brownout": bench_brownout,
+    "noise": bench_noise,
+    "compliance": bench_compliance,
+}
+
+
+def run(bench, folder):
+    folder = Path(folder)
+    if bench not in BENCHES:
+        raise MeasureError(f"unknown bench {bench!r}")
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError("run.log is missing")
+    check_log(log.read_text(errors="replace"))
+    return BENCHES[bench](folder, _mr())
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m inulay.measure BENCH", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = run(argv[0], folder)
+    except MeasureError as error:
+        print(f"measure: {argv[0]} refused: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

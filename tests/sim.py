@@ -1,0 +1,93 @@
+"""Our own ngspice runs of the bias cell's benches, for the second methods and the operating-point tests."""
+
+import os
+import subprocess
+from pathlib import Path
+
+from inulay import kit as kitmodule
+from inulay import measure, netlist
+from inulay.bias import nabias
+
+ROOT = Path(__file__).resolve().parent.parent
+TIMEOUT = 600
+
+
+def header(process="tt", cap="typ", temp=27, vdd=3.3):
+    models = kitmodule.load().ngspice_models
+    return "\n".join([
+        f".lib {models / 'cornerMOShv.lib'} mos_{process}",
+        f".lib {models / 'cornerCAP.lib'} cap_{cap}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        ".options reltol=1e-4",
+    ]) + "\n"
+
+
+def cells():
+    circuit = nabias.circuit()
+    return netlist.spice(circuit)
+
+
+def spiceinit(folder):
+    osdi = kitmodule.load().root / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set ng_nomodcheck"] + [f"osdi '{osdi / name}'" for name in
+                                     ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_deck(folder, body, **conditions):
+    """Writes title, header, cells and body into folder/run.sp, runs ngspice there and returns the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    title, _, rest = body.partition("\n")
+    deck = title + "\n" + header(**conditions) + cells() + rest
+    (folder / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=TIMEOUT)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode:
+        raise RuntimeError(f"ngspice failed in {folder}:\n{log[-2000:]}")
+    return log
+
+
+def run_bench(folder, bench, **conditions):
+    """One bench deck of benches/ and its post step, as signoff would run them."""
+    body = (ROOT / "benches" / f"{bench}.sp").read_text()
+    run_deck(folder, body, **conditions)
+    environment = dict(os.environ, SIGNOFF_TEMP=str(conditions.get("temp", 27)), SIGNOFF_SEED="")
+    old = os.environ.copy()
+    os.environ.update(environment)
+    try:
+        return measure.run(bench, folder)
+    finally:
+        os.environ.clear()
+        os.environ.update(old)
+
+
+SETTLED = """nabias settled: a supply ramp of 1 ms, then held until the output current no longer moves
+X1 vdd 0 iout nabias
+VDD vdd 0 DC {vdd} PWL(0 0 1m {vdd})
+VSENSE iout load DC 0
+XLOAD load load 0 0 sg13_hv_nmos w=3u l=6u ng=1 m=1
+.options method=gear
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save i(vsense)
+tran 20u 20m
+wrdata settled.txt i(vsense)
+.endc
+.end
+"""
+
+
+def settled_current(folder, **conditions):
+    run_deck(folder, SETTLED, **conditions)
+    table = measure.read_table(Path(folder) / "settled.txt")
+    current = measure.column(table, "i(vsense)")
+    time = measure.column(table, "time")
+    late = current[time >= 15e-3]
+    return float(late[-1]), float(abs(late.max() - late.min()) / late[-1])

@@ -1,0 +1,244 @@
+import math
+
+import numpy as np
+import pytest
+
+from inulay import measure
+from inulay.measure import MeasureError
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# tables and logs
+
+def test_table_reads_named_columns(tmp_path):
+    table = measure.read_table(write(tmp_path / "t.txt", "temp-sweep i(vsense)\n27 3e-9\n26 2.9e-9\n"))
+    assert list(measure.column(table, "i(vsense)")) == [3e-9, 2.9e-9]
+
+
+@pytest.mark.parametrize("text", ["", "a b\n", "a b\n1 x\n", "a b\n1 2 3\n", "a b\n1 nan\n"])
+def test_garbled_table_fails(tmp_path, text):
+    with pytest.raises(MeasureError):
+        measure.read_table(write(tmp_path / "t.txt", text))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.read_table(tmp_path / "none.txt")
+
+
+def test_ambiguous_column_fails(tmp_path):
+    table = measure.read_table(write(tmp_path / "t.txt", "i(a) i(ab)\n1 2\n"))
+    with pytest.raises(MeasureError):
+        measure.column(table, "i(a")
+
+
+def test_transient_op_fallback_is_refused():
+    log = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    with pytest.raises(MeasureError, match="transient"):
+        measure.check_log(log)
+
+
+def test_empty_log_is_refused():
+    with pytest.raises(MeasureError):
+        measure.check_log("")
+
+
+def test_clean_log_passes():
+    measure.check_log("Note: Starting source stepping\nNote: Source stepping completed\n")
+
+
+# Kirchhoff
+
+@pytest.mark.parametrize("share", [0.9899, 1.0101])
+def test_supply_just_past_1_percent_fails(share):
+    with pytest.raises(MeasureError, match="supply"):
+        measure.check_kirchhoff(7 * 3e-9 * share, 3e-9, 4)
+
+
+@pytest.mark.parametrize("share", [0.9901, 1.0099])
+def test_supply_just_inside_1_percent_passes(share):
+    measure.check_kirchhoff(7 * 3e-9 * share, 3e-9, 4)
+
+
+@pytest.mark.parametrize("units", [(3e-9, 3.0304e-9), (3.0304e-9, 3e-9)])
+def test_unequal_stack_units_fail_in_both_orders(units):
+    with pytest.raises(MeasureError, match="stack"):
+        measure.check_kirchhoff(21e-9, 3e-9, 4, stacks=[("M15", units)])
+
+
+def test_branch_share_just_past_1_percent_fails():
+    with pytest.raises(MeasureError, match="M15"):
+        measure.check_kirchhoff(21e-9, 3e-9, 4, branches=[("M15", 4 * 3e-9 * 1.0101, 4)])
+    measure.check_kirchhoff(21e-9, 3e-9, 4, branches=[("M15", 4 * 3e-9 * 1.0099, 4)])
+
+
+def test_mismatch_sums_the_mirrors():
+    sources = [-3.1e-9, -2.9e-9, -12.2e-9, -3.0e-9]
+    measure.check_kirchhoff(21.2e-9, 3.0e-9, 4, sources=sources,
+                            branches=[("M15", 5e-9, 4)])
+    with pytest.raises(MeasureError, match="sum"):
+        measure.check_kirchhoff(21.2e-9 * 1.0102, 3.0e-9, 4, sources=sources)
+
+
+def test_dead_loop_fails():
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.check_kirchhoff(0.0, 0.0, 4)
+
+
+# slope
+
+def test_slope_of_a_known_line_in_any_order():
+    temperatures = np.arange(-20, 86)
+    currents = 3.5e-9 + 10e-12 * (temperatures - 27)
+    assert measure.slope(temperatures, currents) == pytest.approx(10e-12, rel=1e-9)
+    order = np.random.default_rng(1).permutation(temperatures.size)
+    assert measure.slope(temperatures[order], currents[order]) == pytest.approx(10e-12, rel=1e-9)
+
+
+def test_slope_keeps_its_sign():
+    temperatures = np.array([-20.0, 27.0, 85.0])
+    assert measure.slope(temperatures, 3e-9 - 1e-11 * temperatures) < 0
+
+
+@pytest.mark.parametrize("temperatures, currents", [([27], [3e-9]), ([27, 27], [3e-9, 3.1e-9]), ([1, 2], [1])])
+def test_slope_needs_a_sweep(temperatures, currents):
+    with pytest.raises(MeasureError):
+        measure.slope(temperatures, currents)
+
+
+# settling, held against made waveforms with known answers
+
+def exponential(final=3.5e-9, start=0.0, tau=0.4e-3, end=6e-3, points=6001):
+    times = np.linspace(0, end, points)
+    return times, final + (start - final) * np.exp(-times / tau)
+
+
+def test_settling_of_an_exponential_matches_its_formula():
+    times, values = exponential()
+    expected = 0.4e-3 * math.log(1 / 0.05)
+    assert measure.settling_time(times, values, 3.5e-9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settling_from_above_matches_its_formula():
+    times, values = exponential(start=10e-9)
+    expected = 0.4e-3 * math.log((10e-9 - 3.5e-9) / (0.05 * 3.5e-9))
+    assert measure.settling_time(times, values, 3.5e-9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settling_counts_from_the_start_of_the_ramp():
+    times, values = exponential()
+    shifted = measure.settling_time(times + 1e-3, values, 3.5e-9, start=1e-3)
+    assert shifted == pytest.approx(measure.settling_time(times, values, 3.5e-9), rel=1e-9)
+
+
+def test_samples_before_the_start_are_dropped():
+    times, values = exponential()
+    later = np.concatenate([[0.0, 0.5e-3], times + 1e-3])
+    waveform = np.concatenate([[0.0, 9e-9], values])
+    assert measure.settling_time(later, waveform, 3.5e-9, start=1e-3) == pytest.approx(
+        measure.settling_time(times, values, 3.5e-9), rel=1e-9)
+
+
+def test_last_excursion_counts_not_the_first_entry():
+    times = np.linspace(0, 6e-3, 601)
+    values = np.full(times.size, 3.5e-9)
+    values[times < 1e-3] = 0.0
+    values[(times > 2e-3) & (times < 2.5e-3)] = 4.0e-9
+    assert measure.settling_time(times, values, 3.5e-9) == pytest.approx(2.5e-3, abs=2e-5)
+
+
+def test_ending_outside_the_band_gives_no_value():
+    times, values = exponential(tau=3e-3)
+    assert measure.settling_time(times, values, 3.5e-9) is None
+
+
+@pytest.mark.parametrize("offset, settles", [(0.0101, False), (0.0099, True)])
+def test_end_more_than_1_percent_from_the_op_gives_no_value(offset, settles):
+    times, values = exponential()
+    final = values[-1] / (1 + offset)
+    assert (measure.settling_time(times, values, final) is not None) is settles
+
+
+def test_cell_stuck_at_zero_gives_no_value():
+    times = np.linspace(0, 6e-3, 100)
+    assert measure.settling_time(times, np.zeros(times.size), 3.5e-9) is None
+
+
+@pytest.mark.parametrize("times", [[0, 1e-3, 1e-3], [0, 2e-3, 1e-3], [0]])
+def test_garbled_waveform_fails(times):
+    with pytest.raises(MeasureError):
+        measure.settling_time(times, [3.5e-9] * len(times), 3.5e-9)
+
+
+# line, noise and compliance
+
+@pytest.mark.parametrize("currents", [[3.50e-9, 3.51e-9, 3.52e-9], [3.52e-9, 3.51e-9, 3.50e-9]])
+def test_line_change_takes_the_spread_in_both_orders(currents):
+    assert measure.line_change_pct([2.97, 3.3, 3.63], currents) == pytest.approx(100 * 0.02 / 3.51)
+
+
+def test_line_change_needs_the_nominal_supply():
+    with pytest.raises(MeasureError):
+        measure.line_change_pct([2.97, 3.63], [3.5e-9, 3.5e-9])
+
+
+def test_flat_noise_integrates_to_density_times_root_bandwidth():
+    frequencies = np.logspace(0, 3, 151)
+    rms = measure.integrated_rms(frequencies, np.full(151, 2e-15))
+    assert rms == pytest.approx(2e-15 * math.sqrt(999), rel=1e-9)
+
+
+def test_negative_noise_density_fails():
+    with pytest.raises(MeasureError):
+        measure.integrated_rms([1, 10], [1e-15, -1e-15])
+
+
+def test_compliance_finds_both_edges():
+    voltages = np.linspace(0, 3.3, 331)
+    currents = np.where(voltages < 0.2, 3.5e-9 * voltages / 0.2, 3.5e-9)
+    currents = np.where(voltages > 3.0, 3.5e-9 * (1 - (voltages - 3.0)), currents)
+    low, high = measure.compliance(voltages, currents, 0.45)
+    assert low == pytest.approx(0.2, abs=0.011)
+    assert high == pytest.approx(3.01, abs=0.011)
+
+
+# post steps on run folders
+
+def test_post_without_run_log_fails(tmp_path):
+    with pytest.raises(MeasureError, match="run.log"):
+        measure.run("dc", tmp_path)
+
+
+def test_post_of_unknown_bench_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.run("nobench", tmp_path)
+
+
+def dc_folder(tmp_path, temperatures, iout=3e-9):
+    names = ["temp-sweep", "i(vsense)", "i(vdd)", "@n.x1.xm14_1.nsg13_hv_nmos[ids]",
+             "@n.x1.xm14_2.nsg13_hv_nmos[ids]", "@n.x1.xm15_1.nsg13_hv_nmos[ids]",
+             "@n.x1.xm15_2.nsg13_hv_nmos[ids]"]
+    rows = [" ".join(names)]
+    for temperature in temperatures:
+        rows.append(f"{temperature} {iout} {-7 * iout} {iout} {iout} {4 * iout} {4 * iout}")
+    write(tmp_path / "dc.txt", "\n".join(rows) + "\n")
+    write(tmp_path / "run.log", "Doing analysis at TEMP = 27.000000\n")
+    return tmp_path
+
+
+def test_dc_post_reads_the_last_point(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    folder = dc_folder(tmp_path, [27, 3, -20])
+    assert measure.run("dc", folder) == {"iref_na": pytest.approx(3.0)}
+
+
+def test_dc_post_refuses_a_sweep_short_of_its_temperature(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+    folder = dc_folder(tmp_path, [27, 3, -19])
+    with pytest.raises(MeasureError, match="continuation"):
+        measure.run("dc", folder)

@@ -34,7 +34,10 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | inulay/netlist.py | circuit descriptions and the SPICE writer |
 | inulay/primitives/array.py | a matched array: placement, ring, routing, labels |
 | inulay/bias/cells.py | nabias_ncore and nabias_pmirror |
+| inulay/bias/nabias.py, sizing.toml | the bias cell's schematic and its committed sizing |
+| inulay/measure.py | post steps of the benches: fits, settling, operating-point checks |
+| benches/ | ngspice decks of the bias cell |
 | inulay/checks/centroid.py | centroid check on built layout |
 | signoff/ | configurations, locked limits, open items (pending) |
 | tests/ | pytest, with planted faults in tests/faults |
-| doc/ | design notes and the review table |
+| doc/ | design notes (design.rst) and the review table (design_review.rst) |
