@@ -5,8 +5,7 @@ import numpy as np
 import pytest
 
 from inulay import measure
-
-import sim
+from inulay.bias import sim
 
 BOLTZMANN = 1.380649e-23
 

@@ -1,4 +1,4 @@
-"""Our own ngspice runs of the bias cell's benches, for the second methods and the operating-point tests."""
+"""Our own ngspice runs of the bias cell's benches, outside signoff: second methods, tests and the sizing study."""
 
 import os
 import subprocess
@@ -8,7 +8,7 @@ from inulay import kit as kitmodule
 from inulay import measure, netlist
 from inulay.bias import nabias
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 TIMEOUT = 600
 
 
@@ -23,9 +23,8 @@ def header(process="tt", cap="typ", temp=27, vdd=3.3):
     ]) + "\n"
 
 
-def cells():
-    circuit = nabias.circuit()
-    return netlist.spice(circuit)
+def cells(size=None):
+    return netlist.spice(nabias.circuit(size))
 
 
 def spiceinit(folder):
@@ -35,13 +34,13 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_deck(folder, body, **conditions):
+def run_deck(folder, body, size=None, **conditions):
     """Writes title, header, cells and body into folder/run.sp, runs ngspice there and returns the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     title, _, rest = body.partition("\n")
-    deck = title + "\n" + header(**conditions) + cells() + rest
+    deck = title + "\n" + header(**conditions) + cells(size) + rest
     (folder / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=TIMEOUT)
@@ -52,10 +51,10 @@ def run_deck(folder, body, **conditions):
     return log
 
 
-def run_bench(folder, bench, **conditions):
+def run_bench(folder, bench, size=None, **conditions):
     """One bench deck of benches/ and its post step, as signoff would run them."""
     body = (ROOT / "benches" / f"{bench}.sp").read_text()
-    run_deck(folder, body, **conditions)
+    run_deck(folder, body, size, **conditions)
     environment = dict(os.environ, SIGNOFF_TEMP=str(conditions.get("temp", 27)), SIGNOFF_SEED="")
     old = os.environ.copy()
     os.environ.update(environment)
@@ -84,8 +83,8 @@ wrdata settled.txt i(vsense)
 """
 
 
-def settled_current(folder, **conditions):
-    run_deck(folder, SETTLED, **conditions)
+def settled_current(folder, size=None, **conditions):
+    run_deck(folder, SETTLED, size, **conditions)
     table = measure.read_table(Path(folder) / "settled.txt")
     current = measure.column(table, "i(vsense)")
     time = measure.column(table, "time")
