@@ -12,15 +12,19 @@ ROOT = Path(__file__).resolve().parents[2]
 TIMEOUT = 600
 
 
-def header(process="tt", cap="typ", temp=27, vdd=3.3):
+def header(process="tt", cap="typ", temp=27, vdd=3.3, seed=None):
+    """Models and conditions of one run; a seed selects the mismatch models and fixes their draw."""
     models = kitmodule.load().ngspice_models
-    return "\n".join([
-        f".lib {models / 'cornerMOShv.lib'} mos_{process}",
+    lines = [
+        f".lib {models / 'cornerMOShv.lib'} mos_{process}{'_mismatch' if seed is not None else ''}",
         f".lib {models / 'cornerCAP.lib'} cap_{cap}",
         f".temp {temp}",
         f".param vdd={vdd}",
         ".options reltol=1e-4",
-    ]) + "\n"
+    ]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines) + "\n"
 
 
 def cells(size=None):
@@ -55,7 +59,9 @@ def run_bench(folder, bench, size=None, **conditions):
     """One bench deck of benches/ and its post step, as signoff would run them."""
     body = (ROOT / "benches" / f"{bench}.sp").read_text()
     run_deck(folder, body, size, **conditions)
-    environment = dict(os.environ, SIGNOFF_TEMP=str(conditions.get("temp", 27)), SIGNOFF_SEED="")
+    seed = conditions.get("seed")
+    environment = dict(os.environ, SIGNOFF_TEMP=str(conditions.get("temp", 27)),
+                       SIGNOFF_SEED="" if seed is None else str(seed))
     old = os.environ.copy()
     os.environ.update(environment)
     try:
