@@ -4,7 +4,7 @@ LAYOUTS := nabias_ncore nabias_pmirror
 CELLS := $(LAYOUTS) nabias
 CONFIGS := signoff/nabias.toml
 
-.PHONY: all build check signoff test clean
+.PHONY: all build check signoff test size clean
 
 all: build check signoff
 
@@ -25,6 +25,10 @@ signoff: build
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# The sizing study runs outside CI and rewrites inulay/bias/sizing.toml.
+size:
+	$(PYTHON) -m inulay.bias.size --runs build/size --write
 
 clean:
 	rm -rf build

@@ -93,8 +93,8 @@ class Library:
         """One single-finger sg13_hv_nmos or sg13_hv_pmos unit with a gate head on top."""
         w = int(round(w_um * 1000))
         l = int(round(l_um * 1000))
-        if w < 3000 or l < 3000:
-            raise ValueError(f"unit {kind} {w_um}/{l_um} um is below the 3 um floor of W and L")
+        if w < 3000 or l < 3000 or l > 10000:
+            raise ValueError(f"unit {kind} {w_um}/{l_um} um is outside W, L >= 3 um and L <= 10 um")
         key = (kind, w, l)
         if key in self.units:
             return self.units[key]

@@ -9,6 +9,7 @@ import math
 import os
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -63,6 +64,10 @@ def check_log(text):
         raise MeasureError("the simulator log is empty")
     if FALLBACK_MARK in text.lower():
         raise MeasureError("ngspice fell back to a transient operating point, which can't be trusted")
+    # ngspice exits 0 after some errors, such as a wrdata of a missing vector
+    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise MeasureError(f"the simulator log holds an error: {errors[0].strip()}")
 
 
 def _close(value, reference, tolerance):
@@ -192,46 +197,54 @@ def _mr():
         return tomllib.load(handle)["mr"]
 
 
-def _operating_point(folder, name, mr, index=-1):
+@dataclass(frozen=True)
+class Conditions:
+    mr: int
+    temperature: float
+    seed: str
+
+
+def _operating_point(folder, name, conditions, index=-1):
     """Output and supply current of one point of a dc continuation, after the consistency checks."""
+    mr = conditions.mr
     table = read_table(folder / name)
     iout = column(table, "i(vsense)")[index]
     idd = -column(table, "i(vdd)")[index]
     units14 = [column(table, f"@n.x1.xm14_{unit}.")[index] for unit in (1, 2)]
     units15 = [column(table, f"@n.x1.xm15_{unit}.")[index] for unit in (1, 2)]
     sources = None
-    if os.environ.get("SIGNOFF_SEED"):
+    if conditions.seed:
         sources = [column(table, f"@n.x1.xpm.xm{device}.")[index] for device in (6, 8, 10, 12)]
     check_kirchhoff(idd, iout, mr, stacks=[("M14", units14), ("M15", units15)],
                     branches=[("M14", units14[0], 1), ("M15", units15[0], mr)], sources=sources)
     return table, iout, idd
 
 
-def _target(table):
+def _target(table, conditions):
     temperatures = column(table, "temp-sweep")
-    wanted = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    wanted = conditions.temperature
     if not math.isclose(temperatures[-1], wanted, abs_tol=1e-6):
         raise MeasureError(f"the continuation ended at {temperatures[-1]} C, not at the run's {wanted} C")
 
 
-def bench_dc(folder, mr):
-    table, iout, _ = _operating_point(folder, "dc.txt", mr)
-    _target(table)
+def bench_dc(folder, conditions):
+    table, iout, _ = _operating_point(folder, "dc.txt", conditions)
+    _target(table, conditions)
     return {"iref_na": iout * 1e9}
 
 
-def bench_supply(folder, mr):
-    table, _, idd = _operating_point(folder, "supply.txt", mr)
-    _target(table)
+def bench_supply(folder, conditions):
+    table, _, idd = _operating_point(folder, "supply.txt", conditions)
+    _target(table, conditions)
     return {"idd_na": idd * 1e9}
 
 
-def bench_tempco(folder, mr):
+def bench_tempco(folder, conditions):
     temperatures, currents = [], []
     for name in ("tempco_cold.txt", "tempco_hot.txt"):
         table = read_table(folder / name)
         for index in range(len(column(table, "temp-sweep"))):
-            _, iout, _ = _operating_point(folder, name, mr, index)
+            _, iout, _ = _operating_point(folder, name, conditions, index)
             temperatures.append(column(table, "temp-sweep")[index])
             currents.append(iout)
     if min(temperatures) > -20 + 1e-6 or max(temperatures) < 85 - 1e-6:
@@ -239,14 +252,14 @@ def bench_tempco(folder, mr):
     return {"slope_pa_per_k": slope(temperatures, currents) * 1e12}
 
 
-def bench_line(folder, mr):
+def bench_line(folder, conditions):
     supplies, currents = [], []
     files = sorted(folder.glob("line_*"))
     if len(files) < 2:
         raise MeasureError("line regulation found fewer than two supply points")
     for path in files:
-        table, iout, _ = _operating_point(folder, path.name, mr)
-        _target(table)
+        table, iout, _ = _operating_point(folder, path.name, conditions)
+        _target(table, conditions)
         try:
             supplies.append(float(path.name.split("_", 1)[1]))
         except ValueError:
@@ -255,9 +268,9 @@ def bench_line(folder, mr):
     return {"iref_change_pct": line_change_pct(supplies, currents)}
 
 
-def bench_startup(folder, mr):
-    table, final, _ = _operating_point(folder, "startup_op.txt", mr)
-    _target(table)
+def bench_startup(folder, conditions):
+    table, final, _ = _operating_point(folder, "startup_op.txt", conditions)
+    _target(table, conditions)
     figures = {}
     for ramp in ("fast", "slow"):
         wave = read_table(folder / f"startup_{ramp}.txt")
@@ -273,9 +286,9 @@ def bench_startup(folder, mr):
 BROWNOUT_RETURN = 13.01e-3
 
 
-def bench_brownout(folder, mr):
-    table, final, _ = _operating_point(folder, "brownout_op.txt", mr)
-    _target(table)
+def bench_brownout(folder, conditions):
+    table, final, _ = _operating_point(folder, "brownout_op.txt", conditions)
+    _target(table, conditions)
     wave = read_table(folder / "brownout.txt")
     settle = settling_time(column(wave, "time"), column(wave, "i(vsense)"), final, start=BROWNOUT_RETURN)
     if settle is None:
@@ -284,14 +297,14 @@ def bench_brownout(folder, mr):
     return {"settle_ms": settle * 1e3}
 
 
-def bench_noise(folder, mr):
-    _, iout, _ = _operating_point(folder, "noise_op.txt", mr)
+def bench_noise(folder, conditions):
+    _, iout, _ = _operating_point(folder, "noise_op.txt", conditions)
     spectrum = read_table(folder / "noise.txt")
     rms = integrated_rms(column(spectrum, "frequency"), column(spectrum, "onoise_spectrum"))
     return {"inoise_pct": 100 * rms / iout}
 
 
-def bench_compliance(folder, mr):
+def bench_compliance(folder, conditions):
     table = read_table(folder / "compliance.txt")
     low, high = compliance(column(table, "v-sweep"), column(table, "i(vout)"), 0.45)
     return {"vmin_v": low, "vmax_v": high}
@@ -309,7 +322,9 @@ BENCHES = {
 }
 
 
-def run(bench, folder):
+def run(bench, folder, mr=None, temperature=None, seed=None):
+    """Figures of one run folder. mr, temperature and seed default to the committed sizing and to
+    signoff's SIGNOFF_TEMP and SIGNOFF_SEED."""
     folder = Path(folder)
     if bench not in BENCHES:
         raise MeasureError(f"unknown bench {bench!r}")
@@ -317,7 +332,12 @@ def run(bench, folder):
     if not log.is_file():
         raise MeasureError("run.log is missing")
     check_log(log.read_text(errors="replace"))
-    return BENCHES[bench](folder, _mr())
+    conditions = Conditions(
+        _mr() if mr is None else mr,
+        float(os.environ.get("SIGNOFF_TEMP", "nan")) if temperature is None else float(temperature),
+        os.environ.get("SIGNOFF_SEED", "") if seed is None else str(seed),
+    )
+    return BENCHES[bench](folder, conditions)
 
 
 def main(argv=None):

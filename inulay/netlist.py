@@ -3,6 +3,9 @@
 from dataclasses import dataclass, field
 
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+# the kit's hv models are fitted for W and L from 3 um (our floor) and L up to 10 um
+SMALLEST_UM = 3.0
+LONGEST_UM = 10.0
 
 
 @dataclass
@@ -22,6 +25,9 @@ class Mos:
             raise ValueError(f"{self.name}: unknown device kind {self.kind!r}")
         if self.units < 1:
             raise ValueError(f"{self.name}: a device needs at least one unit")
+        if min(self.w, self.l) < SMALLEST_UM or self.l > LONGEST_UM:
+            raise ValueError(f"{self.name}: {self.w}/{self.l} um is outside W, L >= {SMALLEST_UM} um "
+                             f"and L <= {LONGEST_UM} um; draw a longer device as a stack")
 
     @property
     def model(self):

@@ -77,3 +77,14 @@ def test_instance_with_wrong_net_count_is_refused():
     circuit = cells.ncore_circuit()
     with pytest.raises(ValueError):
         netlist.Instance("nc", circuit, ["a", "b"])
+
+
+@pytest.mark.parametrize("w, l", [(2.99, 6), (3, 2.99), (3, 10.01)])
+def test_sizes_just_outside_the_fitted_range_are_refused(w, l):
+    with pytest.raises(ValueError):
+        netlist.Mos("M1", "nmos", "d", "g", "s", "b", w, l)
+
+
+def test_sizes_at_the_edges_are_taken():
+    netlist.Mos("M1", "nmos", "d", "g", "s", "b", 3, 3)
+    netlist.Mos("M1", "nmos", "d", "g", "s", "b", 3, 10)

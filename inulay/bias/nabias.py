@@ -46,9 +46,10 @@ def circuit(size=None):
     start = size["startup"]
     bias.devices += [
         Mim("C1", "su", "VDD", start["c1_side"], start["c1_side"]),
-        Mos("M16", "nmos", "su", "g", "rel", "VSS", start["m16_w"], start["m16_l"], start["m16_units"]),
         Mos("M17", "nmos", "rel", "x", "VSS", "VSS", start["m17_w"], start["m17_l"], start["m17_units"]),
     ]
+    bias.devices += stack("M16", "nmos", "su", "g", "rel", "VSS", start["m16_w"], start["m16_l"],
+                          start["m16_units"])
     bias.devices += stack("M1", "nmos", "pc", "su", "VSS", "VSS", start["m1_w"], start["m1_l"],
                           start["m1_units"])
     return bias

@@ -1,6 +1,6 @@
 """Our own ngspice runs of the bias cell's benches, outside signoff: second methods, tests and the sizing study."""
 
-import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -41,7 +41,10 @@ def spiceinit(folder):
 def run_deck(folder, body, size=None, **conditions):
     """Writes title, header, cells and body into folder/run.sp, runs ngspice there and returns the log."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    # a run never reads the tables of an earlier one
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
     spiceinit(folder)
     title, _, rest = body.partition("\n")
     deck = title + "\n" + header(**conditions) + cells(size) + rest
@@ -59,16 +62,9 @@ def run_bench(folder, bench, size=None, **conditions):
     """One bench deck of benches/ and its post step, as signoff would run them."""
     body = (ROOT / "benches" / f"{bench}.sp").read_text()
     run_deck(folder, body, size, **conditions)
-    seed = conditions.get("seed")
-    environment = dict(os.environ, SIGNOFF_TEMP=str(conditions.get("temp", 27)),
-                       SIGNOFF_SEED="" if seed is None else str(seed))
-    old = os.environ.copy()
-    os.environ.update(environment)
-    try:
-        return measure.run(bench, folder)
-    finally:
-        os.environ.clear()
-        os.environ.update(old)
+    mr = (size or nabias.sizing())["mr"]
+    return measure.run(bench, folder, mr=mr, temperature=conditions.get("temp", 27),
+                       seed=conditions.get("seed") or "")
 
 
 SETTLED = """nabias settled: a supply ramp of 1 ms, then held until the output current no longer moves

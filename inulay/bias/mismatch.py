@@ -1,0 +1,207 @@
+"""Mismatch of the output current over fixed seeds, against the matched gate area and the cell's size."""
+
+import argparse
+import copy
+import math
+import multiprocessing
+import shutil
+import sys
+from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
+from pathlib import Path
+
+from inulay.bias import cells, nabias, sim
+from inulay.devices import Library, new_layout
+
+WORKERS = 3
+LIMIT = 0.05
+SIDE_LIMIT_UM = 150.0
+
+
+def spread(values):
+    """Mean, sample standard deviation and their ratio."""
+    values = [float(value) for value in values]
+    if len(values) < 2:
+        raise ValueError("a spread needs two or more values")
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("a spread needs finite values")
+    mean = math.fsum(values) / len(values)
+    if mean == 0:
+        raise ValueError("sigma/mean is undefined for a mean of zero")
+    sigma = math.sqrt(math.fsum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mean, sigma, sigma / abs(mean)
+
+
+def _seed_list(seeds):
+    seeds = list(range(1, seeds + 1)) if isinstance(seeds, int) else [int(seed) for seed in seeds]
+    if len(set(seeds)) != len(seeds):
+        raise ValueError("every seed must be given once, since each has its own run folder")
+    return seeds
+
+
+def _run_seed(folder, size, seed=None):
+    # A folder left from an earlier run could hand its table to a run that wrote none.
+    shutil.rmtree(folder, ignore_errors=True)
+    return sim.run_bench(folder, "dc", size, process="tt", temp=27, seed=seed)["iref_na"]
+
+
+def sigma_over_mean(size, seeds, folder, workers=WORKERS):
+    """The dc bench at tt and 27 C for each seed (1..seeds, or the seeds given), in folder/seed_N."""
+    seeds = _seed_list(seeds)
+    folder = Path(folder)
+    values = {}
+
+    # run_bench swaps os.environ for its post step, so parallel runs need processes of their own,
+    # not threads. Forked workers also keep whatever the caller patched into the modules.
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
+        futures = {pool.submit(_run_seed, folder / f"seed_{seed}", size, seed): seed for seed in seeds}
+        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+        for future in done:
+            if future.exception() is not None:
+                pool.shutdown(cancel_futures=True)
+                raise RuntimeError(f"seed {futures[future]} failed: {future.exception()}") from future.exception()
+        for future, seed in futures.items():
+            values[seed] = float(future.result())
+
+    mean, sigma, ratio = spread(values.values())
+    return {"mean": mean, "sigma": sigma, "sigma_over_mean": ratio, "values": dict(sorted(values.items()))}
+
+
+def matched_area_um2(size):
+    """Gate area of the core (M2 to M5) and mirror (M6 to M13) arrays, units x W x L."""
+    core, mirror = nabias.subcells(size)
+    return math.fsum(device.units * device.w * device.l for circuit in (core, mirror) for device in circuit.devices)
+
+
+def _um(pair_nm):
+    return pair_nm[0] / 1000, pair_nm[1] / 1000
+
+
+def _floorplan(subcells, stack_units, stack_pitch, startup):
+    """Width and height of the smallest max(width, height) over a few arrangements: the two
+    sub-cells side by side or one above the other, the stack's units in rows below them or in
+    columns beside them, and the start-up in a row at the bottom."""
+    (first_w, first_h), (second_w, second_h) = subcells.values()
+    groups = [(first_w + second_w, max(first_h, second_h)), (max(first_w, second_w), first_h + second_h)]
+    best = None
+    for group_w, group_h in groups:
+        for columns in range(1, stack_units + 1):
+            stack_w = columns * stack_pitch[0]
+            stack_h = -(-stack_units // columns) * stack_pitch[1]
+            below = (max(group_w, stack_w, startup[0]), group_h + stack_h + startup[1])
+            beside = (max(group_w + stack_w, startup[0]), max(group_h, stack_h) + startup[1])
+            for width, height in (below, beside):
+                candidate = (max(width, height), width * height, width, height)
+                if best is None or candidate < best:
+                    best = candidate
+    return best[2], best[3]
+
+
+def layout_size_um(size):
+    """Bounding boxes of the two matched sub-cells as built, and an estimate of the whole cell.
+
+    The stacks and start-up are not drawn yet. Each of their units is counted at the placement
+    pitch that inulay.devices gives it (Library.mos(...).pitch), C1 at its plate side. Rings around
+    the stacks, the cap's via stack and the wiring between blocks are left out, so the summed area
+    is a lower bound and the floorplan an optimistic one."""
+    core, mirror = nabias.subcells(size)
+    sizes = {}
+    for circuit, drawn in ((core, cells.ncore_layout), (mirror, cells.pmirror_layout)):
+        array = drawn(circuit)
+        box = array.build(circuit.ports).dbbox()
+        sizes[circuit.name] = (box.width(), box.height())
+
+    library = Library(new_layout())
+    stack = size["stack"]
+    stack_pitch = _um(library.mos("nmos", stack["w"], stack["unit_l"]).pitch)
+    stack_units = stack["m14_units"] + stack["m15_units"]
+
+    start = size["startup"]
+    startup_units = [(_um(library.mos("nmos", start[f"{name}_w"], start[f"{name}_l"]).pitch), start[f"{name}_units"])
+                     for name in ("m1", "m16", "m17")]
+    startup = (start["c1_side"] + sum(pitch[0] * units for pitch, units in startup_units),
+               max([start["c1_side"]] + [pitch[1] for pitch, _ in startup_units]))
+
+    width, height = _floorplan(sizes, stack_units, stack_pitch, startup)
+    area = (sum(w * h for w, h in sizes.values()) + stack_units * stack_pitch[0] * stack_pitch[1]
+            + startup[0] * startup[1])
+    return {
+        **sizes,
+        "stack_unit_pitch": stack_pitch,
+        "stack_units": stack_units,
+        "stack_area_um2": stack_units * stack_pitch[0] * stack_pitch[1],
+        "startup_estimate": startup,
+        "cell_estimate": (width, height),
+        "area_estimate_um2": area,
+    }
+
+
+def _unit(text):
+    try:
+        w, l = (float(part) for part in text.split("/"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not W/L in um") from None
+    return w, l
+
+
+def resized(size, core=None, mirror=None, m14_units=None):
+    """A copy of size with other core or mirror unit sizes or another M14 count."""
+    size = copy.deepcopy(size)
+    for key, unit in (("core", core), ("mirror", mirror)):
+        if unit is not None:
+            size[key]["w"], size[key]["l"] = unit
+    if m14_units is not None:
+        size["stack"]["m14_units"] = m14_units
+    return size
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="sigma/mean of Iref over fixed seeds at tt, 27 C")
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--seeds", type=int, default=30)
+    parser.add_argument("--first", type=int, default=1, help="first seed (default 1)")
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--core", type=_unit, help="core unit W/L in um, in place of the sizing's")
+    parser.add_argument("--mirror", type=_unit, help="mirror unit W/L in um, in place of the sizing's")
+    parser.add_argument("--m14", type=int, help="M14 unit count, in place of the sizing's")
+    arguments = parser.parse_args(argv)
+
+    size = resized(nabias.sizing(), arguments.core, arguments.mirror, arguments.m14)
+    seeds = range(arguments.first, arguments.first + arguments.seeds)
+    result = sigma_over_mean(size, seeds, arguments.folder, arguments.workers)
+    nominal = _run_seed(arguments.folder / "nominal", size)
+    area = matched_area_um2(size)
+    layout = layout_size_um(size)
+
+    print(f"{'seed':>6} {'iref_na':>9}")
+    for seed, value in result["values"].items():
+        print(f"{seed:>6} {value:9.4f}")
+    print()
+    rows = [
+        ("core unit", f"{size['core']['w']:g}/{size['core']['l']:g} um, {size['core']['units']} per branch"),
+        ("mirror unit", f"{size['mirror']['w']:g}/{size['mirror']['l']:g} um, {size['mirror']['units']} per branch"),
+        ("M14 units", f"{size['stack']['m14_units']}"),
+        ("seeds", f"{seeds.start} to {seeds.stop - 1}"),
+        ("Iref nominal", f"{nominal:.4f} nA (no mismatch)"),
+        ("Iref mean", f"{result['mean']:.4f} nA"),
+        ("sigma", f"{result['sigma']:.4f} nA"),
+        ("sigma/mean", f"{result['sigma_over_mean']:.4f} (limit {LIMIT})"),
+        ("matched gate", f"{area:.0f} um2"),
+    ]
+    for name in ("nabias_ncore", "nabias_pmirror"):
+        rows.append((name, "{:.1f} x {:.1f} um".format(*layout[name])))
+    pitch = layout["stack_unit_pitch"]
+    rows += [
+        ("stacks (estimate)", f"{layout['stack_units']} units at {pitch[0]:g} x {pitch[1]:g} um, "
+                              f"{layout['stack_area_um2']:.0f} um2"),
+        ("start-up (estimate)", "{:.1f} x {:.1f} um".format(*layout["startup_estimate"])),
+        ("cell (estimate)", "{:.1f} x {:.1f} um, {:.0f} um2 against {:g} x {:g} um".format(
+            *layout["cell_estimate"], layout["area_estimate_um2"], SIDE_LIMIT_UM, SIDE_LIMIT_UM)),
+    ]
+    for name, value in rows:
+        print(f"{name:<20} {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,57 @@
+import tomllib
+
+import pytest
+
+from inulay.bias import nabias, size
+
+
+class FakeStudy(size.Study):
+    """Answers bench runs from a formula in place of ngspice."""
+
+    def __init__(self, tmp_path, answer):
+        super().__init__(tmp_path, 1)
+        self.answer = answer
+
+    def map(self, jobs):
+        return [self.answer(bench, trial, conditions) for _, bench, trial, conditions in jobs]
+
+
+def test_changes_leave_the_committed_sizing_alone():
+    committed = nabias.sizing()
+    changed = size.with_changes(committed, **{"stack.m14_units": 10})
+    assert changed["stack"]["m14_units"] == 10
+    assert committed["stack"]["m14_units"] == nabias.sizing()["stack"]["m14_units"]
+
+
+def test_written_sizing_reads_back(tmp_path):
+    committed = nabias.sizing()
+    path = tmp_path / "sizing.toml"
+    size.write_sizing(committed, path, "test")
+    with open(path, "rb") as handle:
+        assert tomllib.load(handle) == committed
+    assert path.read_text().startswith("# Sizing of the bias cell")
+
+
+@pytest.mark.parametrize("target_units", [37, 38, 64])
+def test_m14_bisection_finds_the_nearest_count(tmp_path, target_units):
+    def answer(bench, trial, conditions):
+        return {"iref_na": size.TARGET_NA * target_units / trial["stack"]["m14_units"]}
+
+    study = FakeStudy(tmp_path, answer)
+    assert size.m14_for_target(study, nabias.sizing(), 20, 80) == target_units
+
+
+def test_startup_without_value_counts_as_a_miss(tmp_path):
+    def answer(bench, trial, conditions):
+        return {"settle_fast_ms": 1.0} if conditions["process"] != "ss" else {"error": "no value"}
+
+    study = FakeStudy(tmp_path, answer)
+    assert size.startup_worst(study, nabias.sizing(), "t") == size.NO_VALUE_MS
+
+
+def test_startup_worst_takes_the_largest_in_both_orders(tmp_path):
+    for first, second in ((2.0, 2.5), (2.5, 2.0)):
+        def answer(bench, trial, conditions, first=first, second=second):
+            return {"settle_fast_ms": first, "settle_slow_ms": second}
+
+        assert size.startup_worst(FakeStudy(tmp_path, answer), nabias.sizing(), "t") == 2.5
