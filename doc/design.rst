@@ -10,7 +10,7 @@ diode-connected stack M15, which carries mr times the loop current in a third
 branch. A fourth branch sources the output current. Every device is a
 thick-oxide sg13_hv_nmos or sg13_hv_pmos with W and L of at least 3 um.
 
-This page covers the schematic, its first sizing and the benches that judge
+This page covers the schematic, its sizing and the benches that judge
 it. The layout of the two matched sub-cells is described at the end; the whole
 cell is not drawn yet.
 
@@ -53,8 +53,8 @@ The netlist is written by ``inulay/bias/nabias.py`` from the sizing in
      - equal NMOS cascodes, so M2 and M3 see the same drain voltage
      - nabias_ncore, 2 units each
    * - M6, M8, M10, M12
-     - PMOS mirrors of branches 1:1:mr:1 (mr = 4), gate line pg
-     - nabias_pmirror, 2, 2, 8 and 2 units of 3/6 um
+     - PMOS mirrors of branches 1:1:mr:1 (mr = 5), gate line pg
+     - nabias_pmirror, 2, 2, 10 and 2 units of 3/6 um
    * - M7, M9, M11, M13
      - PMOS cascodes, gate line pc
      - nabias_pmirror, in their own rows
@@ -66,14 +66,18 @@ The netlist is written by ``inulay/bias/nabias.py`` from the sizing in
      - 64 units of 3/10 um in series, gate g
    * - M15
      - diode stack that sets g
-     - 125 units of 3/10 um in series
-   * - C1, M1
-     - start-up kick: C1 (cap_cmim, 30 x 30 um) from su to VDD, M1 pulls pc
-       down while su is high
-     - 3/3 um
+     - 100 units of 3/10 um in series
+   * - C2
+     - coupling from g to x that offsets M14's gate-to-channel charge
+     - cap_cmim, 15.7 x 15.7 um
+   * - C1, M1, M20
+     - start-up kick: C1 (cap_cmim, 42.2 x 42.2 um) from su to VDD feeds the
+       diode M20, and M1 mirrors that current out of pc
+     - M1 3/3 um, M20 3 units of 3/3 um in series
    * - M16, M17
      - release of the start-up, in series from su to VSS
-     - M16 3/3 um with gate g, M17 two units of 3/3 um with gate x
+     - M16 5 units of 3/10 um in series with gate g, M17 three units of
+       3/3 um with gate x
 
 The stacks keep every unit within the models' fitted length of 10 um, and the
 schematic lists each unit, so LVS can compare the stacks unit by unit. The
@@ -83,8 +87,10 @@ sizing is done on the stacks.
 Start-up
 ~~~~~~~~
 
-During the supply ramp C1 lifts su and M1 pulls the cascode gate line pc
-down. That takes pg down through M9 and turns every branch on. Pulling pg
+During the supply ramp C1 drives a current into su and M1 pulls the cascode
+gate line pc down. M20, a diode on su, turns the kick into a current that M1
+mirrors about three times, so a fast ramp can't pull pc to the rail and
+overshoot the loop far. That takes pg down through M9 and turns every branch on. Pulling pg
 alone does not start the cell, because pc follows VDD through the gate
 capacitance of the cascodes and keeps them off (seen in our first start-up
 transient). The start-up is released only when both M16 and M17 conduct: M16
@@ -93,17 +99,292 @@ carries the gates of both stacks and charges slowly, so the kick is held
 until the loop current is established. After a brown-out, g may still be charged while the
 loop is off. Node x then falls with the loop current, M17 turns off and the
 next rise of the supply kicks the cell again. There is no DC re-arm yet, so a
-supply that returns very slowly could still leave the cell off.
+supply that returns very slowly could still leave the cell off, and so can a
+loop that collapses after its kick (see Sizing).
 
-First sizing
-------------
+Sizing
+------
 
-The feasibility sweep's mr = 4 row sets the slope by mr x L15. We took the
-upper end of its range, mr x L15 = 5,000 um (M15 of 125 units of 10 um), and
-tuned M14 to 64 units for about 3.5 nA at tt. An earlier trial with M15 of
-100 units (4,000 um) gave 13.17 pA/K, just outside the window. The sizing
-study (``make size``) is not built yet and will refine every entry of
-``sizing.toml``.
+The sizing is held in ``inulay/bias/sizing.toml``. It was written by
+``make size`` (``python3 -m inulay.bias.size --runs /tmp/size2 --workers 8
+--write``), which runs outside CI. ``make`` and CI only read the file.
+
+Derivation and device fits
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``inulay/bias/derive.py`` solves the loop in sympy. M2 and M3 run in weak
+inversion with their bulk at VSS, and M3's source sits at s, so the voltage
+across M14 is V_R = n_eff UT ln 2 with n_eff near 1 rather than the slope
+factor n. M14 is a triode conductance set by g, and g is the gate voltage that
+carries mr x Iref in M15. Both stacks follow the law of a stack of units
+rather than that of one long device. ``inulay/bias/fits.py`` fits the
+parameters from ngspice sweeps of single sg13_hv_nmos units at the unit sizes.
+The triode conductance is fitted on gate voltages of 0.85 to 1.0 V, around
+node g.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - -20 C
+     - 27 C
+     - 85 C
+   * - n (3/6 um unit)
+     - 1.349
+     - 1.377
+     - 1.426
+   * - n_eff of the pair
+     - 1.018
+     - 1.014
+     - 1.011
+   * - k' of the triode stack unit (uA/V2)
+     - 164.7
+     - 138.1
+     - 109.1
+   * - VT of the triode stack unit (V)
+     - 0.670
+     - 0.627
+     - 0.566
+
+From ``python3 -m inulay.bias.derive /tmp/derive``, at the committed mr and
+M15. The formula gives 64 units of M14 for 3.5 nA. At the committed M14
+it predicts 3.443 nA and 12.04 pA/K where the benches give 3.455 nA and
+12.57 pA/K. The law of one long device would predict 3.660 nA,
+so the stacks carry about 6% less current (R14).
+
+The coupled budget
+~~~~~~~~~~~~~~~~~~
+
+Slope, line regulation and supply current follow from the product mr x L15.
+Stage 1 of ``make size`` tunes M14 for 3.5 nA at each point (``/tmp/size2``,
+and for the mr = 4 rows an earlier run of the same stage):
+
+.. list-table:: Slope and line regulation against mr x L15, mr = 4
+   :header-rows: 1
+
+   * - M15 units (mr x L15)
+     - M14 units
+     - Iref at tt (nA)
+     - Slope (pA/K)
+     - Worst line (%)
+     - Supply (nA)
+   * - 100 (4,000 um)
+     - 56
+     - 3.417
+     - 13.17
+     - 1.011
+     - 30.48
+   * - 125 (5,000 um)
+     - 64
+     - 3.455
+     - 12.57
+     - 0.983
+     - 30.48
+   * - 150 (6,000 um)
+     - 71
+     - 3.521
+     - 12.11
+     - 0.951
+     - 30.76
+
+4,000 um misses both the slope and the line row. Longer stacks help both but
+load node g, as the next tables show.
+
+.. list-table:: Supply current and start-up against mr, mr x L15 about 5,000 um
+   :header-rows: 1
+
+   * - mr
+     - M15, M14 units
+     - Iref at tt (nA)
+     - Slope (pA/K)
+     - Supply at ff, 85 C, 3.63 V (nA)
+     - Worst settling, six conditions (ms)
+   * - 4
+     - 125, 64
+     - 3.455
+     - 12.57
+     - 30.48
+     - 3.94
+   * - 5
+     - 100, 64
+     - 3.455
+     - 12.57
+     - 34.83
+     - 3.29
+   * - 6
+     - 83, 64
+     - 3.432
+     - 12.52
+     - 38.96
+     - 3.37
+
+The supply current is (3 + mr) times the output current, so mr = 6 keeps
+only 2.6% of margin on the 40 nA row. The study takes mr = 5, which starts
+fastest and keeps 13% of margin.
+
+Start-up and node g
+~~~~~~~~~~~~~~~~~~~
+
+After the kick the loop settles with one slow pole at node g, which carries
+the gates of both stacks. ``inulay/bias/pole.py`` measures it as the
+admittance that the running loop presents to a small AC current into g. Its
+test holds the time constant against the step response of the same cell
+(1.106 ms against 1.118 ms at the first sizing). The gate capacitance of the
+stacks alone comes from one 3/10 um unit (3.13 fF/um2 in saturation and
+4.11 fF/um2 in triode, ``python3 -m inulay.bias.pole /tmp/pole_unit --unit``).
+
+.. list-table:: Node g at tt, 27 C (``python3 -m inulay.bias.pole /tmp/pole_points --point ...``)
+   :header-rows: 1
+
+   * - mr, M15, M14 units
+     - Stack gates (pF)
+     - Seen by the loop (pF)
+     - Conductance (nS)
+     - Time constant (ms)
+   * - 4, 100, 56
+     - 16.25
+     - 28.10
+     - 30.96
+     - 0.908
+   * - 4, 125, 64
+     - 19.57
+     - 32.58
+     - 29.15
+     - 1.118
+   * - 4, 150, 71
+     - 22.77
+     - 36.75
+     - 27.90
+     - 1.317
+   * - 5, 100, 64
+     - 17.23
+     - 35.54
+     - 36.44
+     - 0.975
+   * - 6, 83, 64
+     - 15.64
+     - 39.13
+     - 43.59
+     - 0.898
+   * - 6, 83, 64 with C2 of 35 um
+     - 15.64
+     - 27.12
+     - 43.59
+     - 0.622
+   * - 6, 83, 64 with C2 of 45 um
+     - 15.64
+     - 19.29
+     - 43.59
+     - 0.443
+
+The loop sees far more capacitance than the gates. M14's gate-to-channel
+charge moves s with every change of g, M3 passes that to the mirrors, and the
+mr branch returns it to g, so the excess grows with mr and cancels most of
+the gain of a larger mr. To settle to 5% within 3 ms after a 1 ms ramp, the
+loop must start within about 2 ms of its final current at a time constant
+near 1 ms, so the start-up has to land the loop close to its final current.
+The C1 kick does not. After a 10 us ramp it overshoots (up to 9.9 nA at sf,
+-20 C, 3.63 V), and after a 1 ms ramp it leaves the loop at about 65% of its
+final current at the end of the ramp (ss, 85 C, 2.97 V).
+
+C2, a cap_cmim from g to x, cancels most of that excess, because it moves
+M3's gate with its source. The slow ramps then settle in 1.0 to 2.7 ms, but
+after a fast ramp the overshoot of g falls quickly, C2 pulls x down with it
+and the loop falls back to zero current. Nothing re-arms the start-up at DC,
+so the cell stays off (seen at five of the six conditions for every C2 of 20
+um side or more in the search). Limiting the kick with a diode M20 beside M1
+keeps the loop alive after fast ramps but leaves the slow kick too weak.
+
+Start-up attempts
+~~~~~~~~~~~~~~~~~
+
+Every attempt below was judged on the six conditions that were worst in the
+signed-off grid: sf -20 C 3.63 V, ss 85 C 2.97 V, tt 27 C 3.3 V, ff -20 C
+2.97 V, fs 85 C 2.97 V and ss -20 C 2.97 V, each after both ramps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst settling (ms)
+   * - mr = 4, first sizing (C1 30 um, M1 3/3, M16 3/3, M17 2 x 3/3)
+     - 3.94
+   * - weaker M1 (3/10, 3 x 10 um stack, 6/10)
+     - 3.95 to 3.97
+   * - later release (M16 of 3 or 6 units of 10 um, M17 of 4 or 8 units)
+     - 3.8, or no start
+   * - C1 of 7, 20, 40 and 45 um
+     - no start after the slow ramp at 7 and 20 um, above 3.9 ms at 40 and 45 um
+   * - capacitive divider on su (30 and 45 um)
+     - 4.03, or no start
+   * - PMOS pull-up on su with gate pg
+     - never released
+   * - mr = 5 and mr = 6 at 5,000 um (stage 1)
+     - 3.29 and 3.37
+   * - C2 from g to x, mr = 6, C1 30 um (35, 45 and 52 um)
+     - no start after every fast ramp
+   * - search over C1, C2, M16, M17, M1 and a diode M20 on su, mr = 6
+       (36 trials of two searches)
+     - 3.68 best, most trials with no start
+   * - ``make size`` (``/tmp/size2``): mr = 5, then 90 trials of the search
+       over C1, C2, M16, M17 and M20 (seed 11, four generations)
+     - 3.17 (C1 42.2 um, C2 15.7 um, M16 5 x 3/10 um, M17 3 x 3/3 um, M20
+       3 x 3/3 um), committed
+
+On all 45 conditions the committed point settles within 3 ms at 41 after the
+fast ramp and 41 after the slow ramp (see Results). The misses are at -20 C,
+where the loop is slowest. At ss, -20 C, 3.3 and 3.63 V the overshoot decays
+with a time constant of about 1.3 ms and is still 2% above the .op at 6 ms,
+so the bench gives no value (the current is within 5% from about 3.4 ms).
+The rows stay open. They are not out of reach: a start-up whose kick is released by the loop current alone
+and re-armed at DC would remove the ramp dependence, and with it C2 could
+halve the time constant. Such a start-up needs a weak current that exists
+without the loop, which at these levels leaks a few pA at -20 C and up to
+nA at 85 C, and is not built yet.
+
+Mismatch and area
+~~~~~~~~~~~~~~~~~
+
+``python3 -m inulay.bias.mismatch`` runs the dc bench with the kit's
+mismatch models at fixed seeds (30 in the study, 200 outside CI). The output
+current moves by about 11% per mV of offset on the core pair, so sigma/mean
+falls with the square root of the matched gate area.
+
+.. list-table:: Sigma/mean of Iref at tt, 27 C, mr = 4
+   :header-rows: 1
+
+   * - Core units, mirror units (W/L um)
+     - Seeds
+     - Sigma/mean
+   * - 3/6, 3/6
+     - 30
+     - 0.238
+   * - 6/12, 6/12
+     - 30
+     - 0.120
+   * - 20/10, 20/10
+     - 30
+     - 0.0718
+   * - 50/10, 50/10
+     - 30
+     - 0.0455
+   * - 80/10, 40/10
+     - 30
+     - 0.042
+   * - 80/10, 40/10
+     - 200 (seeds 1001 to 1200)
+     - 0.0350
+
+The 5% row needs core units of about 50/10 um. Arrays of that size make the
+cell about 215 to 226 um wide and 222 um tall in the floorplan estimate of
+``inulay.bias.mismatch.layout_size_um``, beyond the 150 um width and height
+rows. The larger units also slow the loop. With core units of 20/10 um and
+mirror units of 10/10 um at mr = 5, no condition of the six settled within the
+6 ms of the startup bench. The committed sizing keeps 3/6 um units, and
+the mismatch row is given up until the start-up allows larger units. With
+these units the estimate is 128 x 112 um (a lower bound, without the rings
+around the stacks and the wiring between blocks), so the width and height
+rows stay in reach for the layout.
 
 Benches
 -------
@@ -198,7 +479,8 @@ Results on the schematic
 ------------------------
 
 From ``signoff run signoff/nabias.toml`` on the committed sizing. The cell has
-no layout yet, so every row is measured on the schematic only.
+no layout yet, so every row is measured on the schematic only. Margins are
+taken against the nearer limit.
 
 .. list-table::
    :header-rows: 1
@@ -207,61 +489,62 @@ no layout yet, so every row is measured on the schematic only.
      - Limit
      - Worst
      - Where
-     - Status
+     - Margin or status
    * - iref_nominal
      - 3.15 to 3.85 nA
      - 3.455 nA
      - tt
-     - met
+     - 0.30 nA (8.7%)
    * - ptat_slope
      - 7 to 13 pA/K
      - 12.57 pA/K
      - tt
-     - met
+     - 0.43 pA/K (3.3%)
    * - line_reg
      - at most 1%
-     - 0.982%
+     - 0.983%
      - ff, 85 C
-     - met
+     - 0.017 points (1.7%)
    * - supply_current
      - at most 40 nA
-     - 30.48 nA
+     - 34.83 nA
      - ff, 85 C, 3.63 V
-     - met
+     - 5.2 nA (13%)
    * - startup_fast
      - at most 3 ms
-     - 3.559 ms
-     - sf, -20 C, 3.63 V
-     - missed at 22 of 45
+     - 3.04 ms, and no value at two conditions
+     - sf, -20 C, 3.63 V; ss, -20 C, 3.3 and 3.63 V
+     - missed at 3 of 45
    * - startup_slow
      - at most 3 ms
-     - 3.938 ms
-     - ss, 85 C, 2.97 V
-     - missed at 12 of 45
+     - 3.17 ms, and no value at two conditions
+     - sf, -20 C, 3.63 V; ss, -20 C, 3.3 and 3.63 V
+     - missed at 4 of 45
    * - startup_slow_brownout (ours)
      - at most 3 ms
-     - 3.886 ms
-     - ss, 85 C
-     - missed at 9 of 15
+     - 2.60 ms, and no value at two conditions
+     - fs, 85 C; ss and sf, -20 C
+     - missed at 2 of 15
    * - noise
      - at most 1%
-     - 0.215%
+     - 0.221%
      - tt
-     - met
+     - 0.78 points
    * - mismatch (stretch)
      - at most 0.05
      - 0.238
      - tt, 30 samples
-     - missed
+     - given up (see Sizing)
    * - iref_range (stretch)
      - 2 to 5 nA
-     - 2.617 to 4.329 nA
-     - ss and ff
+     - 2.616 nA at the low end
+     - ss, -20 C
      - met
 
-``signoff sim signoff/nabias.toml compliance --schematic`` gives an output
-range of 0 to 3.19 V at every corner. The start-up rows, the slope margin of
-0.43 pA/K and the line row at ff, 85 C are the open work of the sizing study.
+At sf, -20 C the brown-out transient stops with a timestep too small at
+0.49 ms (node xpm.a6, during the first ramp), so that condition has no value
+either. The start-up rows and that run are the open work on the schematic.
+The 45-condition run took 265 s of the spec check on 8 cores.
 
 Matched sub-cells
 -----------------
@@ -272,7 +555,7 @@ SG13_dev PCell instance with our own poly head and Metal1 pads, placed on a
 0.5 um router grid. The core pair sits in two rows ``B A B`` that are each
 other's mirror image, with a dummy at each row end, so M2 and M3 share their
 centroid; the cascodes follow in a row ``A B B A``. The PMOS bank holds two
-point-symmetric rows of 7 mirror units and two of 7 cascode units. One
+point-symmetric rows of 8 mirror units and two of 8 cascode units. One
 ThickGateOx region covers each array. The NMOS array is closed by a p+ ring to
 VSS and the PMOS array by an n-well with an n+ ring to VDD. The router wires
 every net on Metal2 and Metal3 and puts the ports on Metal3 above the ring.
@@ -287,5 +570,5 @@ every net on Metal2 and Metal3 and puts the ports on Metal3 above the ring.
      - 48.4 x 17.3
      - NC, X, PC, S, VSS
    * - nabias_pmirror
-     - 71.7 x 22.0
+     - 79.2 x 22.0
      - PG, PC, NC, G, OUT, VDD

@@ -28,10 +28,14 @@ passes.
        engaged until the loop current is established. C1 is sized over the
        whole grid with both cap corners, which the locked corners now pair
        with the process extremes.
-     - Schematic only. M16 has gate g and is in series with M17 on the NMOS
-       gate line x. The startup rows run at all 45 conditions in
-       ``signoff run signoff/nabias.toml`` and still miss 3 ms (3.56 and
-       3.94 ms worst), which is left to the sizing study.
+     - Schematic only. M16 (5 units of 3/10 um, gate g) is in series with
+       M17 on the NMOS gate line x. ``make size`` searches C1, C2, M16, M17
+       and M20 over six conditions with both ramps and the cap corner of each
+       process corner, and the startup rows run at all 45 conditions in
+       ``signoff run signoff/nabias.toml``. They still miss 3 ms at 3 and 4 of
+       45 conditions, all at -20 C (3.04 and 3.17 ms worst, no value at ss,
+       3.3 and 3.63 V). ``tests/test_pole.py`` measures the slow pole of node
+       g that sets these times.
    * - R2. Slope set by mr x L15 and met only at the window edge
      - Sizing by L15/mr of about 200 um gives 16 to 17 pA/K at mr = 2. With
        cascodes, mr x L15 = 3,600 um gives 12.9 pA/K, only 0.1 pA/K inside the
@@ -39,7 +43,10 @@ passes.
      - serious
      - The plan states the rule as mr x L15 and treats slope margin, start-up,
        supply current, mismatch and area as one budget.
-     - Not built yet. The sizing study carries the fix.
+     - Stage 1 of ``make size`` (mr x L15 of 4,000, 5,000 and 6,000 um at
+       mr = 4, and 5,000 um at mr = 5 and 6). The committed 5,000 um at
+       mr = 5 gives 12.57 pA/K in ``signoff run signoff/nabias.toml``, 0.43
+       pA/K inside the limit, and 4,000 um misses it (13.17 pA/K).
    * - R3. False operating points of the unit stacks at -20 C
      - With M14 and M15 as stacks of about 10 um units, gmin and source
        stepping fail at -20 C, and the transient-op fallback reports success
@@ -63,7 +70,12 @@ passes.
      - serious
      - The sizing study carries unit areas and a mismatch term (5% needs about
        5,750 um2 of matched gate) and names the stretch row that is given up.
-     - Not built yet. The sizing study carries the fix.
+     - ``python3 -m inulay.bias.mismatch`` at 3/6 to 80/10 um units (30
+       seeds, and 200 seeds outside CI at 80/10 and 40/10 um, 0.035). The
+       committed 3/6 um units give 0.238 in the signoff run's mismatch row,
+       which is given up in doc/design.rst, because units large enough for 5%
+       break the start-up (no settling within 6 ms at 20/10 um) and the 150 um
+       width and height rows.
    * - R5. Guard-ring cells fail signoff LVS
      - A p+ ring drawn as a cell of its own has only a ptap1 in its schematic.
        Taps are wires, so signoff refuses the cell as holding no device.
@@ -145,20 +157,26 @@ passes.
        same total L.
      - minor
      - Sizing is done on the stacks.
-     - Not built yet. The sizing study carries the fix.
+     - ``tests/test_derive.py::test_stack_law_gives_about_six_percent_less_current``
+       (3.660 nA for one long device against 3.443 nA for the stacks at the
+       committed sizing, where the bench gives 3.455 nA).
    * - R15. Body effect missing from V_R
      - The bulk of the wide device is at VSS, so V_R is near UT ln K (17.8 mV)
        plus a body-effect term rather than n UT ln K.
      - minor
      - The sympy derivation models the body effect.
-     - Not built yet. The sizing study carries the fix.
+     - ``tests/test_derive.py::test_pair_gives_ut_ln2_not_n_ut_ln2`` (n_eff of
+       1.011 to 1.018 against a slope factor n of 1.35 to 1.43).
    * - R16. Simulation time of the sizing
      - One start-up point on the stacked sketch took 16 s plus 26 s, and one
        sizing evaluation about 51 s, too slow for an optimisation inside CI.
      - minor
      - The optimisation runs in ``make size`` outside CI and writes committed
        parameters. CI time is budgeted from a timed run.
-     - Not built yet. The sizing study carries the fix.
+     - ``make size`` runs outside CI and writes ``inulay/bias/sizing.toml``,
+       which ``make`` only reads. Its search is held to a count of
+       generations. The committed run made 597 bench runs, one ngspice thread
+       each, with 8 workers.
    * - R17. Errors in the feasibility sweep
      - The sweep read 25 C as 27 C, took the slope from its end points and
        loaded the output with 1.5 V.
@@ -182,8 +200,9 @@ passes.
        through M16 (gate g) in series with M17 (gate x), and x falls with the
        loop current, so charge on g can't hold the start-up off. Our row
        ``startup_slow_brownout`` runs ``benches/brownout.sp`` at every corner
-       and -20, 27 and 85 C. It restarts every time but misses 3 ms at 9 of 15
-       conditions (3.89 ms worst), and a DC re-arm is not built. Both are open
+       and -20, 27 and 85 C. It settles within 2.60 ms at 13 of 15 conditions.
+       At ss, -20 C the tail is too slow for a value, and at sf, -20 C ngspice
+       stops on a timestep too small. A DC re-arm is not built. Both are open
        under ``nabias:spec:startup_slow*`` and ``inulay:cell:nabias``.
    * - S2. Mirror rows judge a mirror by its own operating point
      - The hand model of each mirror is built from that mirror's own operating

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from inulay import measure
+from inulay.bias import nabias
 from inulay.measure import MeasureError
 
 
@@ -223,8 +224,9 @@ def dc_folder(tmp_path, temperatures, iout=3e-9):
              "@n.x1.xm14_2.nsg13_hv_nmos[ids]", "@n.x1.xm15_1.nsg13_hv_nmos[ids]",
              "@n.x1.xm15_2.nsg13_hv_nmos[ids]"]
     rows = [" ".join(names)]
+    mr = nabias.sizing()["mr"]
     for temperature in temperatures:
-        rows.append(f"{temperature} {iout} {-7 * iout} {iout} {iout} {4 * iout} {4 * iout}")
+        rows.append(f"{temperature} {iout} {-(3 + mr) * iout} {iout} {iout} {mr * iout} {mr * iout}")
     write(tmp_path / "dc.txt", "\n".join(rows) + "\n")
     write(tmp_path / "run.log", "Doing analysis at TEMP = 27.000000\n")
     return tmp_path

@@ -34,18 +34,18 @@ def test_repeated_seed_is_refused(tmp_path):
 # area and size
 
 def test_matched_area_of_committed_sizing():
-    # core: M2 2, M3 4, M4 2, M5 2 units; mirror: M6 to M12 2, 2, 8, 2 units and as many cascodes
-    hand = (2 + 4 + 2 + 2) * 3 * 6 + 2 * (2 + 2 + 8 + 2) * 3 * 6
+    # core: M2 2, M3 4, M4 2, M5 2 units; mirror: M6 to M12 2, 2, 10, 2 units and as many cascodes
+    hand = (2 + 4 + 2 + 2) * 3 * 6 + 2 * (2 + 2 + 10 + 2) * 3 * 6
     assert mismatch.matched_area_um2(nabias.sizing()) == pytest.approx(hand)
-    assert hand == 684
+    assert hand == 756
 
 
 def test_layout_size_of_built_cells(kit):
     sizes = mismatch.layout_size_um(nabias.sizing())
     assert sizes["nabias_ncore"] == pytest.approx((48.4, 17.3), abs=0.1)
-    assert sizes["nabias_pmirror"] == pytest.approx((71.7, 22.0), abs=0.1)
+    assert sizes["nabias_pmirror"] == pytest.approx((79.2, 22.0), abs=0.1)
     assert sizes["stack_unit_pitch"] == pytest.approx((11.5, 4.0))
-    assert sizes["stack_area_um2"] == pytest.approx(189 * 11.5 * 4.0)
+    assert sizes["stack_area_um2"] == pytest.approx(164 * 11.5 * 4.0)
     width, height = sizes["cell_estimate"]
     assert width * height >= sizes["area_estimate_um2"]
 

@@ -55,3 +55,23 @@ def test_startup_worst_takes_the_largest_in_both_orders(tmp_path):
             return {"settle_fast_ms": first, "settle_slow_ms": second}
 
         assert size.startup_worst(FakeStudy(tmp_path, answer), nabias.sizing(), "t") == 2.5
+
+
+@pytest.mark.parametrize("side, expected", [(14.9, None), (15.0, {"c2_side": 15.0})])
+def test_c2_under_15_um_is_left_out(side, expected):
+    trial = size.startup_trial(nabias.sizing(), [30.0, side, 1, 2, 1, 1])
+    assert trial.get("coupling") == expected
+    assert trial["startup"]["m16_l"] == 3.0
+
+
+def test_search_returns_its_least_worst_trial(tmp_path):
+    def answer(bench, trial, conditions):
+        return {"settle_fast_ms": 1.0 + abs(trial["startup"]["c1_side"] - 33.0) / 10,
+                "settle_slow_ms": 1.0 + trial["startup"]["m17_units"] / 100}
+
+    study = FakeStudy(tmp_path, answer)
+    best, worst = size.refine_startup(study, nabias.sizing(), generations=2, seed=3)
+    least = min(study.records, key=lambda record: record["worst_ms"])
+    assert worst == least["worst_ms"]
+    assert best["startup"] == least["startup"]
+    assert len(study.records) == 3 * len(size.STARTUP_BOUNDS) * 3

@@ -158,8 +158,11 @@ def simulated(folder, size):
         return float(dc.result()["iref_na"]) * 1e-9, float(tempco.result()["slope_pa_per_k"]) * 1e-12
 
 
-def compare(folder, values, mr=4, m15_units=125, target_na=3.5, m14_units=None):
-    """The formulas and the benches at one sizing, by default the first sizing from the formula."""
+def compare(folder, values, mr=None, m15_units=None, target_na=3.5, m14_units=None):
+    """The formulas and the benches at one sizing, by default the committed mr and M15 with M14 from the formula."""
+    committed = nabias.sizing()
+    mr = committed["mr"] if mr is None else mr
+    m15_units = committed["stack"]["m15_units"] if m15_units is None else m15_units
     if m14_units is None:
         m14_units = first_sizing(mr, m15_units, target_na=target_na, values=values)["m14_units"]
     unit_l = fits.units()["stack"][1]

@@ -101,7 +101,7 @@ def layout_size_um(size):
     """Bounding boxes of the two matched sub-cells as built, and an estimate of the whole cell.
 
     The stacks and start-up are not drawn yet. Each of their units is counted at the placement
-    pitch that inulay.devices gives it (Library.mos(...).pitch), C1 at its plate side. Rings around
+    pitch that inulay.devices gives it (Library.mos(...).pitch), C1 and C2 at their plate sides. Rings around
     the stacks, the cap's via stack and the wiring between blocks are left out, so the summed area
     is a lower bound and the floorplan an optimistic one."""
     core, mirror = nabias.subcells(size)
@@ -119,8 +119,11 @@ def layout_size_um(size):
     start = size["startup"]
     startup_units = [(_um(library.mos("nmos", start[f"{name}_w"], start[f"{name}_l"]).pitch), start[f"{name}_units"])
                      for name in ("m1", "m16", "m17")]
-    startup = (start["c1_side"] + sum(pitch[0] * units for pitch, units in startup_units),
-               max([start["c1_side"]] + [pitch[1] for pitch, _ in startup_units]))
+    if start.get("m20_units"):
+        startup_units.append((_um(library.mos("nmos", start["m1_w"], start["m1_l"]).pitch), start["m20_units"]))
+    plates = [start["c1_side"]] + ([size["coupling"]["c2_side"]] if "coupling" in size else [])
+    startup = (sum(plates) + sum(pitch[0] * units for pitch, units in startup_units),
+               max(plates + [pitch[1] for pitch, _ in startup_units]))
 
     width, height = _floorplan(sizes, stack_units, stack_pitch, startup)
     area = (sum(w * h for w, h in sizes.values()) + stack_units * stack_pitch[0] * stack_pitch[1]

@@ -38,6 +38,14 @@ def circuit(size=None):
     bias.devices += stack("M15", "nmos", "g", "g", "VSS", "VSS", stack_size["w"], stack_size["unit_l"],
                           stack_size["m15_units"])
 
+    # M14's gate-to-channel capacitance couples every change of g into s, which the loop returns to g
+    # through the mr branch, so g's slow pole sees that capacitance about mr times. C2 couples the same
+    # change into x, the gate line of M3, so that M3's gate and source move together. Its bottom plate
+    # (minus) sits on g, whose own capacitance makes the plate's parasitic negligible.
+    if "coupling" in size:
+        side = size["coupling"]["c2_side"]
+        bias.devices.append(Mim("C2", "x", "g", side, side))
+
     # Start-up. C1 kicks su with the supply ramp, and M1 pulls the cascode gate line pc down, which
     # takes pg down through M9. Pulling pg alone would leave the cascodes off, since pc follows VDD
     # through their gate capacitance. The kick is released only through M16 and M17 in series: M16
@@ -52,4 +60,9 @@ def circuit(size=None):
                           start["m16_units"])
     bias.devices += stack("M1", "nmos", "pc", "su", "VSS", "VSS", start["m1_w"], start["m1_l"],
                           start["m1_units"])
+    # M20 clamps su to a diode voltage, so M1 mirrors C1's charging current rather than pulling pc to
+    # the rail, and a fast ramp can't drive the loop far past its current.
+    if start.get("m20_units"):
+        bias.devices += stack("M20", "nmos", "su", "su", "VSS", "VSS", start["m1_w"], start["m1_l"],
+                              start["m20_units"])
     return bias

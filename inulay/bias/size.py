@@ -100,46 +100,83 @@ def m14_for_target(study, size, low, high):
     return min((low, high), key=lambda units: abs(current(units) - TARGET_NA))
 
 
-def startup_worst(study, size, tag):
-    jobs = [(study.folder(f"{tag}_startup"), "startup", size,
+def startup_jobs(study, size, tag):
+    return [(study.folder(f"{tag}_startup"), "startup", size,
              {"process": corner, "cap": cap, "temp": temp, "vdd": vdd})
             for corner, cap, temp, vdd in STARTUP_CONDITIONS]
-    results = study.map(jobs)
+
+
+def startup_times(results):
     times = []
     for result in results:
         for key in ("settle_fast_ms", "settle_slow_ms"):
             times.append(result.get(key, NO_VALUE_MS))
+    return times
+
+
+def startup_worst(study, size, tag):
+    times = startup_times(study.map(startup_jobs(study, size, tag)))
     worst = max(times)
     study.records.append({"stage": "startup", "tag": tag, "startup": dict(size["startup"]),
-                          "worst_ms": worst, "times_ms": times})
+                          "coupling": dict(size.get("coupling", {})), "worst_ms": worst, "times_ms": times})
     return worst
 
 
-def refine_startup(study, size, evaluations, seed):
-    """Differential evolution over C1, the M16 stack and the M17 width, held to a count of evaluations."""
-    bounds = [(15.0, 45.0), (1, 6), (1, 8)]
+# C1 side, C2 side (under 15 um leaves C2 out), M16 units, M17 units, M20 units, M1 units
+STARTUP_BOUNDS = [(20.0, 45.0), (10.0, 32.0), (1, 6), (2, 8), (1, 4), (1, 3)]
 
-    def trial(vector):
-        return with_changes(size, **{"startup.c1_side": round(float(vector[0]), 1),
-                                     "startup.m16_units": int(round(vector[1])),
-                                     "startup.m16_l": 10.0 if round(vector[1]) > 1 else size["startup"]["m16_l"],
-                                     "startup.m17_units": int(round(vector[2]))})
 
-    def objective(vector):
-        return startup_worst(study, trial(vector), "de")
+def startup_trial(size, vector):
+    trial = copy.deepcopy(size)
+    start = trial["startup"]
+    start["c1_side"] = round(float(vector[0]), 1)
+    trial.pop("coupling", None)
+    if vector[1] >= 15:
+        trial["coupling"] = {"c2_side": round(float(vector[1]), 1)}
+    start["m16_units"] = int(round(vector[2]))
+    start["m16_l"] = 10.0 if start["m16_units"] > 1 else 3.0
+    start["m17_units"] = int(round(vector[3]))
+    start["m20_units"] = int(round(vector[4]))
+    start["m1_units"] = int(round(vector[5]))
+    return trial
 
-    population = 4
-    generations = max(1, evaluations // (population * len(bounds)) - 1)
-    result = optimize.differential_evolution(objective, bounds, integrality=[False, True, True],
+
+def refine_startup(study, size, generations, seed, population=3):
+    """Differential evolution over the start-up and C2, a fixed number of generations.
+
+    Every trial of a generation runs its six conditions in one batch, so the workers stay busy.
+    """
+
+    def batch(_, vectors):
+        vectors = list(vectors)
+        jobs = []
+        for vector in vectors:
+            jobs += startup_jobs(study, startup_trial(size, vector), "de")
+        results = study.map(jobs)
+        count = len(STARTUP_CONDITIONS)
+        worsts = []
+        for index, vector in enumerate(vectors):
+            trial = startup_trial(size, vector)
+            times = startup_times(results[index * count:(index + 1) * count])
+            study.records.append({"stage": "startup", "tag": "de", "startup": dict(trial["startup"]),
+                                  "coupling": dict(trial.get("coupling", {})), "worst_ms": max(times),
+                                  "times_ms": times})
+            worsts.append(max(times))
+        return worsts
+
+    result = optimize.differential_evolution(lambda vector: 0.0, STARTUP_BOUNDS,
+                                             integrality=[False, False, True, True, True, True],
                                              popsize=population, maxiter=generations, seed=seed,
-                                             polish=False, tol=0, updating="immediate")
-    return trial(result.x), float(result.fun)
+                                             polish=False, tol=0, updating="deferred", workers=batch)
+    return startup_trial(size, result.x), float(result.fun)
 
 
 def write_sizing(size, path, note):
     lines = [f"# Sizing of the bias cell, read by make. Written by `make size` ({note}).", ""]
     lines.append(f"mr = {size['mr']}")
-    for section in ("core", "mirror", "stack", "startup"):
+    for section in ("core", "mirror", "stack", "startup", "coupling"):
+        if section not in size:
+            continue
         lines += ["", f"[{section}]"]
         for key, value in size[section].items():
             lines.append(f"{key} = {value}")
@@ -150,32 +187,38 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/size", help="folder for the study's runs")
     parser.add_argument("--workers", type=int, default=2)
-    parser.add_argument("--m15", type=int, nargs="+", default=[100, 125, 150])
-    parser.add_argument("--evaluations", type=int, default=24, help="start-up evaluations of the search")
-    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--points", nargs="+", default=["4:125", "5:100", "6:83"],
+                        help="mr:M15 units, each about 5,000 um of mr x L15")
+    parser.add_argument("--generations", type=int, default=4, help="generations of the start-up search")
+    parser.add_argument("--seed", type=int, default=11)
     parser.add_argument("--write", action="store_true", help="rewrite inulay/bias/sizing.toml")
     arguments = parser.parse_args(argv)
 
     study = Study(arguments.runs, arguments.workers)
     size = nabias.sizing()
 
-    # stage 1: stacks
+    # stage 1: mirror ratio and stacks
     candidates = []
-    for m15 in arguments.m15:
+    for point in arguments.points:
+        mr, m15 = (int(part) for part in point.split(":"))
         trial = with_changes(size, **{"stack.m15_units": m15})
-        guess = round(size["stack"]["m14_units"] * (m15 / size["stack"]["m15_units"]) ** 0.5)
+        trial["mr"] = mr
+        guess = round(size["stack"]["m14_units"] * (m15 * mr / (size["stack"]["m15_units"] * size["mr"])) ** 0.5)
         m14 = m14_for_target(study, trial, max(2, guess - 12), guess + 12)
         trial = with_changes(trial, **{"stack.m14_units": m14})
-        figures = dc_figures(study, trial, f"m15_{m15}")
+        figures = dc_figures(study, trial, f"mr{mr}_m15_{m15}")
+        worst = startup_worst(study, trial, f"mr{mr}_m15_{m15}")
         margin = min(13.0 - figures["slope_pa_per_k"], figures["slope_pa_per_k"] - 7.0) / 6.0
-        margin = min(margin, (1.0 - figures["line_pct"]) / 1.0, (40.0 - figures["idd_na"]) / 40.0)
-        candidates.append((margin, m15, trial, figures))
-        print(f"m15 {m15} m14 {m14}: {json.dumps(figures)} least margin {margin:.3f}", flush=True)
-    margin, m15, size, figures = max(candidates, key=lambda item: item[0])
+        margin = min(margin, (1.0 - figures["line_pct"]) / 1.0, (40.0 - figures["idd_na"]) / 40.0,
+                     (3.0 - worst) / 3.0)
+        candidates.append((margin, point, trial, figures))
+        print(f"mr {mr} m15 {m15} m14 {m14}: {json.dumps(figures)} start-up {worst:.2f} ms, "
+              f"least margin {margin:.3f}", flush=True)
+    margin, point, size, figures = max(candidates, key=lambda item: item[0])
 
-    # stage 2: start-up
+    # stage 2: start-up and C2
     start_worst = startup_worst(study, size, "start")
-    best, worst = refine_startup(study, size, arguments.evaluations, arguments.seed)
+    best, worst = refine_startup(study, size, arguments.generations, arguments.seed)
     if worst > start_worst:
         best, worst = size, start_worst
     print(f"start-up worst settling {start_worst:.2f} ms before the search, {worst:.2f} ms after", flush=True)
@@ -184,7 +227,7 @@ def main(argv=None):
     (Path(arguments.runs) / "records.json").write_text(json.dumps(study.records, indent=1) + "\n")
     print(f"{study.count} runs; records in {Path(arguments.runs) / 'records.json'}")
     if arguments.write:
-        write_sizing(best, nabias.SIZING, f"m15 {m15}, start-up worst {worst:.2f} ms on its six conditions")
+        write_sizing(best, nabias.SIZING, f"mr:M15 {point}, start-up worst {worst:.2f} ms on its six conditions")
     return 0
 
 
