@@ -291,9 +291,11 @@ C2, a cap_cmim from g to x, cancels most of that excess, because it moves
 M3's gate with its source. The slow ramps then settle in 1.0 to 2.7 ms, but
 after a fast ramp the overshoot of g falls quickly, C2 pulls x down with it
 and the loop falls back to zero current. Nothing re-arms the start-up at DC,
-so the cell stays off (seen at five of the six conditions for every C2 of 20
-um side or more in the search). Limiting the kick with a diode M20 beside M1
-keeps the loop alive after fast ramps but leaves the slow kick too weak.
+so the cell stays off. With the first start-up and C2 of 35, 45 or 52 um
+side at mr = 6, every fast ramp of the six conditions ended that way. Limiting
+the kick with a diode M20 beside M1 keeps the loop alive after most fast
+ramps, but a weak diode leaves the slow kick too weak, so the search has to
+balance C1, M20 and C2.
 
 Start-up attempts
 ~~~~~~~~~~~~~~~~~
@@ -324,7 +326,8 @@ signed-off grid: sf -20 C 3.63 V, ss 85 C 2.97 V, tt 27 C 3.3 V, ff -20 C
    * - C2 from g to x, mr = 6, C1 30 um (35, 45 and 52 um)
      - no start after every fast ramp
    * - search over C1, C2, M16, M17, M1 and a diode M20 on su, mr = 6
-       (36 trials of two searches)
+       (36 trials of two trial runs of the stage-2 search before it went
+       into ``make size``)
      - 3.68 best, most trials with no start
    * - ``make size`` (``/tmp/size2``): mr = 5, then 90 trials of the search
        over C1, C2, M16, M17 and M20 (seed 11, four generations)
