@@ -106,8 +106,8 @@ Sizing
 ------
 
 The sizing is held in ``inulay/bias/sizing.toml``. It was written by
-``make size`` (``python3 -m inulay.bias.size --runs /tmp/size2 --workers 8
---write``), which runs outside CI. ``make`` and CI only read the file.
+``make size`` (``python3 -m inulay.bias.size --runs RUNS --workers 8
+--write``, in a scratch folder RUNS), which runs outside CI. ``make`` and CI only read the file.
 
 Derivation and device fits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -146,7 +146,7 @@ node g.
      - 0.627
      - 0.566
 
-From ``python3 -m inulay.bias.derive /tmp/derive``, at the committed mr and
+From ``python3 -m inulay.bias.derive RUNS``, at the committed mr and
 M15. The formula gives 64 units of M14 for 3.5 nA. At the committed M14
 it predicts 3.443 nA and 12.04 pA/K where the benches give 3.455 nA and
 12.57 pA/K. The law of one long device would predict 3.660 nA,
@@ -156,7 +156,7 @@ The coupled budget
 ~~~~~~~~~~~~~~~~~~
 
 Slope, line regulation and supply current follow from the product mr x L15.
-Stage 1 of ``make size`` tunes M14 for 3.5 nA at each point (``/tmp/size2``,
+Stage 1 of ``make size`` tunes M14 for 3.5 nA at each point (the committed run,
 and for the mr = 4 rows an earlier run of the same stage):
 
 .. list-table:: Slope and line regulation against mr x L15, mr = 4
@@ -231,9 +231,9 @@ admittance that the running loop presents to a small AC current into g. Its
 test holds the time constant against the step response of the same cell
 (1.106 ms against 1.118 ms at the first sizing). The gate capacitance of the
 stacks alone comes from one 3/10 um unit (3.13 fF/um2 in saturation and
-4.11 fF/um2 in triode, ``python3 -m inulay.bias.pole /tmp/pole_unit --unit``).
+4.11 fF/um2 in triode, ``python3 -m inulay.bias.pole RUNS --unit``).
 
-.. list-table:: Node g at tt, 27 C (``python3 -m inulay.bias.pole /tmp/pole_points --point ...``)
+.. list-table:: Node g at tt, 27 C (``python3 -m inulay.bias.pole RUNS --point ...``)
    :header-rows: 1
 
    * - mr, M15, M14 units
@@ -329,7 +329,7 @@ signed-off grid: sf -20 C 3.63 V, ss 85 C 2.97 V, tt 27 C 3.3 V, ff -20 C
        (36 trials of two trial runs of the stage-2 search before it went
        into ``make size``)
      - 3.68 best, most trials with no start
-   * - ``make size`` (``/tmp/size2``): mr = 5, then 90 trials of the search
+   * - ``make size``, the committed run: mr = 5, then 90 trials of the search
        over C1, C2, M16, M17 and M20 (seed 11, four generations)
      - 3.17 (C1 42.2 um, C2 15.7 um, M16 5 x 3/10 um, M17 3 x 3/3 um, M20
        3 x 3/3 um), committed

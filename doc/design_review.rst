@@ -1,10 +1,10 @@
 Design review
 =============
 
-This table holds the findings of the design review of the plan (our
-architecture for the library and the bias cell), R1 to R17, followed by three
+This table holds the findings of the design review of our architecture for
+the library and the bias cell, R1 to R17, followed by three
 cases from a second review, S1 to S3. Each row gives the failing case, its
-severity, the fix the plan now carries and the test or run that covers it.
+severity, the fix the architecture now carries and the test or run that covers it.
 Where the part that carries the fix is not built yet, the row names that part,
 and its coverage is filled in once the part is built and its test or run
 passes.
@@ -41,7 +41,7 @@ passes.
        cascodes, mr x L15 = 3,600 um gives 12.9 pA/K, only 0.1 pA/K inside the
        limit.
      - serious
-     - The plan states the rule as mr x L15 and treats slope margin, start-up,
+     - The architecture states the rule as mr x L15 and treats slope margin, start-up,
        supply current, mismatch and area as one budget.
      - Stage 1 of ``make size`` (mr x L15 of 4,000, 5,000 and 6,000 um at
        mr = 4, and 5,000 um at mr = 5 and 6). The committed 5,000 um at
@@ -228,7 +228,7 @@ passes.
 Checked and sound
 -----------------
 
-The design review of the plan found the remaining budget sound on the
+The design review of our architecture found the remaining budget sound on the
 feasibility sketch, and the figures here are its own, not results of the
 project's runs. By them the supply current is 7.00 x Iout at ff, 85 C, 3.63 V
 (33.85 nA, a 15% margin) with 3.8 pA of start-up leakage, every mirror device

@@ -64,3 +64,14 @@ def test_effective_capacitance_is_more_than_the_gates_alone(kit, tmp_path):
     """The loop returns M14's gate-to-channel charge to g through the mr branch."""
     ac = pole.admittance(tmp_path / "ac")
     assert ac["capacitance_pf"] > pole.physical_capacitance_pf()
+
+
+@pytest.mark.parametrize("current, running", [(0.99e-9, False), (1.01e-9, True), (0.99e-8, True), (1.01e-8, False)])
+def test_operating_point_just_past_the_window(tmp_path, monkeypatch, current, running):
+    monkeypatch.setattr(pole.sim, "run_deck", _fake_run({"op.txt": f" i(vsense)\n {current:.4e} \n",
+                                                         "admittance.txt": ADMITTANCE}))
+    if running:
+        assert pole.admittance(tmp_path / "run")["conductance_ns"] == pytest.approx(30.0)
+    else:
+        with pytest.raises(pole.PoleError, match="not the running loop"):
+            pole.admittance(tmp_path / "run")

@@ -1,7 +1,6 @@
 """Device fits of the bias cell from ngspice sweeps of single sg13_hv_nmos units."""
 
 import math
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -67,13 +66,7 @@ def run(folder, title, body, steps, process="tt", temp=27):
     # The pair and the stacks run at a few nA, so abstol is taken well below its default of 1 pA.
     deck = (title + "\n" + sim.header(process, temp=temp) + ".options abstol=1e-15\n" + body
             + CONTROL.format(steps=steps))
-    (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=TIMEOUT)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode:
-        raise FitError(f"ngspice failed in {folder}:\n{log[-2000:]}")
+    log = sim.ngspice(folder, deck, error=FitError, timeout=TIMEOUT)
     errors = [line for line in log.splitlines() if line.strip().lower().startswith("error")]
     if errors:
         raise FitError(f"ngspice reported errors in {folder}: {errors[:3]}")

@@ -47,14 +47,19 @@ def run_deck(folder, body, size=None, **conditions):
     folder.mkdir(parents=True)
     spiceinit(folder)
     title, _, rest = body.partition("\n")
-    deck = title + "\n" + header(**conditions) + cells(size) + rest
+    return ngspice(folder, title + "\n" + header(**conditions) + cells(size) + rest)
+
+
+def ngspice(folder, deck, error=RuntimeError, timeout=TIMEOUT):
+    """Runs deck as folder/run.sp in batch mode and returns the log, kept as folder/run.log."""
+    folder = Path(folder)
     (folder / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=TIMEOUT)
+                            timeout=timeout)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode:
-        raise RuntimeError(f"ngspice failed in {folder}:\n{log[-2000:]}")
+        raise error(f"ngspice failed in {folder}:\n{log[-2000:]}")
     return log
 
 
