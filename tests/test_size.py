@@ -75,3 +75,31 @@ def test_search_returns_its_least_worst_trial(tmp_path):
     assert worst == least["worst_ms"]
     assert best["startup"] == least["startup"]
     assert len(study.records) == 3 * len(size.STARTUP_BOUNDS) * 3
+
+
+GOOD = {"slope_pa_per_k": 10.0, "line_pct": 0.5, "idd_na": 30.0}
+
+
+@pytest.mark.parametrize("changes, startup_ms, sign", [
+    ({"slope_pa_per_k": 13.01}, 2.0, -1), ({"slope_pa_per_k": 12.99}, 2.0, 1),
+    ({"slope_pa_per_k": 6.99}, 2.0, -1), ({"line_pct": 1.001}, 2.0, -1),
+    ({"idd_na": 40.01}, 2.0, -1), ({}, 3.01, -1), ({}, 2.99, 1),
+])
+def test_least_margin_just_past_each_limit(changes, startup_ms, sign):
+    assert size.least_margin({**GOOD, **changes}, startup_ms) * sign > 0
+
+
+def test_least_margin_takes_the_smaller_in_both_orders():
+    slope_bound = size.least_margin({**GOOD, "slope_pa_per_k": 12.7}, 2.0)
+    startup_bound = size.least_margin({**GOOD, "slope_pa_per_k": 12.0}, 2.9)
+    assert slope_bound == pytest.approx(0.05)
+    assert startup_bound == pytest.approx(0.1 / 3)
+    assert size.least_margin({**GOOD, "slope_pa_per_k": 12.7}, 2.9) == pytest.approx(min(0.05, 0.1 / 3))
+    assert size.least_margin({**GOOD, "slope_pa_per_k": 12.9}, 2.0) == pytest.approx(0.1 / 6)
+
+
+def test_garbled_figures_fail():
+    with pytest.raises((KeyError, TypeError)):
+        size.least_margin({"slope_pa_per_k": 10.0, "line_pct": None, "idd_na": 30.0}, 2.0)
+    with pytest.raises(KeyError):
+        size.least_margin({"line_pct": 0.5, "idd_na": 30.0}, 2.0)

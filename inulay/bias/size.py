@@ -149,14 +149,14 @@ def refine_startup(study, size, generations, seed, population=3):
 
     def batch(_, vectors):
         vectors = list(vectors)
+        trials = [startup_trial(size, vector) for vector in vectors]
         jobs = []
-        for vector in vectors:
-            jobs += startup_jobs(study, startup_trial(size, vector), "de")
+        for trial in trials:
+            jobs += startup_jobs(study, trial, "de")
         results = study.map(jobs)
         count = len(STARTUP_CONDITIONS)
         worsts = []
-        for index, vector in enumerate(vectors):
-            trial = startup_trial(size, vector)
+        for index, trial in enumerate(trials):
             times = startup_times(results[index * count:(index + 1) * count])
             study.records.append({"stage": "startup", "tag": "de", "startup": dict(trial["startup"]),
                                   "coupling": dict(trial.get("coupling", {})), "worst_ms": max(times),
@@ -169,6 +169,13 @@ def refine_startup(study, size, generations, seed, population=3):
                                              popsize=population, maxiter=generations, seed=seed,
                                              polish=False, tol=0, updating="deferred", workers=batch)
     return startup_trial(size, result.x), float(result.fun)
+
+
+def least_margin(figures, startup_ms):
+    """The smallest margin of slope, line, supply and start-up, each as a share of its limit or window."""
+    slope = figures["slope_pa_per_k"]
+    return min(min(13.0 - slope, slope - 7.0) / 6.0, (1.0 - figures["line_pct"]) / 1.0,
+               (40.0 - figures["idd_na"]) / 40.0, (3.0 - startup_ms) / 3.0)
 
 
 def write_sizing(size, path, note):
@@ -208,16 +215,13 @@ def main(argv=None):
         trial = with_changes(trial, **{"stack.m14_units": m14})
         figures = dc_figures(study, trial, f"mr{mr}_m15_{m15}")
         worst = startup_worst(study, trial, f"mr{mr}_m15_{m15}")
-        margin = min(13.0 - figures["slope_pa_per_k"], figures["slope_pa_per_k"] - 7.0) / 6.0
-        margin = min(margin, (1.0 - figures["line_pct"]) / 1.0, (40.0 - figures["idd_na"]) / 40.0,
-                     (3.0 - worst) / 3.0)
-        candidates.append((margin, point, trial, figures))
+        margin = least_margin(figures, worst)
+        candidates.append((margin, point, trial, worst))
         print(f"mr {mr} m15 {m15} m14 {m14}: {json.dumps(figures)} start-up {worst:.2f} ms, "
               f"least margin {margin:.3f}", flush=True)
-    margin, point, size, figures = max(candidates, key=lambda item: item[0])
+    margin, point, size, start_worst = max(candidates, key=lambda item: item[0])
 
-    # stage 2: start-up and C2
-    start_worst = startup_worst(study, size, "start")
+    # stage 2: start-up and C2, from the chosen point's stage-1 start-up
     best, worst = refine_startup(study, size, arguments.generations, arguments.seed)
     if worst > start_worst:
         best, worst = size, start_worst
