@@ -48,7 +48,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cells", nargs="*", default=sorted(CELLS) + sorted(SCHEMATIC_ONLY))
     parser.add_argument("--out", default="build")
-    parser.add_argument("--cases", type=Path, help="also build every array case of this file")
+    parser.add_argument("--cases", type=Path, nargs="+", default=[],
+                        help="also build every array and ring case of these files")
     arguments = parser.parse_args(argv)
     for name in arguments.cells:
         if name not in CELLS and name not in SCHEMATIC_ONLY:

@@ -1,4 +1,4 @@
-"""Parameter sets of the matched arrays in tests/cases, and the signoff configuration that lists them."""
+"""Parameter sets of the matched arrays and guard rings in tests/cases, and the signoff configuration that lists them."""
 
 import argparse
 import random
@@ -8,59 +8,127 @@ from pathlib import Path
 
 from inulay import netlist
 from inulay.bias import cells
+from inulay.primitives import matched, mirror, pair, ring, stack
 
 ROOT = Path(__file__).resolve().parent.parent
-ARRAYS = ROOT / "tests" / "cases" / "arrays.toml"
+CASES = ROOT / "tests" / "cases"
+ARRAYS = CASES / "arrays.toml"
+FILES = tuple(CASES / f"{name}.toml" for name in ("arrays", "rings", "mirrors", "pairs", "stacks", "matched"))
 CONFIG = ROOT / "signoff" / "primitives.toml"
 KEYS = {"ncore": {"name", "cell", "w", "l", "cascode_w", "cascode_l", "units"},
         "pmirror": {"name", "cell", "w", "l", "cascode_w", "cascode_l", "units", "mr"}}
+MIRROR_KEYS = {"simple": {"name", "type", "kind", "w", "l", "units_in", "units_out", "rows"}}
+MIRROR_KEYS["cascode"] = MIRROR_KEYS["simple"] | {"cascode_w", "cascode_l"}
+MIRROR_KEYS["wide_swing"] = MIRROR_KEYS["cascode"] | {"bias_w", "bias_l", "bias_units"}
+# table: (keys, cell name prefix); a table whose keys depend on a field maps that field's values
+TABLES = {
+    "ring": ({"name", "kind", "w", "l", "units"}, "guard_ring"),
+    "mirror": (MIRROR_KEYS, "mirror"),
+    "pair": ({"name", "kind", "w", "l", "units", "rows"}, "pair"),
+    "stack": ({"name", "kind", "w", "unit_l", "units", "rows"}, "stack"),
+    "matched": ({"name", "kind", "w", "l", "counts", "order", "rows"}, "matched"),
+}
+# cells whose devices form no matched group, so the centroid check has nothing to judge
+UNMATCHED = {"ring", "stack"}
 
 
 class CaseError(ValueError):
     pass
 
 
-def read(path=ARRAYS):
+def _load(path):
     path = Path(path)
     try:
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
     except OSError as error:
         raise CaseError(f"cannot read {path}: {error.strerror or error}") from None
     except tomllib.TOMLDecodeError as error:
         raise CaseError(f"{path} is not valid TOML: {error}") from None
-    entries = data.get("array")
-    if not isinstance(entries, list) or not entries:
-        raise CaseError(f"{path} holds no [[array]] case")
+
+
+def _keys(table, case, position, path):
+    keys = TABLES[table][0]
+    if isinstance(keys, dict):
+        kind = case.get("type")
+        if kind not in keys:
+            raise CaseError(f"{table} {case.get('name', position)} of {path}: type {kind!r} is not one of "
+                            f"{', '.join(keys)}")
+        keys = keys[kind]
+    if set(case) != keys:
+        raise CaseError(f"{table} {case.get('name', position)} of {path}: keys {sorted(case)}, expected {sorted(keys)}")
+
+
+def read(paths=FILES):
+    """Every case of one file or of several. A case of a table other than [[array]] comes back with cell set
+    to its table's name."""
+    paths = [paths] if isinstance(paths, (str, Path)) else list(paths)
+    entries = []
+    for path in paths:
+        data = _load(path)
+        tables = {table: data.get(table, []) for table in ["array", *TABLES]}
+        if not all(isinstance(found, list) for found in tables.values()) or not any(tables.values()):
+            raise CaseError(f"{path} holds no [[array]] or [[{']], [['.join(TABLES)}]] case")
+        for position, case in enumerate(tables.pop("array")):
+            kind = case.get("cell")
+            if kind not in KEYS:
+                raise CaseError(f"case {position} of {path}: cell {kind!r} is neither ncore nor pmirror")
+            if set(case) != KEYS[kind]:
+                raise CaseError(f"case {case.get('name', position)}: keys {sorted(case)}, expected {sorted(KEYS[kind])}")
+            entries.append(case)
+        for table, found in tables.items():
+            for position, case in enumerate(found):
+                _keys(table, case, position, path)
+                entries.append({**case, "cell": table})
     names = set()
-    for position, case in enumerate(entries):
-        kind = case.get("cell")
-        if kind not in KEYS:
-            raise CaseError(f"case {position} of {path}: cell {kind!r} is neither ncore nor pmirror")
-        if set(case) != KEYS[kind]:
-            raise CaseError(f"case {case.get('name', position)}: keys {sorted(case)}, expected {sorted(KEYS[kind])}")
-        if case["name"] in names:
-            raise CaseError(f"case {case['name']} is given twice")
-        names.add(case["name"])
+    for case in entries:
+        if cell_name(case) in names:
+            raise CaseError(f"case {case['name']} is given twice (cell {cell_name(case)})")
+        names.add(cell_name(case))
     return entries
 
 
 def cell_name(case):
-    return f"array_{case['name']}"
+    prefix = TABLES[case["cell"]][1] if case["cell"] in TABLES else "array"
+    return f"{prefix}_{case['name']}"
 
 
 def circuit(case):
+    name = cell_name(case)
+    kind = case["cell"]
+    if kind == "ring":
+        return ring.circuit(case["kind"], case["w"], case["l"], case["units"], name=name)
+    if kind == "mirror":
+        sizes = {"w": case["w"], "l": case["l"], "units_in": case["units_in"], "units_out": case["units_out"],
+                 "rows": case["rows"], "name": name}
+        if case["type"] == "simple":
+            return mirror.simple(case["kind"], **sizes)
+        sizes.update(cascode_w=case["cascode_w"], cascode_l=case["cascode_l"])
+        if case["type"] == "cascode":
+            return mirror.cascode(case["kind"], **sizes)
+        return mirror.wide_swing(case["kind"], bias_w=case["bias_w"], bias_l=case["bias_l"],
+                                 bias_units=case["bias_units"], **sizes)
+    if kind == "pair":
+        return pair.circuit(case["kind"], case["w"], case["l"], case["units"], case["rows"], name=name)
+    if kind == "stack":
+        return stack.circuit(case["kind"], case["w"], case["unit_l"], case["units"], case["rows"], name=name)
+    if kind == "matched":
+        return matched.circuit(case["kind"], case["w"], case["l"], case["counts"], case["order"], case["rows"],
+                               name=name)
     sizes = (case["w"], case["l"], case["cascode_w"], case["cascode_l"], case["units"])
-    if case["cell"] == "ncore":
-        return cells.ncore_circuit(*sizes, name=cell_name(case))
-    return cells.pmirror_circuit(*sizes, case["mr"], name=cell_name(case))
+    if kind == "ncore":
+        return cells.ncore_circuit(*sizes, name=name)
+    return cells.pmirror_circuit(*sizes, case["mr"], name=name)
 
 
 def layout(case, circuit):
-    return {"ncore": cells.ncore_layout, "pmirror": cells.pmirror_layout}[case["cell"]](circuit)
+    return {"ncore": cells.ncore_layout, "pmirror": cells.pmirror_layout, "ring": ring.layout,
+            "mirror": mirror.layout, "pair": pair.layout, "stack": stack.layout,
+            "matched": matched.layout}[case["cell"]](circuit)
 
 
-HEAD = """# Matched arrays of tests/cases/arrays.toml, one cell each, built by make into build/.
+HEAD = """# Every case of tests/cases (arrays, rings, mirrors, pairs, stacks, matched), one cell each,
+# built by make into build/.
 # Written by `python3 -m inulay.cases`; edit the cases, not this file.
 include = "signoff/primitives.limits.toml"
 
@@ -69,7 +137,7 @@ layout = "build/gds/{cell}.gds"
 schematic = "build/netlist/{cell}.spice"
 """
 
-# An analog configuration needs a [[spec]] row. Until the mirror benches exist, the arrays carry
+# An analog configuration needs a [[spec]] row. Until the mirror benches exist, the cells carry
 # only their area, which gates nothing.
 SPEC = """
 [[spec]]
@@ -81,31 +149,105 @@ stretch = true
 """
 
 
+FAULTS = """
+[[fault]]
+name = "guard_ring_gap"
+patch = "tests/faults/guard_ring_gap.patch"
+build = "make build"
+command = "make check"
+says = "guard_ring: FAIL"
+
+[[fault]]
+name = "centroid_swap"
+patch = "tests/faults/centroid_swap.patch"
+build = "make build"
+command = "python3 -m inulay.checks.centroid build/gds/{cell}.gds build/match/{cell}.json"
+says = "centroid: FAIL"
+"""
+
+
 def config(cases):
     names = ", ".join(f'"{cell_name(case)}"' for case in cases)
     text = HEAD + f"cells = [{names}]\n"
     text += "".join(SPEC.format(name=case["name"], cell=cell_name(case)) for case in cases)
-    return text
+    # the swap is judged on the first common-centroid case
+    first = next(case for case in cases if case["cell"] in KEYS)
+    return text + FAULTS.format(cell=cell_name(first))
 
 
 def draw(seed, count):
-    """count array cases drawn at random over the legal ranges, as TOML; a review's score, not a gate."""
+    """count cases of every generator drawn at random over the legal ranges, as TOML; a review's score,
+    not a gate."""
     generator = random.Random(seed)
 
-    def length(low, high):
+    def length(low=netlist.SMALLEST_UM, high=netlist.LONGEST_UM):
         steps = generator.randrange(int(round(low * 200)), int(round(high * 200)) + 1)
         return round(steps * 0.005, 3)
 
+    def width():
+        return length(netlist.SMALLEST_UM, netlist.WIDEST_UM)
+
+    def counts(devices, rows, equal=False):
+        """Unit counts that the common-centroid order takes: even in two rows, one odd at most in one."""
+        low, high = 1, 16
+        found = [generator.randint(low, high)] * devices if equal else [generator.randint(low, high) for _ in range(devices)]
+        if rows == 2 or equal:
+            found = [value + value % 2 if value < high else high for value in found]
+        else:
+            found = [found[0]] + [value + value % 2 if value < high else high for value in found[1:]]
+        return found
+
+    def fields(**values):
+        lines = []
+        for key, value in values.items():
+            shown = f'"{value}"' if isinstance(value, str) else (f"[{', '.join(map(str, value))}]"
+                                                                 if isinstance(value, list) else value)
+            lines.append(f"{key} = {shown}")
+        return lines
+
+    tables = sorted(KEYS) + sorted(TABLES)
     blocks = []
     for index in range(count):
-        kind = generator.choice(sorted(KEYS))
-        lines = ["[[array]]", f'name = "draw{seed}_{index}"', f'cell = "{kind}"']
-        for key, high in (("w", netlist.WIDEST_UM), ("l", netlist.LONGEST_UM),
-                          ("cascode_w", netlist.WIDEST_UM), ("cascode_l", netlist.LONGEST_UM)):
-            lines.append(f"{key} = {length(netlist.SMALLEST_UM, high)}")
-        lines.append(f"units = {generator.randrange(cells.UNITS[0], cells.UNITS[1] + 1, 2)}")
-        if kind == "pmirror":
-            lines.append(f"mr = {generator.randint(*cells.MR)}")
+        table = generator.choice(tables)
+        name = f"draw{seed}_{index}"
+        kind = generator.choice(["nmos", "pmos"])
+        rows = generator.choice([1, 2])
+        if table in KEYS:
+            lines = ["[[array]]"] + fields(name=name, cell=table, w=width(), l=length(), cascode_w=width(),
+                                           cascode_l=length(),
+                                           units=generator.randrange(cells.UNITS[0], cells.UNITS[1] + 1, 2))
+            if table == "pmirror":
+                lines += fields(mr=generator.randint(*cells.MR))
+        elif table == "ring":
+            lines = ["[[ring]]"] + fields(name=name, kind=generator.choice(sorted(ring.KINDS)), w=width(),
+                                          l=length(), units=generator.randint(*ring.UNITS))
+        elif table == "mirror":
+            kind_of_mirror = generator.choice(sorted(MIRROR_KEYS))
+            units_in, units_out = counts(2, rows)
+            values = dict(name=name, type=kind_of_mirror, kind=kind, w=width(), l=length(), units_in=units_in,
+                          units_out=units_out, rows=rows)
+            if kind_of_mirror != "simple":
+                values.update(cascode_w=width(), cascode_l=length())
+            if kind_of_mirror == "wide_swing":
+                values.update(bias_w=width(), bias_l=length(), bias_units=generator.randint(1, 4))
+            lines = ["[[mirror]]"] + fields(**values)
+        elif table == "pair":
+            lines = ["[[pair]]"] + fields(name=name, kind=kind, w=width(), l=length(),
+                                          units=counts(2, rows, equal=True)[0], rows=rows)
+        elif table == "stack":
+            rows = generator.randint(1, 4)
+            units = rows * generator.randint(max(1, -(-2 // rows)), 32 // rows)
+            lines = ["[[stack]]"] + fields(name=name, kind=kind, w=width(), unit_l=length(), units=units, rows=rows)
+        else:
+            order = generator.choice(["common_centroid", "interdigitated"])
+            if order == "interdigitated":
+                units = generator.randint(1, 16)
+                rows = rows if (2 * units) % rows == 0 else 1
+                found = [units, units]
+            else:
+                found = counts(generator.randint(2, 4), rows)
+            lines = ["[[matched]]"] + fields(name=name, kind=kind, w=width(), l=length(), counts=found, order=order,
+                                             rows=rows)
         blocks.append("\n".join(lines))
     return "\n\n".join(blocks) + "\n"
 
@@ -115,6 +257,8 @@ def main(argv=None):
     action = parser.add_mutually_exclusive_group()
     action.add_argument("--check", action="store_true", help="fail if signoff/primitives.toml is out of date")
     action.add_argument("--names", action="store_true", help="print the cell name of every case")
+    action.add_argument("--matched", action="store_true",
+                        help="print the cell name of every case with matched devices (the arrays)")
     action.add_argument("--draw", nargs=2, type=int, metavar=("SEED", "COUNT"),
                         help="print COUNT cases drawn at random over the legal ranges")
     arguments = parser.parse_args(argv)
@@ -126,8 +270,8 @@ def main(argv=None):
     except CaseError as error:
         print(f"cases: {error}", file=sys.stderr)
         return 1
-    if arguments.names:
-        print(" ".join(cell_name(case) for case in entries))
+    if arguments.names or arguments.matched:
+        print(" ".join(cell_name(case) for case in entries if arguments.names or case["cell"] not in UNMATCHED))
         return 0
     text = config(entries)
     if arguments.check:

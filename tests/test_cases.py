@@ -22,7 +22,7 @@ def test_committed_config_lists_every_case():
 
 @pytest.mark.parametrize("text, message", [
     ("[[array]\nname = 1", "not valid TOML"),
-    ("title = 'none'\n", "no \\[\\[array\\]\\] case"),
+    ("title = 'none'\n", "holds no \\[\\[array\\]\\] or"),
     (GOOD.replace('"ncore"', '"nokit"'), "neither ncore nor pmirror"),
     (GOOD.replace("units = 2\n", ""), "expected"),
     (GOOD + "mr = 3\n", "expected"),
@@ -48,10 +48,51 @@ def test_bad_size_in_a_case_names_the_device(tmp_path):
 
 def test_drawn_cases_are_legal(tmp_path):
     path = tmp_path / "drawn.toml"
-    path.write_text(cases.draw(7, 40))
+    path.write_text(cases.draw(7, 60))
     drawn = cases.read(path)
-    assert len(drawn) == 40
-    assert {entry["cell"] for entry in drawn} == {"ncore", "pmirror"}
+    assert len(drawn) == 60
+    assert {entry["cell"] for entry in drawn} == {"ncore", "pmirror", "ring", "mirror", "pair", "stack", "matched"}
     for entry in drawn:
         cases.circuit(entry)
-    assert cases.draw(7, 40) == path.read_text()
+    assert cases.draw(7, 60) == path.read_text()
+
+
+def test_every_generator_has_five_cases_or_more():
+    found = {}
+    for entry in cases.read():
+        key = entry["cell"]
+        if key == "mirror":
+            key = entry["type"]
+        elif key == "matched":
+            key = entry["order"]
+        elif key == "ring":
+            key = f"ring_{entry['kind']}"
+        found[key] = found.get(key, 0) + 1
+    generators = {"simple", "cascode", "wide_swing", "pair", "stack", "common_centroid", "interdigitated",
+                  "ring_p", "ring_n"}
+    assert generators <= set(found)
+    assert all(found[name] >= 5 for name in generators), found
+
+
+def test_every_case_builds_its_circuit():
+    for entry in cases.read():
+        cases.circuit(entry)
+
+
+@pytest.mark.parametrize("table, text, message", [
+    ("mirror", 'name = "m"\ntype = "mirror"\nkind = "nmos"\n', "type 'mirror' is not one of"),
+    ("pair", 'name = "p"\nkind = "nmos"\nw = 3.0\nl = 3.0\nunits = 2\n', "expected"),
+    ("stack", 'name = "s"\nkind = "nmos"\nw = 3.0\nunit_l = 3.0\nunits = 2\nrows = 1\nextra = 1\n', "expected"),
+])
+def test_garbled_generator_cases_fail(tmp_path, table, text, message):
+    path = tmp_path / "cases.toml"
+    path.write_text(f"[[{table}]]\n{text}")
+    with pytest.raises(cases.CaseError, match=message):
+        cases.read(path)
+
+
+def test_matched_lists_no_ring_or_stack(capsys):
+    assert cases.main(["--matched"]) == 0
+    names = capsys.readouterr().out.split()
+    assert names and not any(name.startswith(("guard_ring_", "stack_")) for name in names)
+    assert any(name.startswith("pair_") for name in names)

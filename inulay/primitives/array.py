@@ -29,6 +29,9 @@ class Block:
     devices: list
     kind: str = "common_centroid"
     rows: int = 1
+    dummies: bool = True
+    # a block of devices in series (a stack) is placed in order but matches nothing
+    matched: bool = True
 
 
 def _orders(block, counts):
@@ -73,7 +76,9 @@ class ArrayLayout:
             kind, unit = self._unit_for(block)
             kinds.add(kind)
             counts = {name: self.circuit.device(name).units for name in block.devices}
-            rows = placement.with_dummies(_orders(block, counts))
+            rows = _orders(block, counts)
+            if block.dummies:
+                rows = placement.with_dummies(rows)
             layers.append((block, unit, rows))
         if len(kinds) != 1:
             raise ValueError("an array holds NMOS or PMOS units, not both")
@@ -87,9 +92,11 @@ class ArrayLayout:
             width = len(rows[0]) * unit.pitch[0]
             left = ((widest - width) // 2) // GRID * GRID
             step = ceil_grid(unit.w + TIE_ROW_SPACING) if ties else unit.pitch[1]
-            self.groups.append({"name": block.name, "kind": block.kind,
-                                "step_um": [unit.pitch[0] / 1000, step / 1000],
-                                "devices": list(block.devices)})
+            # a block of one device matches nothing, so the centroid check has no group for it
+            if block.matched and len(block.devices) > 1:
+                self.groups.append({"name": block.name, "kind": block.kind,
+                                    "step_um": [unit.pitch[0] / 1000, step / 1000],
+                                    "devices": list(block.devices)})
             for row_index, row in enumerate(rows):
                 if self.rows:
                     if ties:
@@ -215,7 +222,8 @@ class ArrayLayout:
         bounds = (ring.left // GRID - ROUTER_MARGIN, ring.bottom // GRID - ROUTER_MARGIN,
                   ring.right // GRID + ROUTER_MARGIN, port_row + 1)
         router = route.Router(bounds)
-        result = router.route([route.Net(name, members) for name, members in nets.items()])
+        # the ring alone on its net (a guard ring around one device) has nothing to join
+        result = router.route([route.Net(name, members) for name, members in nets.items() if len(members) > 1])
         route.draw(self.cell, self.library, result, terminals)
         self._labels(port_nodes, ring)
         self.ring = ring
@@ -233,4 +241,5 @@ class ArrayLayout:
 
     def match_spec(self, ports):
         devices = {device.name: {"d": device.d, "g": device.g, "s": device.s} for device in self.circuit.devices}
-        return {"cell": self.circuit.name, "devices": devices, "ports": list(ports), "groups": self.groups}
+        return {"cell": self.circuit.name, "devices": devices, "ports": list(ports), "groups": self.groups,
+                "ring": {"kind": self.ring.kind, "net": self.supply}}

@@ -1,6 +1,11 @@
 """Long-L stacks: series units of one gate, so each unit stays inside the models' fitted length."""
 
-from inulay.netlist import Mos
+from inulay.netlist import Circuit, Mos, SizeError, whole
+from inulay.primitives import common
+from inulay.primitives.array import ArrayLayout, Block
+
+# units of one stack; the bias cell's M15 holds 100
+UNITS = (2, 128)
 
 
 def stack(name, kind, drain, gate, source, bulk, w, unit_l, units):
@@ -10,3 +15,23 @@ def stack(name, kind, drain, gate, source, bulk, w, unit_l, units):
     nodes = [drain] + [f"{name.lower()}_{index}" for index in range(1, units)] + [source]
     return [Mos(f"{name}_{index + 1}", kind, nodes[index], gate, nodes[index + 1], bulk, w, unit_l)
             for index in range(units)]
+
+
+def circuit(kind, w, unit_l, units, rows=1, name="long_l_stack"):
+    """One long device as a stack of units between ports D and S, gate G, bulk on the supply."""
+    supply = common.supply(name, kind)
+    units = whole(f"{name} M1", "units", units, *UNITS)
+    rows = whole(f"{name} M1", "rows", rows, 1, units)
+    if units % rows:
+        raise SizeError(f"{name} M1: {units} units do not fill {rows} equal rows")
+    chain = Circuit(name, ["D", "G", "S", supply], title=f"{name}: {kind} stack of {units} units of {w}/{unit_l} um")
+    chain.devices = stack("M1", kind, "D", "G", "S", supply, w, unit_l, units)
+    chain.rows = rows
+    return chain
+
+
+def layout(chain):
+    """The units in order, row by row; a stack is one device, so it forms no matched group."""
+    names = [device.name for device in chain.devices]
+    return ArrayLayout(chain, [Block("stack", names, "interdigitated", rows=chain.rows, matched=False)],
+                       chain.devices[0].b)

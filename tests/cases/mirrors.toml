@@ -1,0 +1,205 @@
+# Parameter sets of the current mirrors, each built by make as its own cell (mirror_NAME) and signed off
+# in signoff/primitives.toml. type is simple, cascode or wide_swing; kind nmos (on VSS) or pmos (on VDD).
+# W and L in um (3 to 30 and 3 to 10, on the 5 nm grid); units of the input (M1, M3) and output (M2, M4)
+# from 1 to 16 in common-centroid order: in one row at most one count may be odd, in two rows every
+# count is even. The wide-swing mirror's bias diode M5 has its own W, L and units.
+
+# the smallest legal set: one odd count in one row
+[[mirror]]
+name = "simple_n_smallest"
+type = "simple"
+kind = "nmos"
+w = 3.0
+l = 3.0
+units_in = 1
+units_out = 2
+rows = 1
+
+# the largest units and counts
+[[mirror]]
+name = "simple_p_largest"
+type = "simple"
+kind = "pmos"
+w = 30.0
+l = 10.0
+units_in = 16
+units_out = 16
+rows = 2
+
+# W and L off the 0.5 um pitch, odd input count
+[[mirror]]
+name = "simple_n_offgrid"
+type = "simple"
+kind = "nmos"
+w = 7.335
+l = 4.125
+units_in = 3
+units_out = 6
+rows = 1
+
+# PMOS, odd input count
+[[mirror]]
+name = "simple_p_odd"
+type = "simple"
+kind = "pmos"
+w = 5.0
+l = 5.0
+units_in = 1
+units_out = 4
+rows = 1
+
+# PMOS 1:3 in two rows
+[[mirror]]
+name = "simple_p_ratio"
+type = "simple"
+kind = "pmos"
+w = 3.5
+l = 6.25
+units_in = 2
+units_out = 6
+rows = 2
+
+# the smallest legal set
+[[mirror]]
+name = "cascode_n_smallest"
+type = "cascode"
+kind = "nmos"
+w = 3.0
+l = 3.0
+cascode_w = 3.0
+cascode_l = 3.0
+units_in = 1
+units_out = 2
+rows = 1
+
+# large PMOS units in two rows
+[[mirror]]
+name = "cascode_p_large"
+type = "cascode"
+kind = "pmos"
+w = 20.0
+l = 10.0
+cascode_w = 20.0
+cascode_l = 5.0
+units_in = 4
+units_out = 4
+rows = 2
+
+# W and L off the 0.5 um pitch, odd input count
+[[mirror]]
+name = "cascode_n_offgrid"
+type = "cascode"
+kind = "nmos"
+w = 6.105
+l = 8.335
+cascode_w = 4.995
+cascode_l = 3.005
+units_in = 3
+units_out = 2
+rows = 1
+
+# PMOS, odd input count
+[[mirror]]
+name = "cascode_p_odd"
+type = "cascode"
+kind = "pmos"
+w = 4.0
+l = 4.0
+cascode_w = 3.0
+cascode_l = 3.0
+units_in = 5
+units_out = 2
+rows = 1
+
+# NMOS 1:4 in two rows
+[[mirror]]
+name = "cascode_n_ratio"
+type = "cascode"
+kind = "nmos"
+w = 10.0
+l = 10.0
+cascode_w = 10.0
+cascode_l = 3.0
+units_in = 2
+units_out = 8
+rows = 2
+
+# the smallest legal set, bias diode at 3/10 um
+[[mirror]]
+name = "wide_n_smallest"
+type = "wide_swing"
+kind = "nmos"
+w = 3.0
+l = 3.0
+cascode_w = 3.0
+cascode_l = 3.0
+bias_w = 3.0
+bias_l = 10.0
+bias_units = 1
+units_in = 1
+units_out = 2
+rows = 1
+
+# large PMOS units, bias diode a quarter of the cascodes' W
+[[mirror]]
+name = "wide_p_large"
+type = "wide_swing"
+kind = "pmos"
+w = 30.0
+l = 10.0
+cascode_w = 30.0
+cascode_l = 10.0
+bias_w = 7.5
+bias_l = 10.0
+bias_units = 1
+units_in = 4
+units_out = 4
+rows = 2
+
+# W and L off the 0.5 um pitch, odd input count
+[[mirror]]
+name = "wide_n_offgrid"
+type = "wide_swing"
+kind = "nmos"
+w = 12.345
+l = 3.335
+cascode_w = 12.345
+cascode_l = 3.335
+bias_w = 3.085
+bias_l = 3.335
+bias_units = 1
+units_in = 3
+units_out = 2
+rows = 1
+
+# PMOS, odd input count
+[[mirror]]
+name = "wide_p_odd"
+type = "wide_swing"
+kind = "pmos"
+w = 12.0
+l = 4.0
+cascode_w = 12.0
+cascode_l = 4.0
+bias_w = 3.0
+bias_l = 4.0
+bias_units = 1
+units_in = 3
+units_out = 6
+rows = 1
+
+# NMOS 1:2 in two rows, two bias units
+[[mirror]]
+name = "wide_n_ratio"
+type = "wide_swing"
+kind = "nmos"
+w = 16.0
+l = 5.0
+cascode_w = 16.0
+cascode_l = 5.0
+bias_w = 4.0
+bias_l = 5.0
+bias_units = 2
+units_in = 2
+units_out = 4
+rows = 2

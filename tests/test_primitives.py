@@ -1,0 +1,90 @@
+import pytest
+
+from inulay.netlist import SizeError
+from inulay.primitives import matched, mirror, pair, ring, stack
+
+
+def nets(circuit):
+    return {device.name: (device.d, device.g, device.s, device.b, device.units) for device in circuit.devices}
+
+
+def test_simple_mirror_joins_both_gates_at_the_input():
+    found = nets(mirror.simple("pmos", 3, 3, 1, 4))
+    assert found == {"M1": ("IN", "IN", "VDD", "VDD", 1), "M2": ("OUT", "IN", "VDD", "VDD", 4)}
+
+
+def test_cascode_mirror_stacks_two_diodes_on_the_input():
+    found = nets(mirror.cascode("nmos", 3, 3, 4, 4, 1, 2))
+    assert found["M1"][:3] == ("a", "a", "VSS") and found["M3"][:3] == ("IN", "IN", "a")
+    assert found["M2"][:3] == ("b", "a", "VSS") and found["M4"][:3] == ("OUT", "IN", "b")
+
+
+def test_wide_swing_mirror_draws_its_own_bias_diode():
+    found = nets(mirror.wide_swing("nmos", 12, 3, 12, 3, 3, 3, 1, 2, bias_units=2))
+    assert found["M5"] == ("BIAS", "BIAS", "VSS", "VSS", 2)
+    assert found["M1"][:3] == ("a", "IN", "VSS") and found["M3"][:3] == ("IN", "BIAS", "a")
+    assert found["M4"][:3] == ("OUT", "BIAS", "b")
+
+
+def test_pair_shares_its_source():
+    found = nets(pair.circuit("nmos", 3, 3, 2))
+    assert found == {"M1": ("D1", "INP", "TAIL", "VSS", 2), "M2": ("D2", "INN", "TAIL", "VSS", 2)}
+
+
+def test_stack_chains_units_from_d_to_s():
+    chain = stack.circuit("nmos", 3, 10, 3)
+    assert [(device.d, device.s) for device in chain.devices] == [("D", "m1_1"), ("m1_1", "m1_2"), ("m1_2", "S")]
+
+
+def test_matched_array_gives_each_device_its_drain_and_gate():
+    array = matched.circuit("pmos", 5, 5, [2, 2, 4], rows=2)
+    assert array.ports == ["D1", "G1", "D2", "G2", "D3", "G3", "S", "VDD"]
+    assert nets(array)["M3"] == ("D3", "G3", "S", "VDD", 4)
+
+
+def test_ring_guards_one_device_whose_terminals_are_ports():
+    guarded = ring.circuit("n", 3, 3, 2)
+    assert guarded.ports == ["D", "G", "S", "VDD"] and nets(guarded) == {"M1": ("D", "G", "S", "VDD", 2)}
+
+
+@pytest.mark.parametrize("make, message", [
+    (lambda: mirror.simple("nmos", 3, 3, 1, 1), "mirror_simple M1, M2: units M1 1, M2 1 in 1 row"),
+    (lambda: mirror.simple("nmos", 3, 3, 1, 2, rows=2), "3 units do not fill 2 equal rows"),
+    (lambda: mirror.simple("nmos", 3, 3, 1, 3, rows=2), "even count of every device"),
+    (lambda: mirror.simple("nmos", 3, 3, 0, 2), "mirror_simple M1: units = 0 is out of range"),
+    (lambda: mirror.simple("nmos", 3, 3, 1, 17), "mirror_simple M2: units = 17 is out of range"),
+    (lambda: mirror.simple("nmos", 3, 3, 1, 2, rows=3), "rows = 3 is out of range"),
+    (lambda: mirror.simple("njfet", 3, 3, 1, 2), "mirror_simple: kind = 'njfet'"),
+    (lambda: mirror.simple("nmos", 2.995, 3, 1, 2), "M1: W = 2.995 um is out of range"),
+    (lambda: mirror.simple("nmos", 3, 10.005, 1, 2), "M1: L = 10.005 um is out of range"),
+    (lambda: mirror.cascode("pmos", 3, 3, 3.333, 3, 1, 2), "M3: W = 3.333 um is off the grid"),
+    (lambda: mirror.wide_swing("nmos", 3, 3, 3, 3, 3, 3, 1, 2, bias_units=0), "mirror_wide_swing M5: units"),
+    (lambda: mirror.wide_swing("nmos", 3, 3, 3, 3, 30.005, 3, 1, 2), "M5: W = 30.005 um is out of range"),
+    (lambda: pair.circuit("nmos", 3, 3, 3), "diff_pair M1, M2: units M1 3, M2 3 in 1 row"),
+    (lambda: stack.circuit("nmos", 3, 10, 1), "long_l_stack M1: units = 1 is out of range"),
+    (lambda: stack.circuit("nmos", 3, 10, 129), "long_l_stack M1: units = 129 is out of range"),
+    (lambda: stack.circuit("nmos", 3, 10, 7, rows=2), "7 units do not fill 2 equal rows"),
+    (lambda: matched.circuit("nmos", 3, 3, [2]), "it must list the units of 2 to 4 devices"),
+    (lambda: matched.circuit("nmos", 3, 3, [2, 2, 2, 2, 2]), "it must list the units of 2 to 4 devices"),
+    (lambda: matched.circuit("nmos", 3, 3, [2, 4], order="interdigitated"), "two devices of equal counts"),
+    (lambda: matched.circuit("nmos", 3, 3, [2, 2, 2], order="interdigitated"), "two devices of equal counts"),
+    (lambda: matched.circuit("nmos", 3, 3, [2, 2], order="spiral"), "unknown order 'spiral'"),
+    (lambda: ring.circuit("q", 3, 3), "guard ring: kind = 'q'"),
+    (lambda: ring.circuit("p", 3, 3, 9), "guard_ring_p M1: units = 9 is out of range"),
+])
+def test_sizes_outside_the_range_are_refused_naming_the_device(make, message):
+    with pytest.raises(SizeError, match=message):
+        make()
+
+
+@pytest.mark.parametrize("low, high", [(1, 2), (2, 1)])
+def test_one_odd_count_in_one_row_is_taken_in_both_orders(low, high):
+    mirror.simple("nmos", 3, 3, low, high)
+    matched.circuit("nmos", 3, 3, [low, high])
+
+
+def test_largest_legal_mirror_builds():
+    big = mirror.simple("pmos", 30, 10, 16, 16, rows=2)
+    drawn = mirror.layout(big)
+    drawn.build(big.ports)
+    assert drawn.cell.dbbox().width() > 0

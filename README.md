@@ -9,7 +9,7 @@ On a fresh machine with the tools below, from the repository's root:
     python3 -m pip install -e . && make
     python3 -m pip install -e . && python3 -m pytest -q tests
 
-The first builds every layout, netlist and match spec into build/, the bias cell's sub-cells and every array case of tests/cases/arrays.toml, runs our centroid and LU.b checks on each cell, and runs `signoff run` on every configuration in signoff/. The second runs the tests. CI runs both through `bash .ci/run`, which also prints the open items and the time of each step.
+The first builds every layout, netlist and match spec into build/, the bias cell's sub-cells, and every case of tests/cases. It runs our centroid check on each cell with matched devices, our guard-ring and LU.b checks on every cell, and `signoff run` on every configuration in signoff/. The second runs the tests. CI runs both through `bash .ci/run`, which also prints the open items and the time of each step.
 
 CI installs the project itself with pip and, with apt-get, the Debian packages make and patch where the image lacks them. Everything else comes from the machine image: Python 3.11 with the klayout module, ngspice, Magic, Netgen, KLayout, `signoff` and the kit under `$PDK_ROOT`. CI stops early and names what is missing.
 
@@ -35,7 +35,25 @@ The two arrays of the bias cell take any set in these ranges, and a size outside
 | units per branch | 2 to 8, even (two-row common centroids) |
 | mr (PMOS bank only) | 1 to 8 |
 
-A PMOS array whose P+ would lie more than 18 um from its ring gets an n+ tie row between all rows (LU.a), and an NMOS array a p+ tie row in the same way (LU.b). `python3 -m inulay.cases --draw SEED COUNT` prints random sets in the form of tests/cases/arrays.toml, for a review outside CI.
+A PMOS array whose P+ would lie more than 18 um from its ring gets an n+ tie row between all rows (LU.a), and an NMOS array a p+ tie row in the same way (LU.b). `python3 -m inulay.cases --draw SEED COUNT` prints random array and ring sets in the form of tests/cases, for a review outside CI.
+
+## Generators
+
+Each generator returns a circuit (the schematic, as `inulay.netlist.Circuit`) and a layout object whose `build(ports)` draws the cell; `match_spec(ports)` gives what our checks read. A size outside the range is refused with a message that names the device.
+
+| Generator | Parameters | Example |
+|---|---|---|
+| `inulay.bias.cells.ncore_circuit`, `ncore_layout` | W, L of M2 and M3, W, L of the cascodes, units per branch | `ncore_layout(ncore_circuit(3.0, 6.0, 3.0, 6.0, 2))` |
+| `inulay.bias.cells.pmirror_circuit`, `pmirror_layout` | the same, and mr | `pmirror_layout(pmirror_circuit(3.0, 6.0, 3.0, 6.0, 2, 5))` |
+| `inulay.primitives.mirror.simple`, `layout` | kind (nmos on VSS, pmos on VDD), W, L, units of input M1 and output M2, rows (1 or 2) | `layout(simple("pmos", 3.5, 6.25, 2, 6, rows=2))` |
+| `inulay.primitives.mirror.cascode`, `layout` | as simple, and W, L of the cascodes M3 and M4 | `layout(cascode("nmos", 3.0, 3.0, 3.0, 3.0, 1, 2))` |
+| `inulay.primitives.mirror.wide_swing`, `layout` | as cascode, and W, L and units of the bias diode M5 (port BIAS) | `layout(wide_swing("nmos", 16.0, 5.0, 16.0, 5.0, 4.0, 5.0, 2, 4, bias_units=2, rows=2))` |
+| `inulay.primitives.pair.circuit`, `layout` | kind, W, L, units of each side, rows | `layout(circuit("nmos", 3.0, 3.0, 2))` |
+| `inulay.primitives.stack.circuit`, `layout` | kind, W, unit L, units in series (2 to 128), rows (a divisor of units) | `layout(circuit("nmos", 3.0, 10.0, 100, rows=10))` |
+| `inulay.primitives.matched.circuit`, `layout` | kind, W, L, counts of 2 to 4 devices, order (common_centroid or interdigitated), rows | `layout(circuit("pmos", 5.0, 5.0, [2, 2, 2, 2], rows=2))` |
+| `inulay.primitives.ring.circuit`, `layout` | kind (p: p+ ring on VSS around an NMOS; n: n+ ring in an n-well on VDD around a PMOS), W and L of the guarded device M1, units from 1 to 8 | `layout(circuit("n", 7.335, 4.125, 3))` |
+
+Every generator takes W from 3 to 30 um and L from 3 to 10 um on the 5 nm grid, and 1 to 16 units per device. A common-centroid order in one row takes at most one odd count, and in two rows only even counts; an interdigitated order takes two devices of equal counts. The guarded device's drain, gate and source are the ports D, G and S, so that signoff's LVS has a device to compare. tests/cases holds at least five sets for each generator, each built as its own cell and signed off in signoff/primitives.toml. The stack places each unit as its own device and wires the chain with the router.
 
 ## Layout
 
@@ -49,12 +67,15 @@ A PMOS array whose P+ would lie more than 18 um from its ring gets an n+ tie row
 | inulay/netlist.py | circuit descriptions and the SPICE writer |
 | inulay/primitives/array.py | a matched array: placement, ring, routing, labels |
 | inulay/bias/cells.py | nabias_ncore and nabias_pmirror |
-| inulay/cases.py, tests/cases/arrays.toml | parameter sets of the two arrays, each built as its own cell and listed in signoff/primitives.toml |
+| inulay/primitives/ | the generators of the table above, and array.py, which places, rings and routes them |
+| inulay/cases.py, tests/cases/*.toml | parameter sets of every generator, each built as its own cell and listed in signoff/primitives.toml, which the script writes |
 | inulay/bias/nabias.py, sizing.toml | the bias cell's schematic and its committed sizing |
-| inulay/bias/size.py, mismatch.py, pole.py, leakage.py | the sizing study and the characterisation runs behind doc/design.rst, run outside CI |
+| inulay/bias/size.py, mismatch.py, pole.py, leakage.py, restart.py | the sizing study and the characterisation runs behind doc/design.rst, run outside CI |
+| inulay/bias/attempts/ | sizings of the start-up attempts that doc/design.rst records, for `python3 -m inulay.bias.size --startup-only --sizing FILE` |
 | inulay/measure.py | post steps of the benches: fits, settling, operating-point checks |
 | benches/ | ngspice decks of the bias cell |
 | inulay/checks/centroid.py | centroid check on built layout |
+| inulay/checks/guard_ring.py | guard rings on built layout: closed around the gates they guard, no point more than 0.19 um from a contact, Metal1 labelled with the ring's net |
 | inulay/checks/latchup.py | LU.b on built layout (N+ Activ within 20 um of a substrate tie), which the kit's deck leaves out |
 | signoff/ | configurations, locked limits, open items (pending) |
 | tests/ | pytest, with planted faults in tests/faults |
