@@ -1,9 +1,12 @@
 nabias collapse: node g pulled down on the settled cell, then the restart without a supply ramp
-* The supply comes up in 1 ms and stays. At 6 ms a 1 uA sink empties node g within 20 us, which takes x
-* down through C2 and stops the loop; only the DC re-arm can start it again.
+* The supply comes up in 1 ms and stays. From 6 to 7 ms an hv NMOS switch holds node g at VSS, which
+* takes x down through C2 and empties the loop; only the DC re-arm can start it again. A hold of 20 us
+* left a few percent of the current, from which the loop grew back by itself, and an ideal current sink
+* in place of the switch drove g to -0.7 V, from where g's slow return set the restart at -20 C.
 X1 vdd 0 iout nabias
 VDD vdd 0 DC {vdd} PWL(0 0 1m {vdd})
-IFALL x1.g 0 DC 0 PWL(0 0 6m 0 6.0001m 1u 6.02m 1u 6.0201m 0)
+XPULL x1.g pull 0 0 sg13_hv_nmos w=3u l=3u ng=1 m=1
+VPULL pull 0 DC 0 PWL(0 0 6m 0 6.001m {vdd} 7m {vdd} 7.001m 0)
 VSENSE iout load DC 0
 XLOAD load load 0 0 sg13_hv_nmos w=3u l=6u ng=1 m=1
 * Starting guess at 27 C, so that the stacks converge without stepping; the PMOS gate lines track the supply.
@@ -14,6 +17,8 @@ XLOAD load load 0 0 sg13_hv_nmos w=3u l=6u ng=1 m=1
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* times of seconds need more than the default 8 digits, or steps near a restart print as equal
+set numdgt=12
 let target = $temp
 let step = 1
 if target < 27

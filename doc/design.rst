@@ -137,12 +137,40 @@ across M18, and it spans four decades over the corners:
      - 22.8 pA
 
 At ss, -20 C the 4 fA is mostly the simulator's gmin of 1e-15 S across the
-drain junction, and the device's own gate-induced drain leakage there is 0.66 fA. The restart after a
-collapse therefore takes 16 ms at ff, 85 C and longer than the 5 s of the
-collapse bench at ss, -20 C, where a run of the third review restarted after
-about 25 s (see Results and doc/design_review.rst, U4). Once settled, the start-up draws the leakage of M18
-and the off currents of M1 and M21 at pc from VDD, which the startup_static
-row holds to 1% of Iref.
+drain junction, and the device's own gate-induced drain leakage there is
+0.66 fA. Once settled, the start-up draws the leakage of M18 and the off
+currents of M1 and M21 at pc from VDD, which the startup_static row holds to
+1% of Iref.
+
+The collapse bench holds g at VSS for 1 ms on the settled cell, which empties
+the whole loop, and then waits up to 5 s. The re-arm restarts the loop in
+13 ms at ff, 85 C, 86 ms at ss, 85 C, 0.25 s at tt, 27 C and 1.2 s at tt,
+-20 C (``python3 -m inulay.bias.restart RUNS --stop 5 --at tt:typ:27
+ff:wcs:85 tt:typ:-20 ss:bcs:85``). In those runs arm rises at 75.6, 1.75 and
+0.465 V/s at ff, 85 C, tt, 27 C and tt, -20 C. With M18's leakage from the
+table (22.8, 0.54 and 0.14 pA) that gives 0.30 pF on arm at all three, about
+the gate of M21's 90 um2 at the 3.3 fF/um2 of a 3/10 um unit. The loop comes
+back once arm passes 0.24 to 0.33 V.
+
+At ss and fs, -20 C nothing restarts within the 5 s. Runs over 12 s
+(``--stop 12``) restarted the loop at ss after 7.2 s (bcs) and 7.5 s (wcs)
+and at fs after 6.1 s (bcs) and 6.3 s (wcs). Arm never rose above 31 mV at
+ss and 0.16 V at fs, below the 0.24 V at which the other corners restarted,
+so M21 had not pulled pc. At ss that restart comes from the simulator. With gmin set to 1e-17 S (``--gmin 1e-17``) the
+loop at ss with wcs, -20 C had not restarted after 12 s, and arm was still
+rising at about 8 mV/s, which reaches 0.25 V after about 30 s. With the
+device's own 0.66 fA on 0.30 pF the same charge takes about two minutes. At
+ss, -20 C the re-arm does act, but in tens of seconds to minutes, and a
+leakage bounded by the static row at ff, 85 C can't be made faster there
+(doc/design_review.rst, U4).
+
+An earlier form of the bench emptied g with an ideal 1 uA sink for 20 us.
+That drove g to -0.7 V, and g's slow return from there, not the re-arm, set
+the restart of 25 to 31 s at ss, -20 C (the third review's run, and ours
+with ``--stop 100`` on that bench). A switch that held g for only 20 us left
+2 to 3% of the current, from which the loop grew back by itself in 9 to
+15 ms at tt, 27 C, ff, 85 C and tt, -20 C (the same command with the hold
+edited to 20 us).
 
 Sizing
 ------
@@ -454,6 +482,48 @@ conducts, far too early. A kick that scales with the loop's own current, or
 a faster pole at g, would be the next designs to try. The start-up rows stay
 open with their best figures (see Results).
 
+The best variant of each of the three attempts is kept as a sizing in
+``inulay/bias/attempts/``, with the committed re-arm in place of the leakage
+pull on su that the screening used. The generator draws each of them from
+its sizing (``release = "x"`` leaves M16 out, ``m20_units = 0`` leaves M20
+out, and ``[precharge]`` adds C3 from VDD to g), so the records can be run
+again on the 31 conditions of ``make size``::
+
+    python3 -m inulay.bias.size --startup-only --workers 6 --runs RUNS --sizing inulay/bias/attempts/NAME.toml
+
+.. list-table:: The three attempts on the 31 start-up conditions, worst of both ramps
+   :header-rows: 1
+
+   * - Sizing
+     - Worst (ms)
+     - Cold misses (-20 C)
+     - Hot misses (85 C, 2.97 V)
+   * - ``release_by_x_precharge`` (C1 33 um, C3 42 um, M17 3 x 3/3 um)
+     - 3.49
+     - slow ramp at 3.63 V up to 3.35 ms (sf and ss with wcs), 3.06 ms at tt
+     - slow ramp 3.49 ms at ss, 3.35 ms at fs
+   * - ``release_by_g_and_x`` (the committed circuit, M16 of one 3/10 um unit)
+     - 3.16
+     - slow ramp at 3.63 V up to 3.16 ms (sf with wcs), 3.14 ms (ss with wcs)
+     - slow ramp 3.14 ms at ss, 3.10 ms at fs
+   * - ``release_by_loop_current`` (no M20, M1 of ten 3/10 um units, C1 30 um)
+     - 3.77
+     - every fast ramp, 2.99 to 3.20 ms
+     - slow ramp 3.77 ms at fs
+   * - committed (``inulay/bias/sizing.toml``)
+     - 3.19
+     - slow ramp at 3.63 V, 3.19 ms (sf with wcs)
+     - none (2.99 ms at ss)
+
+Without M20 the .op failed at three conditions (ss with bcs at 85 C, and ss
+with bcs and with wcs at -20 C, all at 2.97 V), because su then has no DC
+path but the release, so that run gave 28 conditions. The last column of the
+committed sizing shows the bind. With 2.99 ms after
+the slow ramp at 85 C and 2.97 V, the committed kick has no strength to spare
+at the hot end, and every change that shortens the cold 3.63 V settling
+lengthens that one. These are the runs of this table, one ``--startup-only``
+run for each sizing.
+
 Mismatch and area
 ~~~~~~~~~~~~~~~~~
 
@@ -599,10 +669,10 @@ sizing, before gmin was set).
      - dip_ms, brownout_ms (from the return) and step_ms, each to 5% of the
        .op; the cell must carry its .op within 1% before each event
    * - collapse
-     - 5 s of transient with steps of at most 1 ms: a 1 uA sink empties node g
-       for 20 us at 6 ms on the settled cell, and only the DC re-arm can start
-       it again
-     - restart_s from the event; the run is refused unless the current fell
+     - 5 s of transient with steps of at most 1 ms: an hv NMOS switch holds
+       node g at VSS from 6 to 7 ms on the settled cell, and only the DC
+       re-arm can start it again
+     - restart_s from 6 ms; the run is refused unless the current fell
        below 10% of the .op
    * - noise
      - .noise from 1 Hz to 1 kHz of the output current, sensed by a CCVS
@@ -663,7 +733,9 @@ Results on the schematic
 
 From ``signoff run signoff/nabias.toml`` on the committed sizing, with the DC
 re-arm in. The cell has no layout yet, so every row is measured on the
-schematic only. Margins are taken against the nearer limit.
+schematic only. Margins are taken against the nearer limit. The last run
+(``-j 3``, with the collapse bench that holds g for 1 ms) gave every figure
+below; only startup_rearm moved from the run before it.
 
 .. list-table::
    :header-rows: 1
@@ -745,8 +817,8 @@ schematic only. Margins are taken against the nearer limit.
      - 0.96 ms (32%)
    * - startup_rearm (ours, stretch)
      - prints the restart time
-     - 0.016 s at ff, 85 C to 2.9 s at tt, -20 C
-     - no restart within 5 s at ss, -20 and 27 C and fs, -20 C
+     - 0.013 s at ff, 85 C to 1.74 s at ss, 27 C
+     - no restart within 5 s at ss and fs, -20 C (see Start-up)
      - gates nothing
    * - mismatch (stretch)
      - at most 0.05

@@ -368,8 +368,9 @@ passes.
      - Third review. 43.4 pA, 0.991% of Iref: 35.5 pA of M18 leakage and
        7.9 pA of M1 and M21 off current at pc.
      - moderate
-     - M21 became six 3/10 um units in series, which also took back the
-       0.02 points of line regulation that its off current had cost.
+     - M21 became three 3/10 um units in series, which also took back the
+       0.02 points of line regulation that its off current had cost. Six
+       units stopped the line bench's .op from converging at ss, -20 C.
      - The row startup_static in ``signoff run signoff/nabias.toml``.
    * - U4. The DC re-arm does not act at ss, -20 C, nor on a half-started loop
      - Third review. After g is held at 0 V for 100 us the loop sits at 0.25
@@ -378,9 +379,15 @@ passes.
        is emptied the restart takes about 25 s there.
      - serious
      - Not fixed. A leakage bounded to 1% of Iref at ff, 85 C is below 1 fA
-       at ss, -20 C, the order of the simulator's gmin.
+       at ss, -20 C, the order of the simulator's gmin. The 25 s came from
+       the bench's current sink, which drove g to -0.7 V. With g held at VSS
+       for 1 ms instead, the re-arm restarts the loop in 13 ms to 1.7 s at
+       every corner but ss and fs, -20 C. There the simulated restart (6 to
+       7.5 s) comes from gmin with arm below 31 mV, and by M18's own leakage
+       it would take tens of seconds to minutes (doc/design.rst, Start-up).
      - The stretch row startup_rearm (benches/collapse.sp) prints the restart
-       time; open item ``nabias:spec:startup_*``.
+       time, and ``python3 -m inulay.bias.restart`` runs longer windows and
+       the gmin probe; open item ``nabias:spec:startup_*``.
    * - U5. Release in series and charge left by a brown-out
      - Third review. Brown-outs with returns of 10 us to 100 ms, dips to 1.2
        and 1.6 V, and ramps of 10 and 100 ms all started and settled; no stuck

@@ -106,3 +106,74 @@ def test_capacitor_plate_is_checked(side):
     with pytest.raises(netlist.SizeError, match="C1: W = .* from 1.14 to 75"):
         netlist.Mim("C1", "su", "VDD", side, 40.0)
     netlist.Mim("C1", "su", "VDD", 1.14, 75.0)
+
+
+def _startup_devices(size):
+    from inulay.bias import nabias
+
+    return {device.name: device for device in nabias.circuit(size).devices}
+
+
+def test_release_by_x_alone_drops_m16_and_drains_m17_at_su():
+    from inulay.bias import nabias
+
+    size = nabias.sizing()
+    size["startup"]["release"] = "x"
+    devices = _startup_devices(size)
+    assert not any(name.startswith("M16") for name in devices)
+    assert (devices["M17"].d, devices["M17"].g) == ("su", "x")
+
+
+def test_committed_release_keeps_m16_and_m17_in_series():
+    devices = _startup_devices(None)
+    assert devices["M17"].d == "rel"
+    assert devices["M16_1"].d == "su" and devices["M16_1"].g == "g"
+
+
+def test_unknown_release_is_refused_naming_the_devices():
+    from inulay.bias import nabias
+
+    size = nabias.sizing()
+    size["startup"]["release"] = "pg"
+    with pytest.raises(netlist.SizeError, match="M16, M17: release = 'pg'"):
+        nabias.circuit(size)
+
+
+@pytest.mark.parametrize("units, expected", [(0, 0), (1, 1), (3, 3)])
+def test_m20_units_set_the_diode_and_zero_leaves_it_out(units, expected):
+    from inulay.bias import nabias
+
+    size = nabias.sizing()
+    size["startup"]["m20_units"] = units
+    assert sum(name.startswith("M20_") for name in _startup_devices(size)) == expected
+
+
+@pytest.mark.parametrize("units", [-1, 65, 2.5, "3"])
+def test_m20_units_outside_the_range_are_refused(units):
+    from inulay.bias import nabias
+
+    size = nabias.sizing()
+    size["startup"]["m20_units"] = units
+    with pytest.raises(netlist.SizeError, match="M20: units"):
+        nabias.circuit(size)
+
+
+def test_precharge_puts_c3_from_vdd_to_g():
+    from inulay.bias import nabias
+
+    size = nabias.sizing()
+    assert "C3" not in _startup_devices(size)
+    size["precharge"] = {"c3_side": 42.0}
+    c3 = _startup_devices(size)["C3"]
+    assert (c3.plus, c3.minus, c3.w) == ("VDD", "g", 42.0)
+
+
+def test_every_recorded_startup_attempt_builds():
+    from pathlib import Path
+
+    from inulay.bias import nabias
+
+    attempts = sorted(Path(nabias.__file__).with_name("attempts").glob("*.toml"))
+    assert len(attempts) == 3
+    for path in attempts:
+        netlist.spice(nabias.circuit(nabias.sizing(path)))

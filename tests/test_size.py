@@ -3,6 +3,7 @@ import tomllib
 import pytest
 
 from inulay.bias import nabias, size
+from inulay.netlist import SizeError
 
 
 class FakeStudy(size.Study):
@@ -144,3 +145,38 @@ def test_garbled_figures_fail():
         size.least_margin({"slope_pa_per_k": 10.0, "line_pct": None, "idd_na": 30.0}, 2.0)
     with pytest.raises(KeyError):
         size.least_margin({"line_pct": 0.5, "idd_na": 30.0}, 2.0)
+
+
+def test_startup_only_judges_the_sizing_it_is_given(tmp_path, monkeypatch, capsys):
+    attempt = nabias.SIZING.with_name("attempts") / "release_by_x_precharge.toml"
+    seen = []
+
+    def answer(bench, trial, conditions):
+        seen.append(trial)
+        return {"settle_fast_ms": trial["startup"]["c1_side"] / 10, "settle_slow_ms": 1.0}
+
+    monkeypatch.setattr(size, "Study", lambda root, workers: FakeStudy(tmp_path, answer))
+    assert size.main(["--startup-only", "--sizing", str(attempt), "--runs", str(tmp_path)]) == 0
+    assert all(trial["precharge"] == {"c3_side": 42.0} for trial in seen)
+    assert capsys.readouterr().out.splitlines()[-1].startswith("worst 3.30 ms")
+
+
+def test_startup_only_refuses_a_sizing_outside_the_range(tmp_path):
+    garbled = tmp_path / "sizing.toml"
+    garbled.write_text(nabias.SIZING.read_text().replace("m20_units = 3", "m20_units = -2"))
+    with pytest.raises(SizeError, match="M20: units = -2"):
+        size.main(["--startup-only", "--sizing", str(garbled), "--runs", str(tmp_path)])
+
+
+def test_startup_only_prints_a_failed_condition_and_exits_non_zero(tmp_path, monkeypatch, capsys):
+    def answer(bench, trial, conditions):
+        if (conditions["process"], conditions["temp"]) == ("ss", 85):
+            return {"error": "ngspice fell back to a transient operating point"}
+        return {"settle_fast_ms": 2.0, "settle_slow_ms": 1.0}
+
+    monkeypatch.setattr(size, "Study", lambda root, workers: FakeStudy(tmp_path, answer))
+    assert size.main(["--startup-only", "--runs", str(tmp_path)]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert any(line.startswith("ss bcs   85 C 2.97 V  failed in") for line in out)
+    assert out[-1] == (f"worst 2.00 ms on {len(size.STARTUP_CONDITIONS) - 1} conditions (aim 2.5 ms, "
+                       "10 stands for no value), 1 failed")

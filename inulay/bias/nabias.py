@@ -4,7 +4,7 @@ import tomllib
 from pathlib import Path
 
 from inulay.bias import cells
-from inulay.netlist import Circuit, Instance, Mim, Mos
+from inulay.netlist import UNITS_MOST, Circuit, Instance, Mim, Mos, SizeError, whole
 from inulay.primitives.stack import stack
 
 SIZING = Path(__file__).with_name("sizing.toml")
@@ -63,16 +63,29 @@ def circuit(size=None):
     # M16 and M17 in series, copies of the loop's M15 and M2 currents: both branches must carry
     # current, so charge left on g after a brown-out can't hold the start-up off.
     start = size["startup"]
-    bias.devices += [
-        Mim("C1", "su", "VDD", start["c1_side"], start["c1_side"]),
-        Mos("M17", "nmos", "rel", "x", "VSS", "VSS", start["m17_w"], start["m17_l"], start["m17_units"]),
-    ]
-    bias.devices += stack("M16", "nmos", "su", "g", "rel", "VSS", start["m16_w"], start["m16_l"],
-                          start["m16_units"])
+    bias.devices.append(Mim("C1", "su", "VDD", start["c1_side"], start["c1_side"]))
+    release = start.get("release", "g_and_x")
+    if release == "g_and_x":
+        bias.devices.append(Mos("M17", "nmos", "rel", "x", "VSS", "VSS", start["m17_w"], start["m17_l"],
+                                start["m17_units"]))
+        bias.devices += stack("M16", "nmos", "su", "g", "rel", "VSS", start["m16_w"], start["m16_l"],
+                              start["m16_units"])
+    elif release == "x":
+        bias.devices.append(Mos("M17", "nmos", "su", "x", "VSS", "VSS", start["m17_w"], start["m17_l"],
+                                start["m17_units"]))
+    else:
+        raise SizeError(f"M16, M17: release = {release!r}; it must be g_and_x or x")
     bias.devices += stack("M1", "nmos", "pc", "su", "VSS", "VSS", start["m1_w"], start["m1_l"],
                           start["m1_units"])
-    bias.devices += stack("M20", "nmos", "su", "su", "VSS", "VSS", start["m1_w"], start["m1_l"],
-                          start["m20_units"])
+    # without M20 the kick ends only when the release pulls su down
+    if whole("M20", "units", start["m20_units"], 0, UNITS_MOST, "0 leaves the diode out"):
+        bias.devices += stack("M20", "nmos", "su", "su", "VSS", "VSS", start["m1_w"], start["m1_l"],
+                              start["m20_units"])
+
+    # An earlier start-up precharged g from the supply ramp through C3; the committed one has none.
+    if "precharge" in size:
+        side = size["precharge"]["c3_side"]
+        bias.devices.append(Mim("C3", "VDD", "g", side, side))
 
     # Re-arm at DC. M18, off with its gate at VDD, charges node arm by its leakage (mostly
     # gate-induced drain leakage, fA at ss and -20 C, about 20 pA at ff and 85 C), so a loop that has

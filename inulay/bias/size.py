@@ -213,7 +213,7 @@ def least_margin(figures, startup_ms, limits=None):
 def write_sizing(size, path, note):
     lines = [f"# Sizing of the bias cell, read by make. Written by `make size` ({note}).", ""]
     lines.append(f"mr = {size['mr']}")
-    for section in ("core", "mirror", "stack", "startup", "rearm", "coupling"):
+    for section in ("core", "mirror", "stack", "startup", "rearm", "coupling", "precharge"):
         if section not in size:
             continue
         lines += ["", f"[{section}]"]
@@ -232,22 +232,33 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=11)
     parser.add_argument("--write", action="store_true", help="rewrite inulay/bias/sizing.toml")
     parser.add_argument("--startup-only", action="store_true",
-                        help="only the start-up conditions of the committed sizing, one line each")
+                        help="only the start-up conditions of the sizing, one line each")
+    parser.add_argument("--sizing", type=Path, default=nabias.SIZING,
+                        help="the sizing to start from (default: the committed one)")
     arguments = parser.parse_args(argv)
 
     study = Study(arguments.runs, arguments.workers)
-    size = nabias.sizing()
+    size = nabias.sizing(arguments.sizing)
+    nabias.circuit(size)
 
     if arguments.startup_only:
-        jobs = startup_jobs(study, size, "committed")
-        times = startup_times(jobs, study.map(jobs))
-        for index, (corner, cap, temp, vdd) in enumerate(STARTUP_CONDITIONS):
-            fast, slow = times[2 * index], times[2 * index + 1]
-            print(f"{corner} {cap} {temp:>4} C {vdd:.2f} V  fast {fast:5.2f} ms  slow {slow:5.2f} ms", flush=True)
-        worst = max(times)
-        print(f"worst {worst:.2f} ms on {len(STARTUP_CONDITIONS)} conditions (aim {STARTUP_AIM_MS} ms, "
-              f"{NO_VALUE_MS:g} stands for no value)")
-        return 0
+        jobs = startup_jobs(study, size, arguments.sizing.stem)
+        results = study.map(jobs)
+        times, failed = [], 0
+        for job, result, (corner, cap, temp, vdd) in zip(jobs, results, STARTUP_CONDITIONS, strict=True):
+            where = f"{corner} {cap} {temp:>4} C {vdd:.2f} V"
+            if "error" in result:
+                # an attempt's record keeps the other conditions; the run still exits non-zero
+                print(f"{where}  failed in {job[0]}: {result['error']}", flush=True)
+                failed += 1
+                continue
+            fast, slow = (figure(job, result, key, NO_VALUE_MS) for key in ("settle_fast_ms", "settle_slow_ms"))
+            times += [fast, slow]
+            print(f"{where}  fast {fast:5.2f} ms  slow {slow:5.2f} ms", flush=True)
+        worst = max(times, default=NO_VALUE_MS)
+        print(f"worst {worst:.2f} ms on {len(STARTUP_CONDITIONS) - failed} conditions (aim {STARTUP_AIM_MS} ms, "
+              f"{NO_VALUE_MS:g} stands for no value)" + (f", {failed} failed" if failed else ""))
+        return 1 if failed else 0
 
     # stage 1: mirror ratio and stacks
     candidates = []

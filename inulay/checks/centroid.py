@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from inulay import kit as kit_module
+from inulay.checks.common import CheckError, read_cell, region
 
 KINDS = ("common_centroid", "interdigitated")
 CENTROID_FRACTION = 0.01
@@ -28,10 +29,6 @@ STACK = (
 )
 LABEL_PURPOSES = ("text", "pin")
 INDEX_BIN = 10000
-
-
-class CheckError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -199,17 +196,7 @@ class _NetIndex:
 
 
 def _read_cell(gds_path, cell_name):
-    gds_path = Path(gds_path)
-    if not gds_path.is_file():
-        raise CheckError(f"layout {gds_path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read layout {gds_path}: {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise CheckError(f"cell {cell_name} is not in {gds_path.name}")
+    layout, cell = read_cell(gds_path, cell_name)
     # Flatten our own copy so every net lives in one circuit.
     cell.flatten(True)
     return layout, cell

@@ -14,13 +14,10 @@ from pathlib import Path
 import klayout.db as db
 
 from inulay import kit as kit_module
+from inulay.checks.common import CheckError, read_cell, region
 
 KINDS = {"p": "VSS", "n": "VDD"}
 PITCH_FACTOR = 1.5
-
-
-class CheckError(Exception):
-    pass
 
 
 def reach_limit_um(kit):
@@ -54,22 +51,7 @@ def read_ring(spec_path):
 
 
 def regions(gds_path, cell_name, kit):
-    gds_path = Path(gds_path)
-    if not gds_path.is_file():
-        raise CheckError(f"layout {gds_path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read layout {gds_path}: {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise CheckError(f"cell {cell_name} is not in {gds_path.name}")
-
-    def region(name):
-        index = layout.find_layer(*kit.layer(name))
-        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
-
+    layout, cell = read_cell(gds_path, cell_name)
     texts = []
     for name in ("Metal1.text", "Metal1.pin"):
         index = layout.find_layer(*kit.layer(name))
@@ -82,7 +64,7 @@ def regions(gds_path, cell_name, kit):
                 text = shape.text.transformed(shapes.trans())
                 texts.append((text.string, db.Point(text.x, text.y)))
             shapes.next()
-    layers = {name: region(name) for name in ("Activ", "pSD", "NWell", "GatPoly", "Cont", "Metal1")}
+    layers = {name: region(layout, cell, kit, name) for name in ("Activ", "pSD", "NWell", "GatPoly", "Cont", "Metal1")}
     return layers, texts, layout.dbu
 
 

@@ -2,40 +2,19 @@
 lies within 20 um of a p+ substrate tie."""
 
 import sys
-from pathlib import Path
-
-import klayout.db as db
 
 from inulay import kit as kit_module
+from inulay.checks.common import CheckError, read_cell, region
 
 LIMIT_UM = 20.0
 # the worst distance is found by bisection to this resolution
 RESOLUTION_NM = 10
 
 
-class CheckError(Exception):
-    pass
-
-
 def _regions(gds_path, cell_name, kit):
-    gds_path = Path(gds_path)
-    if not gds_path.is_file():
-        raise CheckError(f"layout {gds_path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read layout {gds_path}: {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise CheckError(f"cell {cell_name} is not in {gds_path.name}")
-
-    def region(name):
-        index = layout.find_layer(*kit.layer(name))
-        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
-
-    activ, implant, well = region("Activ"), region("pSD"), region("NWell")
-    gate, contact = region("GatPoly"), region("Cont")
+    layout, cell = read_cell(gds_path, cell_name)
+    activ, implant, well = (region(layout, cell, kit, name) for name in ("Activ", "pSD", "NWell"))
+    gate, contact = region(layout, cell, kit, "GatPoly"), region(layout, cell, kit, "Cont")
     n_plus = (activ - implant - well).merged()
     ties = ((activ & implant) - well - gate).merged().interacting(contact)
     return n_plus, ties, layout.dbu

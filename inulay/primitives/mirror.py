@@ -11,10 +11,14 @@ from inulay.primitives import common
 from inulay.primitives.array import ArrayLayout, Block
 
 
-def simple(kind, w, l, units_in, units_out, rows=1, name="mirror_simple"):
+def _entry(name, kind, units_in, units_out, rows):
     supply = common.supply(name, kind)
     counts = {"M1": common.units(name, "M1", units_in), "M2": common.units(name, "M2", units_out)}
-    rows = common.order(name, counts, rows)
+    return supply, counts, common.order(name, counts, rows)
+
+
+def simple(kind, w, l, units_in, units_out, rows=1, name="mirror_simple"):
+    supply, counts, rows = _entry(name, kind, units_in, units_out, rows)
     mirror = Circuit(name, ["IN", "OUT", supply], title=f"{name}: {kind} mirror, {units_in}:{units_out}")
     mirror.devices = [
         Mos("M1", kind, "IN", "IN", supply, supply, w, l, counts["M1"]),
@@ -26,9 +30,7 @@ def simple(kind, w, l, units_in, units_out, rows=1, name="mirror_simple"):
 
 def cascode(kind, w, l, cascode_w, cascode_l, units_in, units_out, rows=1, name="mirror_cascode"):
     """M3 on M1 and M4 on M2, each pair of stacked diodes on the input side."""
-    supply = common.supply(name, kind)
-    counts = {"M1": common.units(name, "M1", units_in), "M2": common.units(name, "M2", units_out)}
-    rows = common.order(name, counts, rows)
+    supply, counts, rows = _entry(name, kind, units_in, units_out, rows)
     mirror = Circuit(name, ["IN", "OUT", supply], title=f"{name}: {kind} cascode mirror, {units_in}:{units_out}")
     mirror.devices = [
         Mos("M1", kind, "a", "a", supply, supply, w, l, counts["M1"]),
@@ -43,9 +45,7 @@ def cascode(kind, w, l, cascode_w, cascode_l, units_in, units_out, rows=1, name=
 def wide_swing(kind, w, l, cascode_w, cascode_l, bias_w, bias_l, units_in, units_out, bias_units=1, rows=1,
                name="mirror_wide_swing"):
     """M1 takes its gate from IN above M3, so its drain sits a cascode's saturation voltage above the supply."""
-    supply = common.supply(name, kind)
-    counts = {"M1": common.units(name, "M1", units_in), "M2": common.units(name, "M2", units_out)}
-    rows = common.order(name, counts, rows)
+    supply, counts, rows = _entry(name, kind, units_in, units_out, rows)
     bias_units = common.units(name, "M5", bias_units)
     mirror = Circuit(name, ["IN", "OUT", "BIAS", supply],
                      title=f"{name}: {kind} wide-swing cascode mirror, {units_in}:{units_out}, bias diode M5")
