@@ -2,7 +2,7 @@
 PYTHON ?= python3
 LAYOUTS := nabias_ncore nabias_pmirror
 CELLS := $(LAYOUTS) nabias
-CASES := $(foreach name,arrays rings mirrors pairs stacks matched,tests/cases/$(name).toml)
+CASES := $(foreach name,arrays rings mirrors pairs stacks matched capacitors,tests/cases/$(name).toml)
 CONFIGS := signoff/nabias.toml signoff/primitives.toml
 
 .PHONY: all build check signoff test size clean
@@ -17,8 +17,10 @@ check: build
 	@for cell in $(LAYOUTS) $$($(PYTHON) -m inulay.cases --matched); do \
 		$(PYTHON) -m inulay.checks.centroid build/gds/$$cell.gds build/match/$$cell.json || exit 1; \
 	done
-	@for cell in $(LAYOUTS) $$($(PYTHON) -m inulay.cases --names); do \
+	@for cell in $(LAYOUTS) $$($(PYTHON) -m inulay.cases --ringed); do \
 		$(PYTHON) -m inulay.checks.guard_ring build/gds/$$cell.gds build/match/$$cell.json || exit 1; \
+	done
+	@for cell in $(LAYOUTS) $$($(PYTHON) -m inulay.cases --names); do \
 		$(PYTHON) -m inulay.checks.latchup build/gds/$$cell.gds $$cell || exit 1; \
 	done
 

@@ -86,8 +86,8 @@ passes.
      - serious
      - Every guard-ring case is drawn around a unit device whose terminals are
        ports.
-     - Not built yet. The guard-ring cells of ``signoff/primitives.toml``
-       carry the fix.
+     - The twelve guard-ring cases of ``tests/cases/rings.toml`` pass lvs in
+       ``signoff run signoff/primitives.toml``.
    * - R6. Primitive configuration cannot pass its spec check
      - An analog configuration with corners and no ``[[spec]]`` row stops, so
        ``primitives:spec:*`` could never close.
@@ -124,7 +124,11 @@ passes.
      - minor
      - The capacitor primitive draws the via stack down to Metal3 pins, and
        the LEF covers Metal4 to TopMetal1.
-     - Not built yet. The MIM capacitor primitive carries the fix.
+     - ``inulay/primitives/capacitor.py``: the six cases of
+       ``tests/cases/capacitors.toml`` pass drc and lvs in ``signoff run
+       signoff/primitives.toml``, and in a one-off run lvs found the open of
+       a built case with one Via3 taken out. The LEF is not written yet
+       (``inulay:view:lef``).
    * - R10. Output load that forward-biases IOUT
      - A client's NMOS diode holds IOUT at 0.41 to 0.49 V, while a 1.0 V
        source on IOUT forward-biases the output PMOS drain junction during the

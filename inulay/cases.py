@@ -8,12 +8,13 @@ from pathlib import Path
 
 from inulay import netlist
 from inulay.bias import cells
-from inulay.primitives import matched, mirror, pair, ring, stack
+from inulay.primitives import capacitor, matched, mirror, pair, ring, stack
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 ARRAYS = CASES / "arrays.toml"
-FILES = tuple(CASES / f"{name}.toml" for name in ("arrays", "rings", "mirrors", "pairs", "stacks", "matched"))
+FILES = tuple(CASES / f"{name}.toml" for name in ("arrays", "rings", "mirrors", "pairs", "stacks", "matched",
+                                                  "capacitors"))
 CONFIG = ROOT / "signoff" / "primitives.toml"
 KEYS = {"ncore": {"name", "cell", "w", "l", "cascode_w", "cascode_l", "units"},
         "pmirror": {"name", "cell", "w", "l", "cascode_w", "cascode_l", "units", "mr"}}
@@ -27,9 +28,12 @@ TABLES = {
     "pair": ({"name", "kind", "w", "l", "units", "rows"}, "pair"),
     "stack": ({"name", "kind", "w", "unit_l", "units", "rows"}, "stack"),
     "matched": ({"name", "kind", "w", "l", "counts", "order", "rows"}, "matched"),
+    "capacitor": ({"name", "w", "l"}, "capacitor"),
 }
 # cells whose devices form no matched group, so the centroid check has nothing to judge
-UNMATCHED = {"ring", "stack"}
+UNMATCHED = {"ring", "stack", "capacitor"}
+# cells without a guard ring
+RINGLESS = {"capacitor"}
 
 
 class CaseError(ValueError):
@@ -112,6 +116,8 @@ def circuit(case):
         return pair.circuit(case["kind"], case["w"], case["l"], case["units"], case["rows"], name=name)
     if kind == "stack":
         return stack.circuit(case["kind"], case["w"], case["unit_l"], case["units"], case["rows"], name=name)
+    if kind == "capacitor":
+        return capacitor.circuit(case["w"], case["l"], name=name)
     if kind == "matched":
         return matched.circuit(case["kind"], case["w"], case["l"], case["counts"], case["order"], case["rows"],
                                name=name)
@@ -124,7 +130,7 @@ def circuit(case):
 def layout(case, circuit):
     return {"ncore": cells.ncore_layout, "pmirror": cells.pmirror_layout, "ring": ring.layout,
             "mirror": mirror.layout, "pair": pair.layout, "stack": stack.layout,
-            "matched": matched.layout}[case["cell"]](circuit)
+            "matched": matched.layout, "capacitor": capacitor.layout}[case["cell"]](circuit)
 
 
 HEAD = """# Every case of tests/cases (arrays, rings, mirrors, pairs, stacks, matched), one cell each,
@@ -231,6 +237,9 @@ def draw(seed, count):
             if kind_of_mirror == "wide_swing":
                 values.update(bias_w=width(), bias_l=length(), bias_units=generator.randint(1, 4))
             lines = ["[[mirror]]"] + fields(**values)
+        elif table == "capacitor":
+            lines = ["[[capacitor]]"] + fields(name=name, w=length(capacitor.SMALLEST_UM, capacitor.LARGEST_UM),
+                                               l=length(capacitor.SMALLEST_UM, capacitor.LARGEST_UM))
         elif table == "pair":
             lines = ["[[pair]]"] + fields(name=name, kind=kind, w=width(), l=length(),
                                           units=counts(2, rows, equal=True)[0], rows=rows)
@@ -259,6 +268,7 @@ def main(argv=None):
     action.add_argument("--names", action="store_true", help="print the cell name of every case")
     action.add_argument("--matched", action="store_true",
                         help="print the cell name of every case with matched devices (the arrays)")
+    action.add_argument("--ringed", action="store_true", help="print the cell name of every case with a guard ring")
     action.add_argument("--draw", nargs=2, type=int, metavar=("SEED", "COUNT"),
                         help="print COUNT cases drawn at random over the legal ranges")
     arguments = parser.parse_args(argv)
@@ -270,8 +280,9 @@ def main(argv=None):
     except CaseError as error:
         print(f"cases: {error}", file=sys.stderr)
         return 1
-    if arguments.names or arguments.matched:
-        print(" ".join(cell_name(case) for case in entries if arguments.names or case["cell"] not in UNMATCHED))
+    if arguments.names or arguments.matched or arguments.ringed:
+        left_out = UNMATCHED if arguments.matched else RINGLESS if arguments.ringed else set()
+        print(" ".join(cell_name(case) for case in entries if case["cell"] not in left_out))
         return 0
     text = config(entries)
     if arguments.check:

@@ -51,7 +51,8 @@ def test_drawn_cases_are_legal(tmp_path):
     path.write_text(cases.draw(7, 60))
     drawn = cases.read(path)
     assert len(drawn) == 60
-    assert {entry["cell"] for entry in drawn} == {"ncore", "pmirror", "ring", "mirror", "pair", "stack", "matched"}
+    assert {entry["cell"] for entry in drawn} == {"ncore", "pmirror", "ring", "mirror", "pair", "stack", "matched",
+                                                  "capacitor"}
     for entry in drawn:
         cases.circuit(entry)
     assert cases.draw(7, 60) == path.read_text()
@@ -69,7 +70,7 @@ def test_every_generator_has_five_cases_or_more():
             key = f"ring_{entry['kind']}"
         found[key] = found.get(key, 0) + 1
     generators = {"simple", "cascode", "wide_swing", "pair", "stack", "common_centroid", "interdigitated",
-                  "ring_p", "ring_n"}
+                  "ring_p", "ring_n", "capacitor"}
     assert generators <= set(found)
     assert all(found[name] >= 5 for name in generators), found
 
@@ -96,3 +97,10 @@ def test_matched_lists_no_ring_or_stack(capsys):
     names = capsys.readouterr().out.split()
     assert names and not any(name.startswith(("guard_ring_", "stack_")) for name in names)
     assert any(name.startswith("pair_") for name in names)
+
+
+def test_ringed_leaves_out_the_capacitors(capsys):
+    assert cases.main(["--ringed"]) == 0
+    names = capsys.readouterr().out.split()
+    assert names and not any(name.startswith("capacitor_") for name in names)
+    assert any(name.startswith("guard_ring_") for name in names)

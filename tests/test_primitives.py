@@ -1,7 +1,8 @@
 import pytest
 
 from inulay.netlist import SizeError
-from inulay.primitives import matched, mirror, pair, ring, stack
+from inulay import kit as kit_module
+from inulay.primitives import capacitor, matched, mirror, pair, ring, stack
 
 
 def nets(circuit):
@@ -70,6 +71,9 @@ def test_ring_guards_one_device_whose_terminals_are_ports():
     (lambda: matched.circuit("nmos", 3, 3, [2, 2, 2], order="interdigitated"), "two devices of equal counts"),
     (lambda: matched.circuit("nmos", 3, 3, [2, 2], order="spiral"), "unknown order 'spiral'"),
     (lambda: ring.circuit("q", 3, 3), "guard ring: kind = 'q'"),
+    (lambda: capacitor.circuit(2.995, 10), "capacitor C1: W = 2.995 um is out of range"),
+    (lambda: capacitor.circuit(10, 75.005), "capacitor C1: L = 75.005 um is out of range"),
+    (lambda: capacitor.circuit(10.001, 10), "capacitor C1: W = 10.001 um is off the grid"),
     (lambda: ring.circuit("p", 3, 3, 9), "guard_ring_p M1: units = 9 is out of range"),
 ])
 def test_sizes_outside_the_range_are_refused_naming_the_device(make, message):
@@ -88,3 +92,22 @@ def test_largest_legal_mirror_builds():
     drawn = mirror.layout(big)
     drawn.build(big.ports)
     assert drawn.cell.dbbox().width() > 0
+
+
+def test_capacitor_comes_down_to_two_metal3_pins():
+    import klayout.db as db
+
+    cap = capacitor.circuit(15.7, 15.7)
+    drawn = capacitor.layout(cap)
+    drawn.build(cap.ports)
+    kit = kit_module.load()
+
+    def shapes(name):
+        return db.Region(drawn.cell.begin_shapes_rec(drawn.layout.layer(*kit.layer(name))))
+
+    assert shapes("TopVia1").count() == 1 and shapes("Via3").count() == 2 and shapes("Via4").count() == 2
+    labels = {shape.text.string for shape in drawn.cell.shapes(drawn.layout.layer(*kit.layer("Metal3.text"))).each()}
+    assert labels == {"PLUS", "MINUS"}
+    # the TopVia1 island stands clear of the bottom plate by more than Mn.f
+    island = shapes("Metal5").merged()
+    assert island.count() == 2 and island.isolated_check(600).is_empty()

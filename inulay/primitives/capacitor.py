@@ -1,0 +1,82 @@
+"""MIM capacitor: the kit's cmim PCell with its own via stacks down to Metal3 pins PLUS (top plate) and MINUS.
+
+The top plate leaves the MIM on a TopMetal1 strip and comes down through TopVia1 on a Metal5 island, clear
+of the bottom plate; the bottom plate comes down from a Metal5 tab below it. Both stacks continue through
+Via4, Metal4 and Via3 to a Metal3 pin.
+"""
+
+import klayout.db as db
+
+from inulay.devices import Library, new_layout
+from inulay.netlist import Circuit, Mim, length_um
+
+# the generator's range; the PCell's own top plate is narrower than TM1.a below 1.64 um
+SMALLEST_UM = 3.0
+LARGEST_UM = 75.0
+TOP_STRIP = 1640          # TM1.a
+ISLAND = 1000             # Metal5 under TopVia1 (TV1.c), and the tab of the bottom plate
+ISLAND_SPACE = 1000       # Metal5 island to the bottom plate, above Mn.f for a wide plate
+TOP_VIA = 420             # TV1.a
+VIA = 190                 # Vn.a
+PAD = 500                 # Metal4 and Metal3 around the stacked Via4 and Via3
+PLATE_MARGIN = 600        # Mim.c, the bottom plate beyond the MIM
+
+
+def circuit(w, l, name="capacitor"):
+    w = length_um(f"{name} C1", "W", w, SMALLEST_UM, LARGEST_UM)
+    l = length_um(f"{name} C1", "L", l, SMALLEST_UM, LARGEST_UM)
+    cap = Circuit(name, ["PLUS", "MINUS"], title=f"{name}: cap_cmim of {w:g} x {l:g} um")
+    cap.devices = [Mim("C1", "PLUS", "MINUS", w, l)]
+    return cap
+
+
+class CapacitorLayout:
+    def __init__(self, cap, layout=None, library=None):
+        self.circuit = cap
+        self.layout = layout or new_layout()
+        self.library = library or Library(self.layout)
+        self.cell = self.layout.create_cell(cap.name)
+
+    def _box(self, layer, x, y, half_x, half_y=None):
+        half_y = half_x if half_y is None else half_y
+        self.cell.shapes(self.library.index(layer)).insert(db.Box(x - half_x, y - half_y, x + half_x, y + half_y))
+
+    def _stack(self, x, y, port):
+        """Via4, Metal4, Via3 and the Metal3 pin under a Metal5 shape at (x, y)."""
+        self._box("Via4", x, y, VIA // 2)
+        self._box("Metal4", x, y, PAD // 2)
+        self._box("Via3", x, y, VIA // 2)
+        self._box("Metal3", x, y, PAD // 2)
+        self._box("Metal3.pin", x, y, PAD // 2)
+        self.cell.shapes(self.library.index("Metal3.text")).insert(db.Text(port, db.Trans(x, y)))
+
+    def build(self, ports=None):
+        device = self.circuit.devices[0]
+        w, l = int(round(device.w * 1000)), int(round(device.l * 1000))
+        variant = self.layout.create_cell("cmim", self.library.pcells.name(), {"w": f"{device.w}u", "l": f"{device.l}u"})
+        self.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
+        plate_top = db.Region(variant.begin_shapes_rec(self.library.index("TopMetal1"))).bbox()
+        middle = (w // 2) // 5 * 5
+
+        # top plate: TopMetal1 strip out of the MIM, TopVia1 onto a Metal5 island
+        island_y = l + PLATE_MARGIN + ISLAND_SPACE + ISLAND // 2
+        self.cell.shapes(self.library.index("TopMetal1")).insert(
+            db.Box(middle - TOP_STRIP // 2, plate_top.top - TOP_STRIP, middle + TOP_STRIP // 2, island_y + TOP_STRIP // 2))
+        self._box("TopVia1", middle, island_y, TOP_VIA // 2)
+        self._box("Metal5", middle, island_y, ISLAND // 2)
+        self._stack(middle, island_y, device.plus)
+
+        # bottom plate: a Metal5 tab below it
+        tab_y = -PLATE_MARGIN - ISLAND // 2
+        self.cell.shapes(self.library.index("Metal5")).insert(
+            db.Box(middle - ISLAND // 2, tab_y - ISLAND // 2, middle + ISLAND // 2, -PLATE_MARGIN))
+        self._stack(middle, tab_y, device.minus)
+        return self.cell
+
+    def match_spec(self, ports):
+        devices = {device.name: {"plus": device.plus, "minus": device.minus} for device in self.circuit.devices}
+        return {"cell": self.circuit.name, "devices": devices, "ports": list(ports), "groups": []}
+
+
+def layout(cap):
+    return CapacitorLayout(cap)

@@ -51,9 +51,10 @@ Each generator returns a circuit (the schematic, as `inulay.netlist.Circuit`) an
 | `inulay.primitives.pair.circuit`, `layout` | kind, W, L, units of each side, rows | `layout(circuit("nmos", 3.0, 3.0, 2))` |
 | `inulay.primitives.stack.circuit`, `layout` | kind, W, unit L, units in series (2 to 128), rows (a divisor of units) | `layout(circuit("nmos", 3.0, 10.0, 100, rows=10))` |
 | `inulay.primitives.matched.circuit`, `layout` | kind, W, L, counts of 2 to 4 devices, order (common_centroid or interdigitated), rows | `layout(circuit("pmos", 5.0, 5.0, [2, 2, 2, 2], rows=2))` |
+| `inulay.primitives.capacitor.circuit`, `layout` | W and L of the cap_cmim plate, 3 to 75 um; via stacks from both plates to Metal3 pins PLUS and MINUS | `layout(circuit(42.2, 42.2))` |
 | `inulay.primitives.ring.circuit`, `layout` | kind (p: p+ ring on VSS around an NMOS; n: n+ ring in an n-well on VDD around a PMOS), W and L of the guarded device M1, units from 1 to 8 | `layout(circuit("n", 7.335, 4.125, 3))` |
 
-Every generator takes W from 3 to 30 um and L from 3 to 10 um on the 5 nm grid, and 1 to 16 units per device. A common-centroid order in one row takes at most one odd count, and in two rows only even counts; an interdigitated order takes two devices of equal counts. The guarded device's drain, gate and source are the ports D, G and S, so that signoff's LVS has a device to compare. tests/cases holds at least five sets for each generator, each built as its own cell and signed off in signoff/primitives.toml. The stack places each unit as its own device and wires the chain with the router.
+Every transistor generator takes W from 3 to 30 um and L from 3 to 10 um on the 5 nm grid, and 1 to 16 units per device. A common-centroid order in one row takes at most one odd count, and in two rows only even counts; an interdigitated order takes two devices of equal counts. The guarded device's drain, gate and source are the ports D, G and S, so that signoff's LVS has a device to compare. tests/cases holds at least five sets for each generator, each built as its own cell and signed off in signoff/primitives.toml. The stack places each unit as its own device and wires the chain with the router.
 
 ## Layout
 
