@@ -1,6 +1,7 @@
 # Build every layout and netlist into build/, check them, then sign off each configuration.
 PYTHON ?= python3
-LAYOUTS := nabias_ncore nabias_pmirror
+LAYOUTS := nabias_ncore nabias_pmirror nabias_m14 nabias_m15
+MATCHED := nabias_ncore nabias_pmirror
 CELLS := $(LAYOUTS) nabias
 CASES := $(foreach name,arrays rings mirrors pairs stacks matched capacitors,tests/cases/$(name).toml)
 CONFIGS := signoff/nabias.toml signoff/primitives.toml
@@ -14,7 +15,7 @@ build:
 	$(PYTHON) -m inulay.build --out build $(CELLS) --cases $(CASES)
 
 check: build
-	@for cell in $(LAYOUTS) $$($(PYTHON) -m inulay.cases --matched); do \
+	@for cell in $(MATCHED) $$($(PYTHON) -m inulay.cases --matched); do \
 		$(PYTHON) -m inulay.checks.centroid build/gds/$$cell.gds build/match/$$cell.json || exit 1; \
 	done
 	@for cell in $(LAYOUTS) $$($(PYTHON) -m inulay.cases --ringed); do \

@@ -11,8 +11,8 @@ branch. A fourth branch sources the output current. Every device is a
 thick-oxide sg13_hv_nmos or sg13_hv_pmos with W and L of at least 3 um.
 
 This page covers the schematic, its sizing and the benches that judge
-it. The layout of the two matched sub-cells is described at the end; the whole
-cell is not drawn yet.
+it. The layout of the sub-cells is described at the end; the whole cell is
+not drawn yet.
 
 Ports
 -----
@@ -863,8 +863,8 @@ across M19. The static current is mostly that leakage (35 pA at ff, 85 C,
 3.63 V, where ``python3 -m inulay.bias.leakage RUNS --vdd 3.63`` gives the same
 device alone). The spec check took 818 s on six cores.
 
-Matched sub-cells
------------------
+Sub-cells
+---------
 
 nabias_ncore and nabias_pmirror are drawn by ``inulay/primitives/array.py``
 and pass DRC and LVS in ``signoff run signoff/nabias.toml``. Each unit is one
@@ -889,6 +889,22 @@ every net on Metal2 and Metal3 and puts the ports on Metal3 above the ring.
    * - nabias_pmirror
      - 79.2 x 22.0
      - PG, PC, NC, G, OUT, VDD
+   * - nabias_m14
+     - 118.4 x 36.8
+     - D, G, S, VSS
+   * - nabias_m15
+     - 141.4 x 58.4
+     - D, G, S, VSS
+
+The stacks M14 and M15 are drawn by the stack generator of
+``inulay/primitives/stack.py``: each 3/10 um unit is a PCell of its own, in 8
+rows of 8 (M14) and 10 rows of 10 (M15), and the chain is wired by the
+router. M15 is tall enough to need p+ tie rows between its rows (LU.b); M14
+keeps every unit within 16.6 um of its ring. They also pass DRC and LVS in ``signoff run
+signoff/nabias.toml --only drc,lvs``. Together they are larger than the
+150 x 150 um outline of the whole cell allows, because every unit carries its
+own contacts and the routing grid between units. Units that share one active
+strip between their gates would shrink them, and they are not drawn yet.
 
 Implants and ties
 ~~~~~~~~~~~~~~~~~

@@ -34,8 +34,10 @@ def build_array(circuit, array, folder):
 def build_cell(name, folder):
     if name in SCHEMATIC_ONLY:
         return build_schematic(name, folder)
-    core, mirror = nabias.subcells(nabias.sizing())
-    circuit = {"nabias_ncore": core, "nabias_pmirror": mirror}[name]
+    size = nabias.sizing()
+    core, mirror = nabias.subcells(size)
+    m14, m15 = nabias.stacks(size)
+    circuit = {"nabias_ncore": core, "nabias_pmirror": mirror, "nabias_m14": m14, "nabias_m15": m15}[name]
     build_array(circuit, CELLS[name](circuit), folder)
 
 

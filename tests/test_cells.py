@@ -19,8 +19,10 @@ def built(tmp_path_factory):
 
 
 def committed(name):
-    core, mirror = nabias.subcells(nabias.sizing())
-    return {"nabias_ncore": core, "nabias_pmirror": mirror}[name]
+    size = nabias.sizing()
+    core, mirror = nabias.subcells(size)
+    m14, m15 = nabias.stacks(size)
+    return {"nabias_ncore": core, "nabias_pmirror": mirror, "nabias_m14": m14, "nabias_m15": m15}[name]
 
 
 @pytest.mark.parametrize("name", sorted(cells.CELLS))

@@ -111,3 +111,19 @@ def test_capacitor_comes_down_to_two_metal3_pins():
     # the TopVia1 island stands clear of the bottom plate by more than Mn.f
     island = shapes("Metal5").merged()
     assert island.count() == 2 and island.isolated_check(600).is_empty()
+
+
+@pytest.mark.parametrize("units, rows", [(64, 8), (100, 10), (7, 1), (12, 3)])
+def test_bias_cell_stacks_take_the_most_even_rows_up_to_a_square(units, rows):
+    from inulay.bias import cells
+
+    assert cells.stack_circuit("nabias_m14", 3, 10, units).rows == rows
+
+
+def test_bias_cell_stacks_follow_the_sizing():
+    from inulay.bias import nabias
+
+    size = nabias.sizing()
+    m14, m15 = nabias.stacks(size)
+    assert len(m14.devices) == size["stack"]["m14_units"] and len(m15.devices) == size["stack"]["m15_units"]
+    assert all(device.l == size["stack"]["unit_l"] for device in m14.devices + m15.devices)

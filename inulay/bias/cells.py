@@ -1,6 +1,9 @@
 """Sub-cells of the bias cell: the NMOS core pair with its cascodes, and the PMOS cascode mirror bank."""
 
+import math
+
 from inulay.netlist import Circuit, Mos, SizeError, whole
+from inulay.primitives import stack
 from inulay.primitives.array import ArrayLayout, Block
 
 # Both arrays hold two-row common centroids, which need an even count of every device.
@@ -63,7 +66,16 @@ def pmirror_layout(circuit):
     return ArrayLayout(circuit, blocks, "VDD")
 
 
+def stack_circuit(name, w, unit_l, units):
+    """M14 or M15 as a cell of its own: the units in the most rows that still fill them evenly, up to a
+    square."""
+    rows = max(divisor for divisor in range(1, math.isqrt(units) + 1) if units % divisor == 0)
+    return stack.circuit("nmos", w, unit_l, units, rows, name=name)
+
+
 CELLS = {
     "nabias_ncore": ncore_layout,
     "nabias_pmirror": pmirror_layout,
+    "nabias_m14": stack.layout,
+    "nabias_m15": stack.layout,
 }

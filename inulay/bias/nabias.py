@@ -33,6 +33,13 @@ def subcells(size):
     return core, mirror
 
 
+def stacks(size):
+    """M14 and M15 as cells of their own, for their layout; the bias cell's schematic lists their units."""
+    stack_size = size["stack"]
+    return (cells.stack_circuit("nabias_m14", stack_size["w"], stack_size["unit_l"], stack_size["m14_units"]),
+            cells.stack_circuit("nabias_m15", stack_size["w"], stack_size["unit_l"], stack_size["m15_units"]))
+
+
 def circuit(size=None):
     size = size or sizing()
     core, mirror = subcells(size)

@@ -67,7 +67,7 @@ Every transistor generator takes W from 3 to 30 um and L from 3 to 10 um on the 
 | inulay/route.py | grid A* router on Metal2 and Metal3 |
 | inulay/netlist.py | circuit descriptions and the SPICE writer |
 | inulay/primitives/array.py | a matched array: placement, ring, routing, labels |
-| inulay/bias/cells.py | nabias_ncore and nabias_pmirror |
+| inulay/bias/cells.py | nabias_ncore, nabias_pmirror and the stacks nabias_m14 and nabias_m15 |
 | inulay/primitives/ | the generators of the table above, and array.py, which places, rings and routes them |
 | inulay/cases.py, tests/cases/*.toml | parameter sets of every generator, each built as its own cell and listed in signoff/primitives.toml, which the script writes |
 | inulay/bias/nabias.py, sizing.toml | the bias cell's schematic and its committed sizing |
