@@ -95,8 +95,8 @@ passes.
      - The project's configuration carries binding rows for each mirror cell,
        the bench's deviation from the hand model, tight enough to catch a
        factor of 2. The rows are locked once they exist.
-     - Not built yet. The primitive cells of ``signoff/primitives.toml`` carry
-       the fix.
+     - ``signoff run signoff/primitives.toml``: 75 mirror rows, five for each
+       of the 15 mirror cases, judged after extraction at tt, ss and ff.
    * - R7. Centroid check passed the planted swap
      - An adjacent swap turns ABBA into BABA and moves the centroids exactly
        one step apart, which a one-step tolerance accepts. The same tolerance
@@ -117,7 +117,12 @@ passes.
      - The hand model reads gm, gds and capacitances from a schematic .op and
        is compared with the bench's figures on the schematic and after
        extraction.
-     - Not built yet. The mirror benches and the hand model carry the fix.
+     - ``inulay/mirrors.py`` runs the schematic's .op beside the bench on
+       the netlist that signoff hands over, and adds the extracted
+       capacitance on OUT to the hand model. After extraction the rows hold
+       the bench at 0.77 to 1.0 times the hand output resistance and 1.05 to
+       1.46 times its 0.707 frequency, except cascode_p_large at 2.01 (open
+       item ``primitives:spec:f707_hand_cascode_p_large``).
    * - R9. MIM plates above the routing metals
      - The plates of the cmim PCell are on Metal5 and TopMetal1, out of reach
        of a router that stays on Metal1 to Metal3.
@@ -221,8 +226,10 @@ passes.
        against the requested ratio, least output resistance and greatest
        compliance voltage. Their limits come from the parameter set, never
        from the simulated operating point.
-     - Not built yet. The mirror benches carry the fix (open item
-       ``inulay:bench:mirrors``).
+     - The planted fault wide_swing_triode (bias diode twice as wide, M1 and
+       M2 at about 30 mV) fails rout_wide_n_smallest (24.7 to 26.0 Mohm
+       against 30) while the hand rows pass (0.999 and 1.10 to 1.13), in
+       ``signoff run signoff/primitives.toml``.
    * - S3. Crossing runs blind to a start-up miss
      - For the four cap pairings that the locked corners do not hold (ss and
        fs with wcs, ff and sf with bcs), the crossing runs would use the dc

@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from inulay import netlist
+from inulay import mirrors, netlist
 from inulay.bias import cells
 from inulay.primitives import capacitor, matched, mirror, pair, ring, stack
 
@@ -16,9 +16,11 @@ ARRAYS = CASES / "arrays.toml"
 FILES = tuple(CASES / f"{name}.toml" for name in ("arrays", "rings", "mirrors", "pairs", "stacks", "matched",
                                                   "capacitors"))
 CONFIG = ROOT / "signoff" / "primitives.toml"
+# the supply of every corner of signoff/primitives.limits.toml
+VDD = 3.3
 KEYS = {"ncore": {"name", "cell", "w", "l", "cascode_w", "cascode_l", "units"},
         "pmirror": {"name", "cell", "w", "l", "cascode_w", "cascode_l", "units", "mr"}}
-MIRROR_KEYS = {"simple": {"name", "type", "kind", "w", "l", "units_in", "units_out", "rows"}}
+MIRROR_KEYS = {"simple": {"name", "type", "kind", "w", "l", "units_in", "units_out", "rows", "iin_ua"}}
 MIRROR_KEYS["cascode"] = MIRROR_KEYS["simple"] | {"cascode_w", "cascode_l"}
 MIRROR_KEYS["wide_swing"] = MIRROR_KEYS["cascode"] | {"bias_w", "bias_l", "bias_units"}
 # table: (keys, cell name prefix); a table whose keys depend on a field maps that field's values
@@ -147,7 +149,7 @@ schematic = "build/netlist/{cell}.spice"
 # only their area, which gates nothing.
 SPEC = """
 [[spec]]
-name = "area_{name}"
+name = "area_{cell}"
 about = "Area of {cell}"
 figure = "{cell}.area_um2"
 unit = "um2"
@@ -169,13 +171,63 @@ patch = "tests/faults/centroid_swap.patch"
 build = "make build"
 command = "python3 -m inulay.checks.centroid build/gds/{cell}.gds build/match/{cell}.json"
 says = "centroid: FAIL"
+
+# second review, S2: a mirror in triode passes its hand model but not the bound from its parameters
+[[fault]]
+name = "wide_swing_triode"
+patch = "tests/faults/wide_swing_triode.patch"
+build = "make build"
+fails = "spec:rout_wide_n_smallest"
 """
+
+
+# The mirror rows (second review, S2): the bench against the hand model within a factor that a
+# factor of 2 in either direction fails, and bounds that follow from the case's parameters alone.
+HAND_BAND = (0.6, 1.6)
+MIRROR_BENCH = """
+[[bench]]
+name = "{bench}"
+command = "python3 -m inulay.mirrors {cell}"
+cell = "{cell}"
+# a cascode's output resistance reaches Tohm, which is right in Mohm
+as_printed = ["rout_mohm", "rout_hand_mohm"]
+"""
+MIRROR_ROWS = [
+    ("rout_hand", "rout_over_hand", "Output resistance from AC against the hand model", HAND_BAND, ""),
+    ("f707_hand", "f707_over_hand", "0.707 frequency of the output resistance against the hand model", HAND_BAND, ""),
+    ("ratio", "ratio_err_pct", "Ratio error against the requested ratio", (None, "ratio_err_pct"), "%"),
+    ("rout", "rout_mohm", "Least output resistance", ("rout_mohm", None), "Mohm"),
+    ("vcomp", "vcomp_v", "Greatest compliance voltage from the mirror's rail", (None, "vcomp_v"), "V"),
+]
+SPICE = """
+[spice]
+options = "reltol=1e-4 gmin=1e-15 abstol=1e-15"
+"""
+
+
+def _mirror_rows(case):
+    bench = f"m_{case['name']}"
+    cell = cell_name(case)
+    bounds = mirrors.limits(case, VDD)
+    text = MIRROR_BENCH.format(bench=bench, cell=cell)
+    for row, figure, about, (low, high), unit in MIRROR_ROWS:
+        lines = ["", "[[spec]]", f'name = "{row}_{case["name"]}"', f'about = "{about}, {cell}"',
+                 f'figure = "{bench}.{figure}"']
+        for key, bound in (("min", low), ("max", high)):
+            if bound is not None:
+                value = bounds[bound] if isinstance(bound, str) else bound
+                lines.append(f"{key} = {value:.4g}")
+        if unit:
+            lines.append(f'unit = "{unit}"')
+        text += "\n".join(lines) + "\n"
+    return text
 
 
 def config(cases):
     names = ", ".join(f'"{cell_name(case)}"' for case in cases)
-    text = HEAD + f"cells = [{names}]\n"
-    text += "".join(SPEC.format(name=case["name"], cell=cell_name(case)) for case in cases)
+    text = HEAD + f"cells = [{names}]\n" + SPICE
+    text += "".join(SPEC.format(cell=cell_name(case)) for case in cases)
+    text += "".join(_mirror_rows(case) for case in cases if case["cell"] == "mirror")
     # the swap is judged on the first common-centroid case
     first = next(case for case in cases if case["cell"] in KEYS)
     return text + FAULTS.format(cell=cell_name(first))
@@ -231,7 +283,7 @@ def draw(seed, count):
             kind_of_mirror = generator.choice(sorted(MIRROR_KEYS))
             units_in, units_out = counts(2, rows)
             values = dict(name=name, type=kind_of_mirror, kind=kind, w=width(), l=length(), units_in=units_in,
-                          units_out=units_out, rows=rows)
+                          units_out=units_out, rows=rows, iin_ua=round(generator.uniform(0.1, 10), 2))
             if kind_of_mirror != "simple":
                 values.update(cascode_w=width(), cascode_l=length())
             if kind_of_mirror == "wide_swing":

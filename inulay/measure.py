@@ -459,6 +459,12 @@ def run(bench, folder, mr=None, temperature=None, seed=None):
     return BENCHES[bench](folder, conditions)
 
 
+def print_figures(figures):
+    """Each figure as the 'name = value' line that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
@@ -473,8 +479,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"measure: {argv[0]} refused: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

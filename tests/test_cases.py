@@ -104,3 +104,9 @@ def test_ringed_leaves_out_the_capacitors(capsys):
     names = capsys.readouterr().out.split()
     assert names and not any(name.startswith("capacitor_") for name in names)
     assert any(name.startswith("guard_ring_") for name in names)
+
+
+def test_every_row_of_the_written_config_has_a_name_of_its_own():
+    rows = tomllib.loads(cases.config(cases.read()).replace('include = "signoff/primitives.limits.toml"\n', ""))["spec"]
+    names = [row["name"] for row in rows]
+    assert len(names) == len(set(names))

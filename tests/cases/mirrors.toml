@@ -2,7 +2,19 @@
 # in signoff/primitives.toml. type is simple, cascode or wide_swing; kind nmos (on VSS) or pmos (on VDD).
 # W and L in um (3 to 30 and 3 to 10, on the 5 nm grid); units of the input (M1, M3) and output (M2, M4)
 # from 1 to 16 in common-centroid order: in one row at most one count may be odd, in two rows every
-# count is even. The wide-swing mirror's bias diode M5 has its own W, L and units.
+# count is even. The wide-swing mirror's bias diode M5 has its own W, L and units. iin_ua is the input
+# current of the bench (python3 -m inulay.mirrors), and the wide-swing bias diode takes the same.
+#
+# The bench holds OUT at VDD/2 = 1.65 V. Its rows in signoff/primitives.toml have limits that follow from
+# these parameters alone (inulay.mirrors.limits), with E = 2 V per um of L as the least Early voltage,
+# Iout = iin_ua x units_out / units_in, and a cascode gain of at least 10:
+#   ratio error, %         simple: 100 x 1.65 V / (E x L); cascode and wide-swing: that over 10
+#   least output resistance simple: E x L / Iout; cascode and wide-swing: 10 times that
+#   greatest compliance, V  simple: 1.65 V - 1% of E x L (the 1% band of the load line);
+#                           cascode: 1.0 V of gate-source and 0.3 V of saturation voltage, 1.3 V;
+#                           wide-swing: 1.0 V
+# Two more rows hold the output resistance and its 0.707 frequency within 0.6 to 1.6 times the hand
+# model, so a factor of 2 either way fails.
 
 # the smallest legal set: one odd count in one row
 [[mirror]]
@@ -14,6 +26,7 @@ l = 3.0
 units_in = 1
 units_out = 2
 rows = 1
+iin_ua = 1.0
 
 # the largest units and counts
 [[mirror]]
@@ -25,6 +38,7 @@ l = 10.0
 units_in = 16
 units_out = 16
 rows = 2
+iin_ua = 1.0
 
 # W and L off the 0.5 um pitch, odd input count
 [[mirror]]
@@ -36,6 +50,7 @@ l = 4.125
 units_in = 3
 units_out = 6
 rows = 1
+iin_ua = 1.0
 
 # PMOS, odd input count
 [[mirror]]
@@ -47,6 +62,7 @@ l = 5.0
 units_in = 1
 units_out = 4
 rows = 1
+iin_ua = 1.0
 
 # PMOS 1:3 in two rows
 [[mirror]]
@@ -58,6 +74,7 @@ l = 6.25
 units_in = 2
 units_out = 6
 rows = 2
+iin_ua = 1.0
 
 # the smallest legal set
 [[mirror]]
@@ -71,6 +88,7 @@ cascode_l = 3.0
 units_in = 1
 units_out = 2
 rows = 1
+iin_ua = 1.0
 
 # large PMOS units in two rows
 [[mirror]]
@@ -84,6 +102,7 @@ cascode_l = 5.0
 units_in = 4
 units_out = 4
 rows = 2
+iin_ua = 1.0
 
 # W and L off the 0.5 um pitch, odd input count
 [[mirror]]
@@ -97,6 +116,7 @@ cascode_l = 3.005
 units_in = 3
 units_out = 2
 rows = 1
+iin_ua = 1.0
 
 # PMOS, odd input count
 [[mirror]]
@@ -110,6 +130,7 @@ cascode_l = 3.0
 units_in = 5
 units_out = 2
 rows = 1
+iin_ua = 1.0
 
 # NMOS 1:4 in two rows
 [[mirror]]
@@ -123,6 +144,7 @@ cascode_l = 3.0
 units_in = 2
 units_out = 8
 rows = 2
+iin_ua = 1.0
 
 # the smallest legal set, bias diode at 3/10 um
 [[mirror]]
@@ -139,6 +161,7 @@ bias_units = 1
 units_in = 1
 units_out = 2
 rows = 1
+iin_ua = 1.0
 
 # large PMOS units, bias diode a quarter of the cascodes' W
 [[mirror]]
@@ -155,6 +178,7 @@ bias_units = 1
 units_in = 4
 units_out = 4
 rows = 2
+iin_ua = 1.0
 
 # W and L off the 0.5 um pitch, odd input count
 [[mirror]]
@@ -171,6 +195,7 @@ bias_units = 1
 units_in = 3
 units_out = 2
 rows = 1
+iin_ua = 1.0
 
 # PMOS, odd input count
 [[mirror]]
@@ -187,6 +212,7 @@ bias_units = 1
 units_in = 3
 units_out = 6
 rows = 1
+iin_ua = 1.0
 
 # NMOS 1:2 in two rows, two bias units
 [[mirror]]
@@ -203,3 +229,4 @@ bias_units = 2
 units_in = 2
 units_out = 4
 rows = 2
+iin_ua = 1.0

@@ -1,0 +1,274 @@
+"""Mirror bench and hand model: ratio, load line, output resistance, its 0.707 frequency and compliance.
+
+Run by signoff as a command bench for one mirror cell at one corner. It simulates the netlist that signoff
+hands over (schematic or extracted), and the schematic's operating point for the hand small-signal model,
+whose device parameters keep their names only there. Every figure is printed as "name = value".
+"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from inulay import cases, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+AC_VOLTS = 5e-3
+SWEEP_STEP = 0.005
+COMPLIANCE_BAND = 0.01
+FREQUENCIES = (1.0, 1e11)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def find_case(cell):
+    for case in cases.read(cases.ROOT / "tests" / "cases" / "mirrors.toml"):
+        if cases.cell_name(case) == cell:
+            return case
+    raise BenchError(f"{cell} is no mirror case of tests/cases/mirrors.toml")
+
+
+def _setup(case, vdd):
+    """Instance line and sources: an NMOS mirror takes its input current from VDD, a PMOS one gives it to VSS."""
+    cell = cases.cell_name(case)
+    nmos = case["kind"] == "nmos"
+    iin = case["iin_ua"] * 1e-6
+    rail = "0" if nmos else "vdd"
+    lines = [f"VDD vdd 0 {vdd}"]
+    nodes = ["in", "out"]
+    if case["type"] == "wide_swing":
+        nodes.append("bias")
+        lines.append(f"IBIAS vdd bias DC {iin}" if nmos else f"IBIAS bias 0 DC {iin}")
+    lines.append(f"IIN vdd in DC {iin}" if nmos else f"IIN in 0 DC {iin}")
+    lines.append(f"X1 {' '.join(nodes)} {rail} {cell}")
+    return lines
+
+
+def operating_voltage(vdd):
+    return vdd / 2
+
+
+def bench_deck(case, header, netlist, vdd):
+    vop = operating_voltage(vdd)
+    lines = ["mirror bench", f".include {header}", f".include {netlist}", *_setup(case, vdd),
+             f"VOUT out 0 DC {vop} AC {AC_VOLTS}",
+             ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "set numdgt=12",
+             "op", "print i(vout) v(in)",
+             f"dc VOUT 0 {vdd} {SWEEP_STEP}", "wrdata load.txt i(vout)",
+             f"ac dec 20 {FREQUENCIES[0]:g} {FREQUENCIES[1]:g}", "wrdata ac.txt mag(i(vout))",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+PARAMETERS = ("gm", "gmb", "gds", "cdd", "cgdol", "cjd")
+
+
+def hand_deck(case, header, schematic, vdd):
+    """The schematic at the bench's operating point, printing what the hand model needs of each device."""
+    vop = operating_voltage(vdd)
+    model = "nsg13_hv_nmos" if case["kind"] == "nmos" else "nsg13_hv_pmos"
+    devices = ("m1", "m2") if case["type"] == "simple" else ("m1", "m2", "m4")
+    probes = [f"@n.x1.x{device}.{model}[{name}]" for device in devices for name in PARAMETERS]
+    lines = ["mirror hand model", f".include {header}", f".include {schematic}", *_setup(case, vdd),
+             f"VOUT out 0 DC {vop}", ".control", "set num_threads=1", "op", f"print {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _ngspice(folder, name, deck):
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = [line for line in log.splitlines() if line.startswith(("Error", "doAnalyses"))
+              or "Timestep too small" in line]
+    if result.returncode or failed:
+        raise BenchError(f"ngspice failed on {name}.sp in {folder}: {(failed or [log[-300:]])[0]}")
+    return log
+
+
+def printed(log, name):
+    """The value of one 'name = value' line of an ngspice log."""
+    for line in log.splitlines():
+        key, sign, value = line.partition("=")
+        if sign and key.strip() == name:
+            return float(value.split()[0])
+    raise BenchError(f"ngspice printed no {name}")
+
+
+def output_resistance(frequencies, magnitudes, volts=AC_VOLTS):
+    """(resistance at the lowest frequency in ohm, frequency where it falls to 0.707 of that in Hz or None)."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    magnitudes = np.asarray(magnitudes, dtype=float)
+    if frequencies.size < 2 or np.any(np.diff(frequencies) <= 0):
+        raise BenchError("the AC sweep needs two or more rising frequencies")
+    if np.any(magnitudes <= 0):
+        raise BenchError("the AC current is zero at some frequency")
+    resistance = volts / magnitudes
+    corner = resistance[0] / math.sqrt(2)
+    below = np.nonzero(resistance <= corner)[0]
+    if below.size == 0:
+        return float(resistance[0]), None
+    index = int(below[0])
+    if index == 0:
+        raise BenchError("the output resistance is already below 0.707 of itself at the first frequency")
+    # log-log interpolation between the two points around the crossing
+    f0, f1 = math.log(frequencies[index - 1]), math.log(frequencies[index])
+    r0, r1 = math.log(resistance[index - 1]), math.log(resistance[index])
+    fraction = (math.log(corner) - r0) / (r1 - r0)
+    return float(resistance[0]), float(math.exp(f0 + fraction * (f1 - f0)))
+
+
+def compliance(volts, currents, vop, rail_at_zero):
+    """Distance from the mirror's own rail to the farthest output voltage, on the rail's side of vop, at
+    which the current is still within COMPLIANCE_BAND of its value at vop; rail_at_zero says whether that
+    rail is VSS (an NMOS mirror) or VDD."""
+    volts = np.asarray(volts, dtype=float)
+    currents = np.abs(np.asarray(currents, dtype=float))
+    if volts.size < 2 or np.any(np.diff(volts) <= 0):
+        raise BenchError("the load line needs two or more rising voltages")
+    if not volts[0] <= vop <= volts[-1]:
+        raise BenchError(f"the load line does not reach the operating point {vop} V")
+    reference = float(np.interp(vop, volts, currents))
+    inside = np.abs(currents - reference) <= COMPLIANCE_BAND * reference
+    side = volts <= vop if rail_at_zero else volts >= vop
+    order = np.nonzero(side)[0][::-1] if rail_at_zero else np.nonzero(side)[0]
+    edge = None
+    for index in order:
+        if not inside[index]:
+            break
+        edge = volts[index]
+    if edge is None:
+        raise BenchError("the current at the operating point is outside its own band")
+    return float(edge) if rail_at_zero else float(volts[-1] - edge)
+
+
+def hand_model(case, log, wiring=None):
+    """Output resistance (ohm) and 0.707 frequency (Hz) from the schematic's operating point, with the
+    extracted capacitance from OUT to other nets (wiring, by net) where there is one."""
+    model = "nsg13_hv_nmos" if case["kind"] == "nmos" else "nsg13_hv_pmos"
+
+    def value(device, name):
+        return printed(log, f"@n.x1.x{device}.{model}[{name}]")
+
+    ro2 = 1 / value("m2", "gds")
+    top = "m2" if case["type"] == "simple" else "m4"
+    if case["type"] == "simple":
+        resistance = ro2
+    else:
+        ro4 = 1 / value("m4", "gds")
+        resistance = ro2 + ro4 + (value("m4", "gm") + value("m4", "gmb")) * ro4 * ro2
+    # The output device's gate-drain overlap feeds the input node. Where that node drives M2's gate
+    # through M1's 1/gm1 (simple and cascode), M2 returns gm2/gm1 times the current; the wide-swing
+    # cascode's gate sits on the bias diode and returns next to nothing.
+    miller = 1.0 if case["type"] == "wide_swing" else 1 + value("m2", "gm") / value("m1", "gm")
+    capacitance = abs(value(top, "cdd")) + value(top, "cjd") + value(top, "cgdol") * miller
+    for net, farad in (wiring or {}).items():
+        capacitance += farad * (miller if net == "IN" else 1.0)
+    return resistance, 1 / (2 * math.pi * resistance * capacitance)
+
+
+# Constants behind the limits that follow from a case's parameters (see tests/cases/mirrors.toml)
+EARLY_V_PER_UM = 2.0      # least Early voltage per um of L of an hv device at these currents
+CASCODE_GAIN = 10.0       # least gain that a cascode adds to the output resistance and takes off the ratio error
+VGS_MOST = 1.0            # greatest gate-source voltage of a unit at up to 10 uA
+VDSAT_MOST = 0.3          # greatest saturation voltage of a unit at up to 10 uA
+
+
+def limits(case, vdd):
+    """Bounds that follow from the case's parameters alone, before any simulation: the greatest ratio
+    error (%), the least output resistance (Mohm) and the greatest compliance voltage (V)."""
+    iout = case["iin_ua"] * 1e-6 * case["units_out"] / case["units_in"]
+    early = EARLY_V_PER_UM * case["l"]
+    # the two drains differ by at most the operating point's distance from the rail
+    ratio = 100 * operating_voltage(vdd) / early
+    resistance = early / iout
+    if case["type"] == "simple":
+        # the 1% band ends where the output has moved 1% of the Early voltage from the operating point
+        comply = operating_voltage(vdd) - COMPLIANCE_BAND * early
+    else:
+        ratio /= CASCODE_GAIN
+        resistance *= CASCODE_GAIN
+        comply = VGS_MOST + VDSAT_MOST if case["type"] == "cascode" else VGS_MOST
+    return {"ratio_err_pct": ratio, "rout_mohm": resistance / 1e6, "vcomp_v": comply}
+
+
+def coupling(netlist, net="OUT"):
+    """Capacitance (F) from net to each other net in an extracted netlist's C lines; empty for a schematic."""
+    found = {}
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0][:1].upper() == "C":
+            continue
+        ends = [fields[1].upper(), fields[2].upper()]
+        if net not in ends or ends[0] == ends[1]:
+            continue
+        other = ends[1] if ends[0] == net else ends[0]
+        found[other] = found.get(other, 0.0) + _farad(fields[3])
+    return found
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+
+
+def _farad(text):
+    text = text.lower().split("=")[-1]
+    try:
+        return float(text)
+    except ValueError:
+        pass
+    for suffix, scale in SUFFIXES.items():
+        if text.endswith(suffix):
+            return float(text[:-1]) * scale
+    raise BenchError(f"cannot read the capacitance {text!r}")
+
+
+def run(cell, header, netlist, vdd, folder):
+    case = find_case(cell)
+    folder = Path(folder)
+    schematic = ROOT / "build" / "netlist" / f"{cell}.spice"
+    if not schematic.is_file():
+        raise BenchError(f"the schematic {schematic} is missing; run make build")
+    log = _ngspice(folder, "bench", bench_deck(case, header, netlist, vdd))
+    ratio = abs(printed(log, "i(vout)")) / (case["iin_ua"] * 1e-6)
+    wanted = case["units_out"] / case["units_in"]
+    load = measure.read_table(folder / "load.txt")
+    volts = measure.column(load, "v-sweep")
+    comply = compliance(volts, measure.column(load, "i(vout)"), operating_voltage(vdd), case["kind"] == "nmos")
+    wave = measure.read_table(folder / "ac.txt")
+    rout, corner = output_resistance(measure.column(wave, "frequency"), measure.column(wave, "mag(i(vout))"))
+    hand_rout, hand_corner = hand_model(case, _ngspice(folder, "hand", hand_deck(case, header, schematic, vdd)),
+                                        coupling(netlist))
+    if corner is None:
+        raise BenchError(f"the output resistance does not fall to 0.707 of itself below {FREQUENCIES[1]:g} Hz")
+    return {"ratio_err_pct": 100 * abs(ratio / wanted - 1), "rout_mohm": rout / 1e6,
+            "rout_hand_mohm": hand_rout / 1e6, "rout_over_hand": rout / hand_rout, "vcomp_v": comply,
+            "f707_khz": corner / 1e3, "f707_hand_khz": hand_corner / 1e3, "f707_over_hand": corner / hand_corner}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m inulay.mirrors CELL (signoff sets SIGNOFF_HEADER, _NETLIST, _VDD and _DIR)",
+              file=sys.stderr)
+        return 2
+    try:
+        environment = {key: os.environ[f"SIGNOFF_{key}"] for key in ("HEADER", "NETLIST", "VDD", "DIR")}
+        figures = run(argv[0], environment["HEADER"], environment["NETLIST"], float(environment["VDD"]),
+                      environment["DIR"])
+    except KeyError as error:
+        print(f"mirrors: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"mirrors: {error}", file=sys.stderr)
+        return 1
+    measure.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

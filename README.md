@@ -74,10 +74,11 @@ Every transistor generator takes W from 3 to 30 um and L from 3 to 10 um on the 
 | inulay/bias/size.py, mismatch.py, pole.py, leakage.py, restart.py | the sizing study and the characterisation runs behind doc/design.rst, run outside CI |
 | inulay/bias/attempts/ | sizings of the start-up attempts that doc/design.rst records, for `python3 -m inulay.bias.size --startup-only --sizing FILE` |
 | inulay/measure.py | post steps of the benches: fits, settling, operating-point checks |
+| inulay/mirrors.py | the mirror bench that signoff runs on every mirror case: ratio, load line, output resistance, its 0.707 frequency and compliance, beside the hand model from the schematic's .op |
 | benches/ | ngspice decks of the bias cell |
 | inulay/checks/centroid.py | centroid check on built layout |
 | inulay/checks/guard_ring.py | guard rings on built layout: closed around the gates they guard, no point more than 0.19 um from a contact, Metal1 labelled with the ring's net |
 | inulay/checks/latchup.py | LU.b on built layout (N+ Activ within 20 um of a substrate tie), which the kit's deck leaves out |
 | signoff/ | configurations, locked limits, open items (pending) |
 | tests/ | pytest, with planted faults in tests/faults |
-| doc/ | design notes (design.rst) and the review table (design_review.rst) |
+| doc/ | design notes (design.rst), the mirror figures (primitives.rst, written by `python3 -m inulay.primitives_doc` from signoff's values.csv) and the review table (design_review.rst) |
