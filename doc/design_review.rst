@@ -122,7 +122,9 @@ passes.
        capacitance on OUT to the hand model. After extraction the rows hold
        the bench at 0.77 to 1.0 times the hand output resistance and 1.05 to
        1.46 times its 0.707 frequency, except cascode_p_large at 2.01 (open
-       item ``primitives:spec:f707_hand_cascode_p_large``).
+       item ``primitives:spec:f707_hand_cascode_p_large``); ``signoff sim
+       signoff/primitives.toml BENCH --schematic`` gives the schematic's
+       figures (1.45 for that case).
    * - R9. MIM plates above the routing metals
      - The plates of the cmim PCell are on Metal5 and TopMetal1, out of reach
        of a router that stays on Metal1 to Metal3.
