@@ -120,11 +120,13 @@ passes.
      - ``inulay/mirrors.py`` runs the schematic's .op beside the bench on
        the netlist that signoff hands over, and adds the extracted
        capacitance on OUT to the hand model. After extraction the rows hold
-       the bench at 0.77 to 1.0 times the hand output resistance and 1.05 to
-       1.46 times its 0.707 frequency, except cascode_p_large at 2.01 (open
-       item ``primitives:spec:f707_hand_cascode_p_large``); ``signoff sim
+       the bench at 0.94 to 1.00 times the hand output resistance and 1.05
+       to 1.45 times its 0.707 frequency at tt, ss and ff; ``signoff sim
        signoff/primitives.toml BENCH --schematic`` gives the schematic's
-       figures (1.45 for that case).
+       figures. A sweep that began at 1 Hz read a Tohm cascode's resistance
+       above its 2 Hz pole, 0.77 times the hand value, and its corner twice
+       the hand one; the bench now starts at 0.1 mHz and refuses a sweep
+       whose first two points differ by more than 0.1%.
    * - R9. MIM plates above the routing metals
      - The plates of the cmim PCell are on Metal5 and TopMetal1, out of reach
        of a router that stays on Metal1 to Metal3.

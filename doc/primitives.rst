@@ -253,9 +253,9 @@ mirror_cascode_p_large: cascode pmos, 20/10 um, 4:4, 1 uA
      - 4.063e-06
    * - Output resistance (Mohm)
      - at least 200
-     - 1.904e+06
-     - 1.897e+06
-     - 1.899e+06
+     - 2.369e+06
+     - 2.389e+06
+     - 2.328e+06
    * - Compliance (V)
      - at most 1.3
      - 0.13
@@ -263,14 +263,14 @@ mirror_cascode_p_large: cascode pmos, 20/10 um, 4:4, 1 uA
      - 0.13
    * - Output resistance over the hand model
      - 0.6 to 1.6
-     - 0.7726
-     - 0.7643
-     - 0.7831
+     - 0.9613
+     - 0.9624
+     - 0.9601
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 2.011
-     - 2.01
-     - 2.008
+     - 1.388
+     - 1.363
+     - 1.417
 
 mirror_cascode_n_offgrid: cascode nmos, 6.105/8.335 um, 3:2, 1 uA
 -----------------------------------------------------------------
@@ -327,9 +327,9 @@ mirror_cascode_p_odd: cascode pmos, 4/4 um, 5:2, 1 uA
      - 2.718e-06
    * - Output resistance (Mohm)
      - at least 200
-     - 1.818e+06
-     - 1.818e+06
-     - 1.802e+06
+     - 1.827e+06
+     - 1.826e+06
+     - 1.81e+06
    * - Compliance (V)
      - at most 1.3
      - 0.155
@@ -337,14 +337,14 @@ mirror_cascode_p_odd: cascode pmos, 4/4 um, 5:2, 1 uA
      - 0.155
    * - Output resistance over the hand model
      - 0.6 to 1.6
-     - 0.9933
-     - 0.9932
-     - 0.9934
+     - 0.9977
+     - 0.9978
+     - 0.9976
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 1.152
-     - 1.146
-     - 1.159
+     - 1.142
+     - 1.135
+     - 1.149
 
 mirror_cascode_n_ratio: cascode nmos, 10/10 um, 2:8, 1 uA
 ---------------------------------------------------------
@@ -374,9 +374,9 @@ mirror_cascode_n_ratio: cascode nmos, 10/10 um, 2:8, 1 uA
      - 0.24
    * - Output resistance over the hand model
      - 0.6 to 1.6
-     - 0.9995
      - 0.9996
-     - 0.9991
+     - 0.9996
+     - 0.9992
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
      - 1.414
@@ -438,9 +438,9 @@ mirror_wide_p_large: wide-swing pmos, 30/10 um, 4:4, 1 uA
      - 0.0001422
    * - Output resistance (Mohm)
      - at least 200
-     - 1.085e+06
-     - 1.086e+06
-     - 1.08e+06
+     - 1.209e+06
+     - 1.22e+06
+     - 1.193e+06
    * - Compliance (V)
      - at most 1
      - 0.13
@@ -448,14 +448,14 @@ mirror_wide_p_large: wide-swing pmos, 30/10 um, 4:4, 1 uA
      - 0.13
    * - Output resistance over the hand model
      - 0.6 to 1.6
-     - 0.8692
-     - 0.8629
-     - 0.872
+     - 0.9683
+     - 0.9692
+     - 0.9631
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 1.461
-     - 1.463
-     - 1.466
+     - 1.2
+     - 1.185
+     - 1.221
 
 mirror_wide_n_offgrid: wide-swing nmos, 12.345/3.335 um, 3:2, 1 uA
 ------------------------------------------------------------------
@@ -514,7 +514,7 @@ mirror_wide_p_odd: wide-swing pmos, 12/4 um, 3:6, 1 uA
      - at least 40
      - 1.056e+05
      - 1.095e+05
-     - 1.021e+05
+     - 1.022e+05
    * - Compliance (V)
      - at most 1
      - 0.145
@@ -522,14 +522,14 @@ mirror_wide_p_odd: wide-swing pmos, 12/4 um, 3:6, 1 uA
      - 0.145
    * - Output resistance over the hand model
      - 0.6 to 1.6
+     - 0.998
+     - 0.998
      - 0.9977
-     - 0.9976
-     - 0.9974
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 1.176
-     - 1.161
-     - 1.19
+     - 1.175
+     - 1.16
+     - 1.189
 
 mirror_wide_n_ratio: wide-swing nmos, 16/5 um, 2:4, 1 uA
 --------------------------------------------------------

@@ -19,7 +19,10 @@ ROOT = Path(__file__).resolve().parent.parent
 AC_VOLTS = 5e-3
 SWEEP_STEP = 0.005
 COMPLIANCE_BAND = 0.01
-FREQUENCIES = (1.0, 1e11)
+# from far below the output pole of a Tohm cascode with some 40 fF (about 2 Hz)
+FREQUENCIES = (1e-4, 1e11)
+# the resistance at the first two frequencies must agree this well, or the sweep began above a pole
+FLAT = 1e-3
 
 
 class BenchError(RuntimeError):
@@ -109,6 +112,8 @@ def output_resistance(frequencies, magnitudes, volts=AC_VOLTS):
     if np.any(magnitudes <= 0):
         raise BenchError("the AC current is zero at some frequency")
     resistance = volts / magnitudes
+    if abs(resistance[1] / resistance[0] - 1) > FLAT:
+        raise BenchError(f"the output resistance still moves at {frequencies[0]:g} Hz; start the sweep lower")
     corner = resistance[0] / math.sqrt(2)
     below = np.nonzero(resistance <= corner)[0]
     if below.size == 0:

@@ -21,6 +21,13 @@ def test_corner_of_a_single_pole_is_one_over_two_pi_r_c():
     assert corner == pytest.approx(1 / (2 * math.pi * 10e6 * 10e-15), rel=0.01)
 
 
+def test_sweep_that_starts_above_the_pole_fails():
+    # 2 Tohm and 40 fF put the pole near 2 Hz; a sweep from 1 Hz reads 0.89 of the resistance there
+    frequencies = np.logspace(0, 4, 81)
+    with pytest.raises(mirrors.BenchError, match="start the sweep lower"):
+        mirrors.output_resistance(frequencies, single_pole(2e12, 40e-15, frequencies))
+
+
 def test_resistance_that_never_falls_has_no_corner():
     frequencies = np.logspace(0, 3, 31)
     assert mirrors.output_resistance(frequencies, np.full(31, 1e-9))[1] is None
