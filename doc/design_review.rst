@@ -121,9 +121,11 @@ passes.
        the netlist that signoff hands over, and adds the extracted
        capacitance on OUT to the hand model. After extraction the rows hold
        the bench at 0.94 to 1.00 times the hand output resistance and 1.05
-       to 1.45 times its 0.707 frequency at tt, ss and ff; ``signoff sim
-       signoff/primitives.toml BENCH --schematic`` gives the schematic's
-       figures. A sweep that began at 1 Hz read a Tohm cascode's resistance
+       to 1.45 times its 0.707 frequency at tt, ss and ff. On the schematic
+       (``signoff sim signoff/primitives.toml BENCH --schematic`` for all 15
+       benches) the same ratios are 0.94 to 1.00 and 0.97 to 1.06, so the
+       hand model's count of the extracted wiring on OUT is too large by up
+       to about a third; that is not resolved. A sweep that began at 1 Hz read a Tohm cascode's resistance
        above its 2 Hz pole, 0.77 times the hand value, and its corner twice
        the hand one; the bench now starts at 0.1 mHz and refuses a sweep
        whose first two points differ by more than 0.1%.
