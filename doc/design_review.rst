@@ -120,15 +120,20 @@ passes.
      - ``inulay/mirrors.py`` runs the schematic's .op beside the bench on
        the netlist that signoff hands over, and adds the extracted
        capacitance on OUT to the hand model. After extraction the rows hold
-       the bench at 0.94 to 1.00 times the hand output resistance and 1.05
-       to 1.45 times its 0.707 frequency at tt, ss and ff. On the schematic
+       the bench at 0.94 to 1.00 times the hand output resistance and 0.85
+       to 1.02 times its 0.707 frequency at tt, ss and ff; on the schematic
        (``signoff sim signoff/primitives.toml BENCH --schematic`` for all 15
-       benches) the same ratios are 0.94 to 1.00 and 0.97 to 1.06, so the
-       hand model's count of the extracted wiring on OUT is too large by up
-       to about a third; that is not resolved. A sweep that began at 1 Hz read a Tohm cascode's resistance
-       above its 2 Hz pole, 0.77 times the hand value, and its corner twice
-       the hand one; the bench now starts at 0.1 mHz and refuses a sweep
-       whose first two points differ by more than 0.1%.
+       benches) the same ratios are 0.94 to 1.00 and 0.97 to 1.06. Two
+       causes of larger deviations were found and fixed. A sweep that began
+       at 1 Hz read a Tohm cascode's resistance above its 2 Hz pole (0.77
+       times the hand value, its corner twice the hand one); the bench now
+       starts at 0.1 mHz and refuses a sweep whose first two points differ by
+       more than 0.1%. And the kit's models add an estimate of overlap and
+       fringe capacitance unless a device is marked pre_layout=0, as the
+       extracted ones are, so the hand model counted that estimate and the
+       wiring both (corners 1.05 to 1.45 times the hand ones); it now reads
+       the schematic with the same mark when the bench runs on an extracted
+       netlist.
    * - R9. MIM plates above the routing metals
      - The plates of the cmim PCell are on Metal5 and TopMetal1, out of reach
        of a router that stays on Metal1 to Metal3.
@@ -234,7 +239,7 @@ passes.
        from the simulated operating point.
      - The planted fault wide_swing_triode (bias diode twice as wide, M1 and
        M2 at about 30 mV) fails rout_wide_n_smallest (24.7 to 26.0 Mohm
-       against 30) while the hand rows pass (0.999 and 1.10 to 1.13), in
+       against 30) while the hand rows pass (0.999 and 0.95 to 0.98), in
        ``signoff run signoff/primitives.toml``.
    * - S3. Crossing runs blind to a start-up miss
      - For the four cap pairings that the locked corners do not hold (ss and

@@ -10,8 +10,10 @@ layout. The bench feeds the case's input current into IN, holds OUT at 1.65 V fo
 from 0 V to 3.3 V for the load line and drives it with a small AC voltage for the output resistance. The
 hand model is built from the schematic's .op: 1/gds for a simple mirror, ro2 + ro4 + (gm4 + gmb4) ro4 ro2
 for the cascodes, and the output node's drain junction, overlap (with the input's Miller term where the
-input node drives M2) and extracted wiring for the 0.707 frequency. The limits of the first three rows
-follow from the parameters alone; tests/cases/mirrors.toml gives how.
+input node drives M2) and extracted wiring for the 0.707 frequency. On an extracted netlist the .op reads
+the schematic's devices marked pre_layout=0, as the extracted ones are, so that the kit's estimate of
+overlap and fringe is not counted beside the wiring. The limits of the first three rows follow from the
+parameters alone; tests/cases/mirrors.toml gives how.
 
 mirror_simple_n_smallest: simple nmos, 3/3 um, 1:2, 1 uA
 --------------------------------------------------------
@@ -46,9 +48,9 @@ mirror_simple_n_smallest: simple nmos, 3/3 um, 1:2, 1 uA
      - 1
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 1.26
-     - 1.258
-     - 1.263
+     - 0.9931
+     - 0.9931
+     - 0.9935
 
 mirror_simple_p_largest: simple pmos, 30/10 um, 16:16, 1 uA
 -----------------------------------------------------------
@@ -80,12 +82,12 @@ mirror_simple_p_largest: simple pmos, 30/10 um, 16:16, 1 uA
      - 0.6 to 1.6
      - 1
      - 1
-     - 1.001
+     - 1
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 1.354
-     - 1.333
-     - 1.375
+     - 0.998
+     - 0.9984
+     - 0.9973
 
 mirror_simple_n_offgrid: simple nmos, 7.335/4.125 um, 3:6, 1 uA
 ---------------------------------------------------------------
@@ -120,9 +122,9 @@ mirror_simple_n_offgrid: simple nmos, 7.335/4.125 um, 3:6, 1 uA
      - 1
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 1.295
-     - 1.293
-     - 1.298
+     - 0.9964
+     - 0.9969
+     - 0.9961
 
 mirror_simple_p_odd: simple pmos, 5/5 um, 1:4, 1 uA
 ---------------------------------------------------
@@ -157,9 +159,9 @@ mirror_simple_p_odd: simple pmos, 5/5 um, 1:4, 1 uA
      - 1
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 1.426
-     - 1.407
-     - 1.447
+     - 0.9804
+     - 0.9811
+     - 0.9798
 
 mirror_simple_p_ratio: simple pmos, 3.5/6.25 um, 2:6, 1 uA
 ----------------------------------------------------------
@@ -194,9 +196,9 @@ mirror_simple_p_ratio: simple pmos, 3.5/6.25 um, 2:6, 1 uA
      - 1
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 1.352
-     - 1.335
-     - 1.369
+     - 0.9838
+     - 0.9843
+     - 0.9833
 
 mirror_cascode_n_smallest: cascode nmos, 3/3 um, 1:2, 1 uA
 ----------------------------------------------------------
@@ -231,9 +233,9 @@ mirror_cascode_n_smallest: cascode nmos, 3/3 um, 1:2, 1 uA
      - 1
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 1.221
-     - 1.218
-     - 1.226
+     - 0.9652
+     - 0.9638
+     - 0.9672
 
 mirror_cascode_p_large: cascode pmos, 20/10 um, 4:4, 1 uA
 ---------------------------------------------------------
@@ -268,9 +270,9 @@ mirror_cascode_p_large: cascode pmos, 20/10 um, 4:4, 1 uA
      - 0.9601
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 1.388
-     - 1.363
-     - 1.417
+     - 0.9945
+     - 0.9943
+     - 0.9963
 
 mirror_cascode_n_offgrid: cascode nmos, 6.105/8.335 um, 3:2, 1 uA
 -----------------------------------------------------------------
@@ -305,9 +307,9 @@ mirror_cascode_n_offgrid: cascode nmos, 6.105/8.335 um, 3:2, 1 uA
      - 0.9994
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 1.2
-     - 1.196
-     - 1.206
+     - 0.9887
+     - 0.9886
+     - 0.9909
 
 mirror_cascode_p_odd: cascode pmos, 4/4 um, 5:2, 1 uA
 -----------------------------------------------------
@@ -342,9 +344,9 @@ mirror_cascode_p_odd: cascode pmos, 4/4 um, 5:2, 1 uA
      - 0.9976
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 1.142
-     - 1.135
-     - 1.149
+     - 1.021
+     - 1.02
+     - 1.021
 
 mirror_cascode_n_ratio: cascode nmos, 10/10 um, 2:8, 1 uA
 ---------------------------------------------------------
@@ -379,9 +381,9 @@ mirror_cascode_n_ratio: cascode nmos, 10/10 um, 2:8, 1 uA
      - 0.9992
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 1.414
-     - 1.412
-     - 1.416
+     - 0.9854
+     - 0.985
+     - 0.9857
 
 mirror_wide_n_smallest: wide-swing nmos, 3/3 um, 1:2, 1 uA
 ----------------------------------------------------------
@@ -416,9 +418,9 @@ mirror_wide_n_smallest: wide-swing nmos, 3/3 um, 1:2, 1 uA
      - 0.9979
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 1.115
-     - 1.111
-     - 1.123
+     - 0.9611
+     - 0.9603
+     - 0.9649
 
 mirror_wide_p_large: wide-swing pmos, 30/10 um, 4:4, 1 uA
 ---------------------------------------------------------
@@ -453,9 +455,9 @@ mirror_wide_p_large: wide-swing pmos, 30/10 um, 4:4, 1 uA
      - 0.9631
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 1.2
-     - 1.185
-     - 1.221
+     - 0.9751
+     - 0.9759
+     - 0.9778
 
 mirror_wide_n_offgrid: wide-swing nmos, 12.345/3.335 um, 3:2, 1 uA
 ------------------------------------------------------------------
@@ -490,9 +492,9 @@ mirror_wide_n_offgrid: wide-swing nmos, 12.345/3.335 um, 3:2, 1 uA
      - 0.9431
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 1.248
-     - 1.245
-     - 1.254
+     - 1.016
+     - 1.019
+     - 1.016
 
 mirror_wide_p_odd: wide-swing pmos, 12/4 um, 3:6, 1 uA
 ------------------------------------------------------
@@ -527,9 +529,9 @@ mirror_wide_p_odd: wide-swing pmos, 12/4 um, 3:6, 1 uA
      - 0.9977
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 1.175
-     - 1.16
-     - 1.189
+     - 0.9524
+     - 0.9529
+     - 0.9497
 
 mirror_wide_n_ratio: wide-swing nmos, 16/5 um, 2:4, 1 uA
 --------------------------------------------------------
@@ -564,6 +566,6 @@ mirror_wide_n_ratio: wide-swing nmos, 16/5 um, 2:4, 1 uA
      - 0.9882
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 1.052
-     - 1.05
-     - 1.054
+     - 0.8557
+     - 0.8579
+     - 0.8524

@@ -232,12 +232,26 @@ def _farad(text):
     raise BenchError(f"cannot read the capacitance {text!r}")
 
 
+def laid_out(schematic, netlist, folder):
+    """The schematic as the hand model must read it for netlist. An extracted netlist marks its devices
+    pre_layout=0, which drops the kit's estimate of overlap and fringe that the wiring now stands for, so
+    the schematic's devices take the same mark."""
+    if "pre_layout=0" not in Path(netlist).read_text():
+        return schematic
+    lines = [line + " pre_layout=0" if line.startswith("X") and " sg13_hv_" in line else line
+             for line in Path(schematic).read_text().splitlines()]
+    marked = Path(folder) / "schematic_laid_out.spice"
+    marked.write_text("\n".join(lines) + "\n")
+    return marked
+
+
 def run(cell, header, netlist, vdd, folder):
     case = find_case(cell)
     folder = Path(folder)
     schematic = ROOT / "build" / "netlist" / f"{cell}.spice"
     if not schematic.is_file():
         raise BenchError(f"the schematic {schematic} is missing; run make build")
+    schematic = laid_out(schematic, netlist, folder)
     log = _ngspice(folder, "bench", bench_deck(case, header, netlist, vdd))
     ratio = abs(printed(log, "i(vout)")) / (case["iin_ua"] * 1e-6)
     wanted = case["units_out"] / case["units_in"]

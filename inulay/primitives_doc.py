@@ -27,8 +27,10 @@ layout. The bench feeds the case's input current into IN, holds OUT at 1.65 V fo
 from 0 V to 3.3 V for the load line and drives it with a small AC voltage for the output resistance. The
 hand model is built from the schematic's .op: 1/gds for a simple mirror, ro2 + ro4 + (gm4 + gmb4) ro4 ro2
 for the cascodes, and the output node's drain junction, overlap (with the input's Miller term where the
-input node drives M2) and extracted wiring for the 0.707 frequency. The limits of the first three rows
-follow from the parameters alone; tests/cases/mirrors.toml gives how.
+input node drives M2) and extracted wiring for the 0.707 frequency. On an extracted netlist the .op reads
+the schematic's devices marked pre_layout=0, as the extracted ones are, so that the kit's estimate of
+overlap and fringe is not counted beside the wiring. The limits of the first three rows follow from the
+parameters alone; tests/cases/mirrors.toml gives how.
 """
 
 

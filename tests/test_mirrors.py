@@ -165,3 +165,15 @@ def test_ratio_at_equal_drain_voltages_is_the_ratio_of_units(simple_run):
     load = measure.read_table(folder / "load.txt")
     iout = float(np.interp(vin, measure.column(load, "v-sweep"), np.abs(measure.column(load, "i(vout)"))))
     assert iout / 1e-6 == pytest.approx(2.0, rel=0.002)
+
+
+def test_hand_model_reads_the_schematic_as_laid_out_for_an_extracted_netlist(tmp_path):
+    schematic = tmp_path / "cell.spice"
+    schematic.write_text(".subckt cell IN OUT VSS\nXM1 IN IN VSS VSS sg13_hv_nmos w=3u l=3u ng=1 m=1\n.ends cell\n")
+    drawn = tmp_path / "extracted.spice"
+    drawn.write_text("X0 IN IN VSS VSS sg13_hv_nmos ad=1p w=3u l=3u pre_layout=0\nCw0 IN OUT 1f\n")
+    marked = mirrors.laid_out(schematic, drawn, tmp_path)
+    assert "XM1 IN IN VSS VSS sg13_hv_nmos w=3u l=3u ng=1 m=1 pre_layout=0" in marked.read_text()
+    assert ".subckt cell IN OUT VSS\n" in marked.read_text()
+    # a schematic netlist leaves the schematic as it is
+    assert mirrors.laid_out(schematic, schematic, tmp_path) == schematic
