@@ -7,13 +7,13 @@ whose device parameters keep their names only there. Every figure is printed as 
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from inulay import cases, measure
+from inulay.bias import sim
 
 ROOT = Path(__file__).resolve().parent.parent
 AC_VOLTS = 5e-3
@@ -83,14 +83,13 @@ def hand_deck(case, header, schematic, vdd):
 
 
 def _ngspice(folder, name, deck):
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    """sim.ngspice, which fails on ngspice's exit code, and also on an error that ngspice prints and
+    then carries on from."""
+    log = sim.ngspice(folder, deck, error=BenchError, timeout=300, name=name)
     failed = [line for line in log.splitlines() if line.startswith(("Error", "doAnalyses"))
               or "Timestep too small" in line]
-    if result.returncode or failed:
-        raise BenchError(f"ngspice failed on {name}.sp in {folder}: {(failed or [log[-300:]])[0]}")
+    if failed:
+        raise BenchError(f"ngspice failed on {name}.sp in {folder}: {failed[0]}")
     return log
 
 

@@ -63,14 +63,14 @@ def run_deck(folder, body, size=None, **conditions):
     return ngspice(folder, title + "\n" + header(**conditions) + cells(size) + rest)
 
 
-def ngspice(folder, deck, error=RuntimeError, timeout=TIMEOUT):
-    """Runs deck as folder/run.sp in batch mode and returns the log, kept as folder/run.log."""
+def ngspice(folder, deck, error=RuntimeError, timeout=TIMEOUT, name="run"):
+    """Runs deck as folder/NAME.sp in batch mode and returns the log, kept as folder/NAME.log."""
     folder = Path(folder)
-    (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=timeout)
     log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     if result.returncode:
         raise error(f"ngspice failed in {folder}:\n{log[-2000:]}")
     return log

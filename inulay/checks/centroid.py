@@ -1,7 +1,6 @@
 """Common-centroid check of the matched device groups in a built cell."""
 
 import itertools
-import json
 import sys
 from collections import defaultdict
 from dataclasses import dataclass, field
@@ -10,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from inulay import kit as kit_module
-from inulay.checks.common import CheckError, read_cell, region
+from inulay.checks.common import CheckError, read_cell, read_json, region
 
 KINDS = ("common_centroid", "interdigitated")
 CENTROID_FRACTION = 0.01
@@ -115,13 +114,7 @@ def _require(mapping, key, kind, where):
 
 
 def read_spec(path):
-    path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise CheckError(f"cannot read match spec {path}: {error.strerror or error}") from None
-    except ValueError as error:
-        raise CheckError(f"match spec {path} is not valid JSON: {error}") from None
+    data = read_json(path)
 
     cell = _require(data, "cell", str, "the top level")
     if not cell:

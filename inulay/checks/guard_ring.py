@@ -4,17 +4,16 @@ and tied to their net.
 The ring is the tap Activ of the cell (p+ outside an n-well for a p ring, n+ inside one for an n ring),
 tie rows included. It is closed when every gate of the guarded kind lies in a hole of it; tie rows split
 the inside into more than one hole. It is contacted when no point of it lies farther from a contact than
-RING_REACH_UM, which holds for contacts at up to 1.5 times the kit's contact pitch (Cnt.a + Cnt.b1).
+reach_limit_um, which holds for contacts at up to 1.5 times the kit's contact pitch (Cnt.a + Cnt.b1).
 """
 
-import json
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 from inulay import kit as kit_module
-from inulay.checks.common import CheckError, read_cell, region
+from inulay.checks.common import CheckError, command_line, read_cell, read_json, region
 
 KINDS = {"p": "VSS", "n": "VDD"}
 PITCH_FACTOR = 1.5
@@ -29,13 +28,7 @@ def reach_limit_um(kit):
 
 def read_ring(spec_path):
     """(cell, kind, net) from a match spec's ring entry."""
-    spec_path = Path(spec_path)
-    try:
-        data = json.loads(spec_path.read_text())
-    except OSError as error:
-        raise CheckError(f"cannot read match spec {spec_path}: {error.strerror or error}") from None
-    except ValueError as error:
-        raise CheckError(f"match spec {spec_path} is not valid JSON: {error}") from None
+    data = read_json(spec_path)
     cell = data.get("cell") if isinstance(data, dict) else None
     if not isinstance(cell, str) or not cell:
         raise CheckError(f"match spec {spec_path} names no cell")
@@ -154,14 +147,7 @@ def check(gds_path, spec_path, kit=None):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m inulay.checks.guard_ring GDS SPEC_JSON", file=sys.stderr)
-        print("guard_ring: FAIL -: expected a GDS and a match spec")
-        return 1
-    passed, line = check(*argv)
-    print(line)
-    return 0 if passed else 1
+    return command_line(argv, "guard_ring", "SPEC_JSON", "a match spec", check)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ lies within 20 um of a p+ substrate tie."""
 import sys
 
 from inulay import kit as kit_module
-from inulay.checks.common import CheckError, read_cell, region
+from inulay.checks.common import CheckError, command_line, read_cell, region
 
 LIMIT_UM = 20.0
 # the worst distance is found by bisection to this resolution
@@ -54,14 +54,7 @@ def check(gds_path, cell_name, kit=None):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m inulay.checks.latchup GDS CELL", file=sys.stderr)
-        print("latchup: FAIL -: expected a GDS and a cell name")
-        return 1
-    passed, line = check(*argv)
-    print(line)
-    return 0 if passed else 1
+    return command_line(argv, "latchup", "CELL", "a cell name", check)
 
 
 if __name__ == "__main__":
