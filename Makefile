@@ -1,6 +1,6 @@
 # Build every layout and netlist into build/, check them, then sign off each configuration.
 PYTHON ?= python3
-LAYOUTS := nabias_ncore nabias_pmirror nabias_m14 nabias_m15
+LAYOUTS := nabias_ncore nabias_pmirror nabias_m14 nabias_m15 nabias_startup nabias_m18
 MATCHED := nabias_ncore nabias_pmirror
 CELLS := $(LAYOUTS) nabias
 CASES := $(foreach name,arrays rings mirrors pairs stacks matched capacitors,tests/cases/$(name).toml)
@@ -21,7 +21,7 @@ check: build
 	@for cell in $(LAYOUTS) $$($(PYTHON) -m inulay.cases --ringed); do \
 		$(PYTHON) -m inulay.checks.guard_ring build/gds/$$cell.gds build/match/$$cell.json || exit 1; \
 	done
-	@for cell in $(LAYOUTS) $$($(PYTHON) -m inulay.cases --names); do \
+	@for cell in $(CELLS) $$($(PYTHON) -m inulay.cases --names); do \
 		$(PYTHON) -m inulay.checks.latchup build/gds/$$cell.gds $$cell || exit 1; \
 	done
 

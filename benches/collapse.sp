@@ -19,16 +19,21 @@ set wr_vecnames
 set wr_singlescale
 * times of seconds need more than the default 8 digits, or steps near a restart print as equal
 set numdgt=12
+* Extraction renumbers the transistors, so each run lists their probes from its own netlist.
+shell OPENBLAS_NUM_THREADS=1 python3 $ROOT/inulay/measure.py probes ids x1
+source probes.cir
 let target = $temp
 let step = 1
 if target < 27
   let step = -1
 end
-save i(vsense) i(vdd) @n.x1.xm14_1.nsg13_hv_nmos[ids] @n.x1.xm15_1.nsg13_hv_nmos[ids]
+save i(vsense) i(vdd) $probes
 dc temp 27 $&target $&step
-wrdata collapse_op.txt i(vsense) i(vdd) @n.x1.xm14_1.nsg13_hv_nmos[ids] @n.x1.xm15_1.nsg13_hv_nmos[ids]
-save i(vsense) v(x1.g) v(x1.arm)
+wrdata collapse_op.txt i(vsense) i(vdd) $probes
+
+* reset drops the list of saved vectors, so each transient names its own after the reset.
 reset
+save i(vsense) v(x1.g) v(x1.arm)
 tran 100u 5 0 1m
 wrdata collapse.txt i(vsense) v(x1.g) v(x1.arm)
 .endc

@@ -1,23 +1,75 @@
 nabias dc: output current at the run's temperature, reached from 27 C by continuation
 * IOUT sinks into a 3/6 um hv NMOS diode, as a client's mirror would.
 X1 vdd 0 iout nabias
-VDD vdd 0 DC {vdd}
+* The ramp serves the start-up transient only, as dc analyses take the DC value.
+VDD vdd 0 DC {vdd} PWL(0 0 1m {vdd})
 VSENSE iout load DC 0
 XLOAD load load 0 0 sg13_hv_nmos w=3u l=6u ng=1 m=1
 * Starting guess at 27 C, so that the stacks converge without stepping; the PMOS gate lines track the supply.
-.nodeset v(x1.pg)={vdd-0.53} v(x1.pc)={vdd-1.29} v(x1.nc)=0.96 v(x1.x)=0.42 v(x1.g)=0.89 v(x1.s)=0.018
-+ v(x1.su)=0 v(x1.rel)=0 v(x1.arm)=0 v(x1.xnc.y)=0.42 v(x1.xpm.a6)={vdd-0.53} v(x1.xpm.a10)={vdd-0.53} v(x1.xpm.a12)={vdd-0.53}
+* held is 0 for the start-up transient below, whose .op at 0 V wants no guess.
+.param held=0 guess_pg={vdd-0.53} guess_pc={vdd-1.29} guess_nc=0.96 guess_x=0.42 guess_g=0.89 guess_s=0.018
++ guess_su=0 guess_rel=0 guess_arm=0 guess_y=0.42 guess_a6={vdd-0.53} guess_a10={vdd-0.53} guess_a12={vdd-0.53}
+.csparam guess_g={guess_g}
+.nodeset v(x1.pg)={held*guess_pg} v(x1.pc)={held*guess_pc} v(x1.nc)={held*guess_nc} v(x1.x)={held*guess_x}
++ v(x1.g)={held*guess_g} v(x1.s)={held*guess_s} v(x1.su)={held*guess_su} v(x1.rel)={held*guess_rel}
++ v(x1.arm)={held*guess_arm} v(x1.xnc.y)={held*guess_y} v(x1.xpm.a6)={held*guess_a6}
++ v(x1.xpm.a10)={held*guess_a10} v(x1.xpm.a12)={held*guess_a12}
+.options method=gear
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* Extraction renumbers the transistors, so each run lists their probes from its own netlist.
+shell OPENBLAS_NUM_THREADS=1 python3 $ROOT/inulay/measure.py probes ids x1
+source probes.cir
 let target = $temp
 let step = 1
 if target < 27
   let step = -1
 end
-save i(vsense) i(vdd) @n.x1.xm14_1.nsg13_hv_nmos[ids] @n.x1.xm15_1.nsg13_hv_nmos[ids] @n.x1.xpm.xm6.nsg13_hv_pmos[ids] @n.x1.xpm.xm8.nsg13_hv_pmos[ids] @n.x1.xpm.xm10.nsg13_hv_pmos[ids] @n.x1.xpm.xm12.nsg13_hv_pmos[ids]
+
+* Newton converges from the guess only near the nominal point. Node g settles at most 0.15 V from it on
+* the corners and the 30 samples, but 0.2 to 0.33 V away with M14 a third shorter, and from there ngspice
+* fell back to a transient .op. So a start-up from 0 V at 27 C runs first, and where g settles more than
+* 0.2 V from the guess, its end state becomes the guess. Otherwise the guess stays, and so do the results.
+option temp=27
+save v(x1.pg) v(x1.pc) v(x1.nc) v(x1.x) v(x1.g) v(x1.s) v(x1.su) v(x1.rel) v(x1.arm) v(x1.xnc.y)
++ v(x1.xpm.a6) v(x1.xpm.a10) v(x1.xpm.a12)
+tran 20u 5m 0 20u
+let last = length(time) - 1
+if abs(v(x1.g)[last] - guess_g) > 0.2
+  let value = v(x1.pg)[last]
+  alterparam guess_pg = $&value
+  let value = v(x1.pc)[last]
+  alterparam guess_pc = $&value
+  let value = v(x1.nc)[last]
+  alterparam guess_nc = $&value
+  let value = v(x1.x)[last]
+  alterparam guess_x = $&value
+  let value = v(x1.g)[last]
+  alterparam guess_g = $&value
+  let value = v(x1.s)[last]
+  alterparam guess_s = $&value
+  let value = v(x1.su)[last]
+  alterparam guess_su = $&value
+  let value = v(x1.rel)[last]
+  alterparam guess_rel = $&value
+  let value = v(x1.arm)[last]
+  alterparam guess_arm = $&value
+  let value = v(x1.xnc.y)[last]
+  alterparam guess_y = $&value
+  let value = v(x1.xpm.a6)[last]
+  alterparam guess_a6 = $&value
+  let value = v(x1.xpm.a10)[last]
+  alterparam guess_a10 = $&value
+  let value = v(x1.xpm.a12)[last]
+  alterparam guess_a12 = $&value
+end
+alterparam held = 1
+reset
+
+save i(vsense) i(vdd) $probes
 dc temp 27 $&target $&step
-wrdata dc.txt i(vsense) i(vdd) @n.x1.xm14_1.nsg13_hv_nmos[ids] @n.x1.xm15_1.nsg13_hv_nmos[ids] @n.x1.xpm.xm6.nsg13_hv_pmos[ids] @n.x1.xpm.xm8.nsg13_hv_pmos[ids] @n.x1.xpm.xm10.nsg13_hv_pmos[ids] @n.x1.xpm.xm12.nsg13_hv_pmos[ids]
+wrdata dc.txt i(vsense) i(vdd) $probes
 .endc
 .end

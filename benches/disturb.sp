@@ -21,23 +21,28 @@ XLOAD2 load2 load2 0 0 sg13_hv_nmos w=3u l=6u ng=1 m=1
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* Extraction renumbers the transistors, so each run lists their probes from its own netlist.
+shell OPENBLAS_NUM_THREADS=1 python3 $ROOT/inulay/measure.py probes ids x1 x2
+source probes.cir
 let target = $temp
 let step = 1
 if target < 27
   let step = -1
 end
-save i(vsense) i(vdd) i(vsense2) i(vstep) @n.x1.xm14_1.nsg13_hv_nmos[ids] @n.x1.xm15_1.nsg13_hv_nmos[ids] @n.x2.xm14_1.nsg13_hv_nmos[ids] @n.x2.xm15_1.nsg13_hv_nmos[ids]
+save i(vsense) i(vdd) i(vsense2) i(vstep) $probes
 dc temp 27 $&target $&step
-wrdata disturb_op.txt i(vsense) i(vdd) i(vsense2) i(vstep) @n.x1.xm14_1.nsg13_hv_nmos[ids] @n.x1.xm15_1.nsg13_hv_nmos[ids] @n.x2.xm14_1.nsg13_hv_nmos[ids] @n.x2.xm15_1.nsg13_hv_nmos[ids]
+wrdata disturb_op.txt i(vsense) i(vdd) i(vsense2) i(vstep) $probes
 * the second cell before its step
 alterparam high = 2.97
 reset
-save i(vsense2) i(vstep) @n.x2.xm14_1.nsg13_hv_nmos[ids] @n.x2.xm15_1.nsg13_hv_nmos[ids]
+save i(vsense2) i(vstep) $probes
 dc temp 27 $&target $&step
-wrdata disturb_low.txt i(vsense2) i(vstep) @n.x2.xm14_1.nsg13_hv_nmos[ids] @n.x2.xm15_1.nsg13_hv_nmos[ids]
+wrdata disturb_low.txt i(vsense2) i(vstep) $probes
+
+* reset drops the list of saved vectors, so each transient names its own after the reset.
 alterparam high = 3.63
-save i(vsense) i(vsense2)
 reset
+save i(vsense) i(vsense2)
 tran 10u 24m 0 20u
 wrdata disturb.txt i(vsense) i(vsense2)
 .endc

@@ -11,16 +11,21 @@ XLOAD load load 0 0 sg13_hv_nmos w=3u l=6u ng=1 m=1
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* Extraction renumbers the transistors, so each run lists their probes from its own netlist.
+shell OPENBLAS_NUM_THREADS=1 python3 $ROOT/inulay/measure.py probes ids x1
+source probes.cir
 let target = $temp
 let step = 1
 if target < 27
   let step = -1
 end
-save i(vsense) i(vdd) @n.x1.xm14_1.nsg13_hv_nmos[ids] @n.x1.xm15_1.nsg13_hv_nmos[ids] @n.x1.xpm.xm6.nsg13_hv_pmos[ids] @n.x1.xpm.xm8.nsg13_hv_pmos[ids] @n.x1.xpm.xm10.nsg13_hv_pmos[ids] @n.x1.xpm.xm12.nsg13_hv_pmos[ids]
+save i(vsense) i(vdd) $probes
 dc temp 27 $&target $&step
-wrdata final_op.txt i(vsense) i(vdd) @n.x1.xm14_1.nsg13_hv_nmos[ids] @n.x1.xm15_1.nsg13_hv_nmos[ids] @n.x1.xpm.xm6.nsg13_hv_pmos[ids] @n.x1.xpm.xm8.nsg13_hv_pmos[ids] @n.x1.xpm.xm10.nsg13_hv_pmos[ids] @n.x1.xpm.xm12.nsg13_hv_pmos[ids]
-save i(vsense) v(x1.su) v(x1.rel) v(x1.arm)
+wrdata final_op.txt i(vsense) i(vdd) $probes
+
+* reset drops the list of saved vectors, so each transient names its own after the reset.
 reset
+save i(vsense) v(x1.su) v(x1.rel) v(x1.arm)
 tran 20u 31m 0 20u
 wrdata final.txt i(vsense) v(x1.su) v(x1.rel) v(x1.arm)
 .endc

@@ -12,10 +12,15 @@ HSENSE sense 0 VSENSE 1
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save i(vsense) i(vdd) @n.x1.xm14_1.nsg13_hv_nmos[ids] @n.x1.xm15_1.nsg13_hv_nmos[ids] @n.x1.xpm.xm6.nsg13_hv_pmos[ids] @n.x1.xpm.xm8.nsg13_hv_pmos[ids] @n.x1.xpm.xm10.nsg13_hv_pmos[ids] @n.x1.xpm.xm12.nsg13_hv_pmos[ids]
+* Extraction renumbers the transistors, so each run lists their probes from its own netlist.
+shell OPENBLAS_NUM_THREADS=1 python3 $ROOT/inulay/measure.py probes ids x1
+source probes.cir
+save i(vsense) i(vdd) $probes
 dc temp 27 27 1
-wrdata noise_op.txt i(vsense) i(vdd) @n.x1.xm14_1.nsg13_hv_nmos[ids] @n.x1.xm15_1.nsg13_hv_nmos[ids] @n.x1.xpm.xm6.nsg13_hv_pmos[ids] @n.x1.xpm.xm8.nsg13_hv_pmos[ids] @n.x1.xpm.xm10.nsg13_hv_pmos[ids] @n.x1.xpm.xm12.nsg13_hv_pmos[ids]
+wrdata noise_op.txt i(vsense) i(vdd) $probes
 delete all
+* ngspice runs .noise only with its own sparse solver, not with KLU, which the options select
+option sparse
 noise v(sense) vdd dec 50 1 1k
 setplot previous
 wrdata noise.txt onoise_spectrum

@@ -10,14 +10,17 @@ XLOAD load load 0 0 sg13_hv_nmos w=3u l=6u ng=1 m=1
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* Extraction renumbers the transistors, so each run lists their probes from its own netlist.
+shell OPENBLAS_NUM_THREADS=1 python3 $ROOT/inulay/measure.py probes ids+ide x1
+source probes.cir
 let target = $temp
 let step = 1
 if target < 27
   let step = -1
 end
 * ide is the whole drain terminal current: channel, junction and gate-induced drain leakage
-save i(vsense) i(vdd) @n.x1.xm14_1.nsg13_hv_nmos[ids] @n.x1.xm15_1.nsg13_hv_nmos[ids] @n.x1.xm18.nsg13_hv_pmos[ide] @n.x1.xm1_1.nsg13_hv_nmos[ide] @n.x1.xm21_1.nsg13_hv_nmos[ide]
+save i(vsense) i(vdd) $probes
 dc temp 27 $&target $&step
-wrdata static.txt i(vsense) i(vdd) @n.x1.xm14_1.nsg13_hv_nmos[ids] @n.x1.xm15_1.nsg13_hv_nmos[ids] @n.x1.xm18.nsg13_hv_pmos[ide] @n.x1.xm1_1.nsg13_hv_nmos[ide] @n.x1.xm21_1.nsg13_hv_nmos[ide]
+wrdata static.txt i(vsense) i(vdd) $probes
 .endc
 .end

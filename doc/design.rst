@@ -11,8 +11,8 @@ branch. A fourth branch sources the output current. Every device is a
 thick-oxide sg13_hv_nmos or sg13_hv_pmos with W and L of at least 3 um.
 
 This page covers the schematic, its sizing and the benches that judge
-it. The layout of the sub-cells is described at the end; the whole cell is
-not drawn yet.
+it. The layout of the sub-cells and of the whole cell is described at the
+end.
 
 Ports
 -----
@@ -698,6 +698,24 @@ not compared with each other, since they are in series and carry one current
 at any point that ngspice returns. Under mismatch the branches differ, so the
 supply current is held to the sum of the four PMOS mirror currents instead.
 
+Extraction renumbers the transistors, so no deck names a device. Each deck
+first runs ``python3 inulay/measure.py probes``, which reads the netlist of
+its own run and lists the drain current of every transistor of the cell, and
+the post step picks the devices it needs by their nets: M14_1 is the NMOS with
+drain s and gate g, M15_1 the NMOS with drain and gate on g whose source is
+not VSS, M18 the PMOS with drain arm, and so on. A device that is not found,
+or found twice, stops the post step. Dummies (drain and source on one net)
+are skipped.
+
+The dc bench must also find the operating point of a circuit far from the
+nominal one, such as the planted fault with M14 a third shorter, where Newton
+iteration from the guess fails and ngspice falls back to a transient .op. It
+therefore first runs a 5 ms start-up from 0 V at 27 C. Where node g settles
+more than 0.2 V from its guess, the settled state becomes the guess. Over the
+corners and the 30 mismatch samples g settles at most 0.14 V from the guess,
+so every nominal result starts from the same guess as before, and with the
+fault g settles 0.20 to 0.32 V away.
+
 The settling time is the last time the output current is outside 5% of its
 final value, counted from the start of the ramp. The final value comes from
 the .op at the same conditions, and a transient that ends outside the band or
@@ -732,10 +750,11 @@ Results on the schematic
 ------------------------
 
 From ``signoff run signoff/nabias.toml`` on the committed sizing, with the DC
-re-arm in. The cell has no layout yet, so every row is measured on the
-schematic only. Margins are taken against the nearer limit. The last run
+re-arm in, before the cell had a layout, so every row was measured on the
+schematic. Margins are taken against the nearer limit. The last such run
 (``-j 3``, with the collapse bench that holds g for 1 ms) gave every figure
-below; only startup_rearm moved from the run before it.
+below; only startup_rearm moved from the run before it. The figures after
+extraction are under Schematic against extraction at the end.
 
 .. list-table::
    :header-rows: 1
@@ -895,16 +914,166 @@ every net on Metal2 and Metal3 and puts the ports on Metal3 above the ring.
    * - nabias_m15
      - 141.4 x 58.4
      - D, G, S, VSS
+   * - nabias_startup
+     - 72.4 x 21.3
+     - PC, SU, G, X, ARM, VSS
+   * - nabias_m18
+     - 17.7 x 9.5
+     - ARM, VDD
 
 The stacks M14 and M15 are drawn by the stack generator of
 ``inulay/primitives/stack.py``: each 3/10 um unit is a PCell of its own, in 8
 rows of 8 (M14) and 10 rows of 10 (M15), and the chain is wired by the
 router. M15 is tall enough to need p+ tie rows between its rows (LU.b); M14
 keeps every unit within 16.6 um of its ring. They also pass DRC and LVS in ``signoff run
-signoff/nabias.toml --only drc,lvs``. Together they are larger than the
-150 x 150 um outline of the whole cell allows, because every unit carries its
-own contacts and the routing grid between units. Units that share one active
-strip between their gates would shrink them, and they are not drawn yet.
+signoff/nabias.toml --only drc,lvs``. Every unit carries its own contacts,
+because each is one PCell, and the kit's PCells draw a gate with a contacted
+source and drain. Units in series on one active strip, with no contact
+between two gates, would be shorter and carry less junction capacitance. We
+have not drawn them, since they would be our own device rather than the kit's
+PCell.
+
+The start-up's NMOS devices form nabias_startup (ports PC, SU, G, X, ARM and
+VSS): one row of the 3/3 um units (M1, M17 and M20) and three rows of the
+3/10 um units (M16, M19 and M21), each stack's units side by side in the
+order of the schematic. M18, the one PMOS of the start-up, sits in its own
+n-well ring as nabias_m18 (ports ARM and VDD).
+
+Whole cell
+~~~~~~~~~~
+
+``inulay/bias/layout.py`` builds every sub-cell into one layout and places
+them in four rows from the bottom: M15; M14; the core beside the mirror bank;
+the start-up beside M18. Each row sits 3 um above the one below, and cells
+side by side keep 3 um between them. The two capacitors lie over the stacks
+(C1 over M15, C2 over M14). Their plates are on Metal5 and TopMetal1, so they
+take no room from the stacks' wiring, which stays on Metal1 to Metal3. Each
+cap is moved from the centre of its stack to the nearest grid position where
+both of its Metal3 pins, and the nodes around them, are free of the stack's
+wires. The cell measures 141.4 x 148.3 um.
+
+The router then wires the sub-cells on Metal2 and Metal3, on the same 0.5 um
+grid as inside them. Every wire of a sub-cell stays an obstacle for the other
+nets, and a net may run through its own. Each sub-cell's Metal3 port and its
+ring are terminals: VSS joins the four NMOS rings and the ends of the stacks,
+VDD the two n-well rings and C1's bottom plate. A cap pin or one of the cell's
+ports has a pad wider than a wire, so no net may use the nodes around it and
+the route arrives through a Via2 at its centre. The ports VDD, VSS and IOUT
+are Metal3 pads at the top edge, right of the start-up, and the nets pg, pc,
+nc, g, x, s, su and arm are labelled in the top cell, so a bench can probe
+them when the layout is faulted. The sub-cells lose their own labels in the
+bias cell, since their port names (D, G, S) would otherwise join nets of
+different cells.
+
+The arrays keep their own matching, as above. The whole cell adds no matched
+pair of its own. Its top-level nets are routed once each, without mirror
+images, since no two sub-cells are placed as a symmetric pair.
+
+Schematic against extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the layout in place, ``signoff run signoff/nabias.toml`` runs every
+bench on the netlist that Magic extracts, with the wiring capacitance. The
+table gives the worst figure of each row in the run of this change (``-j 7``)
+beside the same benches on the schematic (``signoff sim signoff/nabias.toml
+BENCH --schematic -j 7``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+   * - iref_nominal
+     - 3.15 to 3.85 nA
+     - 3.455 nA
+     - 3.455 nA
+   * - ptat_slope
+     - 7 to 13 pA/K
+     - 12.58 pA/K
+     - 12.58 pA/K
+   * - line_reg
+     - 1%
+     - 0.99% (ff, 85 C)
+     - 0.67% (ff, 85 C)
+   * - supply_current
+     - 40 nA
+     - 34.9 nA (ff)
+     - 34.8 nA (ff)
+   * - startup_fast
+     - 3 ms
+     - 3.03 ms (sf, -20 C, 3.63 V), 1 of 45 over
+     - 3.16 ms (ss, -20 C, 3.63 V), 11 of 45 over
+   * - startup_slow
+     - 3 ms
+     - 3.19 ms (sf, -20 C, 3.63 V), 2 of 45 over
+     - 3.26 ms (sf, -20 C, 3.63 V), 4 of 45 over
+   * - noise
+     - 1%
+     - 0.221%
+     - 0.219%
+   * - startup_slow_brownout
+     - 3 ms
+     - 2.69 ms (sf, -20 C)
+     - 2.73 ms (sf, -20 C)
+   * - startup_final
+     - 0.5%
+     - 0.0015% (ss, -20 C)
+     - 0.015% (ss, -20 C)
+   * - startup_charge_left
+     - 10 mV
+     - 1.97 mV (ff, 85 C)
+     - 0.74 mV (ff, 85 C)
+   * - startup_static
+     - 1%
+     - 0.92% (ff, 85 C, 3.63 V)
+     - 0.40% (ff, 85 C, 3.63 V)
+   * - disturb_dip
+     - 3 ms
+     - 0.0013 ms
+     - 0.0018 ms
+   * - disturb_brownout
+     - 3 ms
+     - 2.92 ms (sf, -20 C)
+     - 3.04 ms (sf, -20 C), 2 of 15 over
+   * - disturb_step
+     - 3 ms
+     - 2.04 ms (ff, -20 C)
+     - 2.10 ms (ff, -20 C)
+   * - iref_range (stretch)
+     - 2 to 5 nA
+     - 2.62 to 4.33 nA
+     - 2.62 to 4.33 nA
+   * - width, height (stretch)
+     - 150 um
+     - \
+     - 141.4 and 148.3 um
+
+The DC rows barely move. The start-up gets slower by about 5% at -20 C, which
+takes startup_fast from one condition over 3 ms to eleven. In a run of the
+fast ramp at tt, -20 C, 3.63 V, leaving out the wiring capacitance took the
+settling from 3.02 to 2.86 ms. About half of that comes from the 1 pF of
+wiring on node g and half from the 80 fF on pc, the line that M1 pulls down
+(each left out alone gave 2.94 ms).
+
+The leakage figures fall instead. The extracted transistors carry
+pre_layout=0, and for the hv PMOS the kit's model then shortens the gate
+overlap lov from 34.7 to 10.7 nm. The gate-induced drain leakage of M18, the
+current that re-arms the start-up, follows it: 12.8 pA against 35.5 pA on the
+schematic at ff, 85 C, 3.63 V, with the same channel current (1.6 pA). That
+lowers startup_static, and it slows the DC re-arm. line_reg at ff, 85 C falls
+too, which we have not traced.
+After extraction the loop restarts within 3.5 s at ss, -20 C and within 3.1 s
+at tt, -20 C (startup_rearm, a stretch row), and at fs, -20 C not within the
+5 s window. Which of the two overlap values holds in silicon is a question
+for the kit's measurements, which we do not have.
+
+The mismatch stretch row reads 0.18 after extraction against 0.24 on the
+schematic. The schematic gives a device of several units one instance with
+m, while the extracted netlist has an instance for each unit. We have not
+checked how the kit's mismatch model treats m, and 30 samples leave about 13%
+of uncertainty on a sigma.
 
 Implants and ties
 ~~~~~~~~~~~~~~~~~

@@ -63,8 +63,9 @@ passes.
      - The benches reach every temperature by a .dc temp sweep from 27 C and
        start from a .nodeset. ``inulay/measure.py`` refuses a log with the
        transient-op fallback and a point that breaks Kirchhoff's law, supply
-       against (3 + mr) x Iout and M14 and M15 against their shares of Iout
-       (``tests/test_measure.py``). The units of one stack are not compared,
+       against (3 + mr) x Iout and M14 and M15 against their shares of Iout,
+       which it finds by their nets in the netlist of the run, so the check
+       holds on the extracted netlist too (``tests/test_measure.py``). The units of one stack are not compared,
        since being in series they carry one current (T6). ``tests/test_second_methods.py`` holds the
        ss, -20 C point to a settled transient.
    * - R4. Mismatch far above the stretch limit
@@ -143,8 +144,11 @@ passes.
      - ``inulay/primitives/capacitor.py``: the six cases of
        ``tests/cases/capacitors.toml`` pass drc and lvs in ``signoff run
        signoff/primitives.toml``, and in a one-off run lvs found the open of
-       a built case with one Via3 taken out. The LEF is not written yet
-       (``inulay:view:lef``).
+       a built case with one Via3 taken out. In the bias cell C1 and C2 sit
+       over the stacks and are wired at their Metal3 pins, and ``signoff run
+       signoff/nabias.toml`` passes drc and lvs on it. The planted fault
+       startup_cap_short_layout (a Metal5 strip across C1) fails lvs. The LEF
+       is not written yet (``inulay:view:lef``).
    * - R10. Output load that forward-biases IOUT
      - A client's NMOS diode holds IOUT at 0.41 to 0.49 V, while a 1.0 V
        source on IOUT forward-biases the output PMOS drain junction during the

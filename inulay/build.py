@@ -6,18 +6,26 @@ import sys
 from pathlib import Path
 
 from inulay import cases, netlist
+from inulay.bias import layout as bias_layout
 from inulay.bias import nabias
 from inulay.bias.cells import CELLS
 
-# cells with a schematic only, until their layout is drawn
-SCHEMATIC_ONLY = {"nabias": nabias.circuit}
+PARTS = {"nabias_startup": (bias_layout.startup_circuit, bias_layout.startup_layout),
+         "nabias_m18": (bias_layout.m18_circuit, bias_layout.m18_layout)}
+TOP = "nabias"
 
 
-def build_schematic(name, folder):
-    circuit = SCHEMATIC_ONLY[name]()
-    (folder / "netlist").mkdir(parents=True, exist_ok=True)
-    (folder / "netlist" / f"{name}.spice").write_text(netlist.spice(circuit, with_cells=False))
-    print(f"{name}: schematic only, {len(circuit.devices)} devices and {len(circuit.instances)} sub-cells")
+def build_top(folder):
+    """The bias cell from its placed sub-cells; its schematic names the sub-cells of the core and mirror."""
+    top = bias_layout.BiasLayout()
+    cell = top.build()
+    for sub in ("gds", "netlist"):
+        (folder / sub).mkdir(parents=True, exist_ok=True)
+    top.write(folder / "gds" / f"{TOP}.gds")
+    (folder / "netlist" / f"{TOP}.spice").write_text(netlist.spice(top.circuit, with_cells=False))
+    box = cell.dbbox()
+    print(f"{TOP}: {box.width():.2f} x {box.height():.2f} um, {len(top.circuit.devices)} devices "
+          f"and {len(top.circuit.instances)} sub-cells")
 
 
 def build_array(circuit, array, folder):
@@ -32,8 +40,12 @@ def build_array(circuit, array, folder):
 
 
 def build_cell(name, folder):
-    if name in SCHEMATIC_ONLY:
-        return build_schematic(name, folder)
+    if name == TOP:
+        return build_top(folder)
+    if name in PARTS:
+        make_circuit, make_layout = PARTS[name]
+        circuit = make_circuit(nabias.circuit())
+        return build_array(circuit, make_layout(circuit), folder)
     size = nabias.sizing()
     core, mirror = nabias.subcells(size)
     m14, m15 = nabias.stacks(size)
@@ -48,13 +60,13 @@ def build_case(case, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cells", nargs="*", default=sorted(CELLS) + sorted(SCHEMATIC_ONLY))
+    parser.add_argument("cells", nargs="*", default=sorted(CELLS) + sorted(PARTS) + [TOP])
     parser.add_argument("--out", default="build")
     parser.add_argument("--cases", type=Path, nargs="+", default=[],
                         help="also build every array and ring case of these files")
     arguments = parser.parse_args(argv)
     for name in arguments.cells:
-        if name not in CELLS and name not in SCHEMATIC_ONLY:
+        if name not in CELLS and name not in PARTS and name != TOP:
             print(f"unknown cell {name}", file=sys.stderr)
             return 1
     folder = Path(arguments.out)

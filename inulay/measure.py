@@ -2,7 +2,9 @@
 
 Each bench deck writes its vectors with wrdata into its run folder. `python3 -m inulay.measure BENCH`
 runs there as the bench's post step, refuses a run whose operating point can't be trusted and prints
-the bench's figures as "name = value".
+the bench's figures as "name = value". The checks find their transistors by their terminal nets in the
+run's cells.spice, because extraction renumbers them. Each deck first runs `measure.py probes`, which
+lists the probes of every transistor for it.
 """
 
 import math
@@ -56,6 +58,14 @@ def column(table, prefix):
     matches = [name for name in table if name.lower().startswith(prefix.lower())]
     if len(matches) != 1:
         raise MeasureError(f"no single column {prefix!r} among {sorted(table)}")
+    return table[matches[0]]
+
+
+def exact(table, name):
+    """The column of exactly this name, in any case."""
+    matches = [key for key in table if key.lower() == name.lower()]
+    if len(matches) != 1:
+        raise MeasureError(f"no single column {name!r} in the table")
     return table[matches[0]]
 
 
@@ -184,6 +194,160 @@ def compliance(voltages, currents, nominal_voltage):
     return float(voltages[low]), float(voltages[high])
 
 
+# transistors of the netlist as run
+
+CELL = "nabias"
+KIT_MOS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos", "sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+
+
+def _statements(text):
+    """Lines of a netlist in lower case, with continuations joined and comments dropped."""
+    statements = []
+    for line in text.splitlines():
+        line = line.strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise MeasureError("the netlist begins with a continuation line")
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    return statements
+
+
+def subcircuits(text):
+    """Ports and statements of each subcircuit. ngspice keeps the first of two definitions, and so do we."""
+    found, inside = {}, None
+    for statement in _statements(text):
+        words = statement.split()
+        if words[0] == ".subckt":
+            if len(words) < 2:
+                raise MeasureError("a .subckt line names no subcircuit")
+            if inside is not None:
+                raise MeasureError(f"subcircuit {words[1]} starts inside {inside}")
+            inside = words[1]
+            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+            body = []
+            found.setdefault(inside, (ports, body))
+        elif words[0] == ".ends":
+            if inside is None:
+                raise MeasureError(".ends outside a subcircuit")
+            inside = None
+        elif inside is not None:
+            body.append(words)
+    if inside is not None:
+        raise MeasureError(f"subcircuit {inside} has no .ends")
+    return found
+
+
+def transistors(text, cell, instance):
+    """Every kit MOS in the instance of cell, by ngspice's name for it, with its nets as named in cell.
+    A net inside a subcircuit instance below is instance.net (xpm.a6), as ngspice names it."""
+    cells = subcircuits(text)
+    if cell not in cells:
+        raise MeasureError(f"the netlist defines no subcircuit {cell}")
+    found = []
+
+    def walk(name, path, nets, parents):
+        if name in parents:
+            raise MeasureError(f"subcircuit {name} instantiates itself")
+        ports, body = cells[name]
+        local = {**nets, "0": "0"}
+        for words in body:
+            if not words[0].startswith("x"):
+                continue
+            nodes = []
+            for word in words[1:]:
+                if "=" in word or word == "params:":
+                    break
+                nodes.append(word)
+            if len(nodes) < 2:
+                raise MeasureError(f"{path}{words[0]} names no nodes and subcircuit")
+            model, nodes = nodes[-1], [local.get(node, path + node) for node in nodes[:-1]]
+            if model in KIT_MOS:
+                if len(nodes) != 4:
+                    raise MeasureError(f"{path}{words[0]} has {len(nodes)} nodes, not drain, gate, source and bulk")
+                # each of the kit's MOS subcircuits holds one OSDI device, named N and the subcircuit's name
+                found.append(Transistor(f"n.{instance}.{path}{words[0]}.n{model}", KIT_MOS[model], *nodes))
+            elif model in cells:
+                inner = cells[model][0]
+                if len(inner) != len(nodes):
+                    raise MeasureError(f"{path}{words[0]} has {len(nodes)} nodes for the {len(inner)} ports of {model}")
+                walk(model, f"{path}{words[0]}.", dict(zip(inner, nodes)), parents | {name})
+
+    walk(cell, "", {port: port for port in cells[cell][0]}, frozenset())
+    if not found:
+        raise MeasureError(f"{cell} holds no transistor of the kit")
+    return found
+
+
+def read_cells(folder):
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise MeasureError("cells.spice, the netlist as run, is missing")
+    return path.read_text(errors="replace")
+
+
+def probe(device, parameter):
+    return f"@{device.name}[{parameter}]"
+
+
+@dataclass(frozen=True)
+class Rule:
+    """Terminal nets by which a device is found: every one of on, none of off."""
+    name: str
+    kind: str
+    on: tuple
+    off: tuple = ()
+
+    def matches(self, device):
+        # drain and source on one net: a dummy, which carries no channel current
+        if device.kind != self.kind or device.drain == device.source:
+            return False
+        return (all(getattr(device, terminal) == net for terminal, net in self.on)
+                and not any(getattr(device, terminal) == net for terminal, net in self.off))
+
+
+M14_1 = Rule("M14_1", "nmos", (("drain", "s"), ("gate", "g")))
+M15_1 = Rule("M15_1", "nmos", (("drain", "g"), ("gate", "g"), ("bulk", "vss")), (("source", "vss"),))
+M18 = Rule("M18", "pmos", (("drain", "arm"),))
+M1_1 = Rule("M1_1", "nmos", (("drain", "pc"), ("gate", "su")))
+M21_1 = Rule("M21_1", "nmos", (("drain", "pc"), ("gate", "arm")))
+MIRROR_SOURCES = Rule("a PMOS mirror device on VDD", "pmos", (("gate", "pg"), ("source", "vdd")))
+
+
+def every(devices, rule):
+    found = [device for device in devices if rule.matches(device)]
+    if not found:
+        raise MeasureError(f"no transistor is {rule.name}: {rule.kind} on {dict(rule.on)}")
+    return found
+
+
+def pick(devices, rule):
+    found = every(devices, rule)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} transistors could be {rule.name}: {', '.join(device.name for device in found)}")
+    return found[0]
+
+
+def probe_script(text, parameters, instances):
+    """ngspice script that sets the list probes to the parameters of every transistor in the instances."""
+    names = [probe(device, parameter) for instance in instances for device in transistors(text, CELL, instance)
+             for parameter in parameters]
+    return "*ng_script\nset probes = ( " + " ".join(names) + " )\n"
+
+
 # bench post steps
 
 def _mr():
@@ -205,11 +369,12 @@ def _operating_point(folder, name, conditions, index=-1, cell=1, sense="i(vsense
     table = read_table(folder / name)
     iout = column(table, sense)[index]
     idd = -column(table, supply)[index]
-    m14 = column(table, f"@n.x{cell}.xm14_1.")[index]
-    m15 = column(table, f"@n.x{cell}.xm15_1.")[index]
+    devices = transistors(read_cells(folder), CELL, f"x{cell}")
+    m14 = exact(table, probe(pick(devices, M14_1), "ids"))[index]
+    m15 = exact(table, probe(pick(devices, M15_1), "ids"))[index]
     sources = None
     if conditions.seed:
-        sources = [column(table, f"@n.x{cell}.xpm.xm{device}.")[index] for device in (6, 8, 10, 12)]
+        sources = [exact(table, probe(device, "ids"))[index] for device in every(devices, MIRROR_SOURCES)]
     check_kirchhoff(idd, iout, mr, branches=[("M14", m14, 1), ("M15", m15, mr)], sources=sources)
     return table, iout, idd
 
@@ -306,8 +471,8 @@ def bench_final(folder, conditions):
     return final_state(column(wave, "time"), column(wave, "i(vsense)"), nodes, final)
 
 
-# drain terminals through which the start-up draws current once the cell has settled
-STARTUP_DRAINS = ("@n.x1.xm18.", "@n.x1.xm1_1.", "@n.x1.xm21_1.")
+# devices through whose drains the start-up draws current once the cell has settled
+STARTUP_DRAINS = (M18, M1_1, M21_1)
 
 
 def static_share(iout, drains):
@@ -323,7 +488,8 @@ def static_share(iout, drains):
 def bench_static(folder, conditions):
     table, iout, _ = _operating_point(folder, "static.txt", conditions)
     _target(table, conditions)
-    drains = [column(table, name)[-1] for name in STARTUP_DRAINS]
+    devices = transistors(read_cells(folder), CELL, "x1")
+    drains = [exact(table, probe(pick(devices, rule), "ide"))[-1] for rule in STARTUP_DRAINS]
     share = static_share(iout, drains)
     return {"startup_pct": share, "startup_pa": 1e12 * share / 100 * iout}
 
@@ -467,6 +633,8 @@ def print_figures(figures):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["probes"]:
+        return probes_main(argv[1:])
     if len(argv) != 1:
         print("usage: python3 -m inulay.measure BENCH", file=sys.stderr)
         return 2
@@ -480,6 +648,23 @@ def main(argv=None):
         print(f"measure: {argv[0]} refused: {error}", file=sys.stderr)
         return 1
     print_figures(figures)
+    return 0
+
+
+def probes_main(argv):
+    """Writes probes.cir into the run folder, from inside the deck."""
+    # a list left from an earlier run must not stand in for this one
+    Path("probes.cir").unlink(missing_ok=True)
+    if len(argv) < 2:
+        print("usage: measure.py probes PARAMETER[+PARAMETER] INSTANCE...", file=sys.stderr)
+        return 2
+    try:
+        # ngspice's shell command turns commas into spaces
+        script = probe_script(read_cells("."), argv[0].split("+"), argv[1:])
+    except MeasureError as error:
+        print(f"measure: no probes: {error}", file=sys.stderr)
+        return 1
+    Path("probes.cir").write_text(script)
     return 0
 
 

@@ -48,8 +48,15 @@ class Result:
 
 
 class Router:
-    def __init__(self, bounds):
+    """blocked: Metal2 and Metal3 nodes already taken, by net; the result holds those of them that a path
+    runs through, so that its wires join the metal already there. A router with
+    open_ports lets Metal3 run along port rows and Via2 land on ports, for wiring placed sub-cells whose
+    ports are already joined to their own wires."""
+
+    def __init__(self, bounds, blocked=None, open_ports=False):
         self.i0, self.j0, self.i1, self.j1 = bounds
+        self.blocked = dict(blocked or {})
+        self.open_ports = open_ports
 
     def _inside(self, i, j):
         return self.i0 <= i <= self.i1 and self.j0 <= j <= self.j1
@@ -74,12 +81,15 @@ class Router:
         return (max(xs) - min(xs)) + (max(ys) - min(ys))
 
     def _route_all(self, nets):
-        occupied = {}
+        occupied = dict(self.blocked)
+        self.on_paths = set()
         via1 = {}
         via2 = {}
         chosen = {}
         port_nodes = {node for net in nets for terminal in net.terminals if terminal.layer != PIN
                       for node in terminal.nodes}
+        if self.open_ports:
+            port_nodes = set()
         # Metal3 along a port row is kept to each port and its two neighbours, so a port is never walled in.
         self.port_rows = {node[1] for node in port_nodes}
         self.port_access = {}
@@ -96,7 +106,9 @@ class Router:
                         self.candidates.setdefault(node, set()).add(net.name)
         for net in nets:
             self._route_net(net, occupied, via1, via2, chosen, port_nodes)
-        return Result(occupied, via1, via2, chosen)
+        routed = {state: name for state, name in occupied.items()
+                  if state not in self.blocked or state in self.on_paths}
+        return Result(routed, via1, via2, chosen)
 
     def _route_net(self, net, occupied, via1, via2, chosen, port_nodes):
         terminals = list(net.terminals)
@@ -137,6 +149,7 @@ class Router:
             tree.add(state)
             if state[2] != PIN:
                 occupied[state] = name
+                self.on_paths.add(state)
 
     def _search(self, name, sources, target, occupied, port_nodes):
         goals = {(node[0], node[1], target.layer) for node in target.nodes}

@@ -208,6 +208,181 @@ def test_compliance_finds_both_edges():
     assert high == pytest.approx(3.01, abs=0.011)
 
 
+# transistors of the netlist as run
+
+SCHEMATIC = """* nabias
+.subckt nabias_pmirror PG PC NC G OUT VDD
+XM6 a6 PG VDD VDD sg13_hv_pmos w=3u l=6u ng=1 m=2
+XM8 PG PG VDD VDD sg13_hv_pmos w=3u l=6u ng=1 m=2
+XM10 a10 PG VDD VDD sg13_hv_pmos w=3u l=6u ng=1 m=10
+XM12 a12 PG VDD VDD sg13_hv_pmos w=3u l=6u ng=1 m=2
+XM7 NC PC a6 VDD sg13_hv_pmos w=3u l=6u ng=1 m=2
+XM9 PC PC PG VDD sg13_hv_pmos w=3u l=6u ng=1 m=2
+XM11 G PC a10 VDD sg13_hv_pmos w=3u l=6u ng=1 m=10
+XM13 OUT PC a12 VDD sg13_hv_pmos w=3u l=6u ng=1 m=2
+.ends nabias_pmirror
+
+.subckt nabias VDD VSS IOUT
+Xpm pg pc nc g IOUT VDD nabias_pmirror
+XM14_1 s g m14_1 VSS sg13_hv_nmos w=3u l=10u ng=1 m=1
+XM14_2 m14_1 g VSS VSS sg13_hv_nmos w=3u l=10u ng=1 m=1
+XM15_1 g g m15_1 VSS sg13_hv_nmos w=3u l=10u ng=1 m=1
+XM15_2 m15_1 g VSS VSS sg13_hv_nmos w=3u l=10u ng=1 m=1
+XC1 su VDD cap_cmim w=42.2u l=42.2u
+XM1_1 pc su VSS VSS sg13_hv_nmos w=3u l=3u ng=1 m=1
+XM18 arm VDD VDD VDD sg13_hv_pmos w=3u l=3u ng=1 m=1
+XM21_1 pc arm m21_1 VSS sg13_hv_nmos w=3u l=10u ng=1 m=1
+XM21_2 m21_1 arm VSS VSS sg13_hv_nmos w=3u l=10u ng=1 m=1
+.ends nabias
+"""
+
+# flat and renumbered, with units drawn apart, dummies and wiring capacitance
+EXTRACTED = """* nabias, extracted by Magic
+.subckt nabias VDD VSS IOUT
+X0 VSS VSS VSS VSS sg13_hv_nmos ad=1.02p pd=6.68u as=0 ps=0 w=3u l=10u pre_layout=0
+X1 xpm_a6 pg VDD VDD sg13_hv_pmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=6u pre_layout=0
+X2 m15_1 g VSS VSS sg13_hv_nmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=10u pre_layout=0
+X3 g g m15_1 VSS sg13_hv_nmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=10u pre_layout=0
+X4 pg pg VDD VDD sg13_hv_pmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=6u pre_layout=0
+X5 s g m14_1 VSS sg13_hv_nmos
++ ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=10u pre_layout=0
+X6 m14_1 g VSS VSS sg13_hv_nmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=10u pre_layout=0
+X7 VDD VDD VDD VDD sg13_hv_pmos ad=1.02p pd=6.68u as=0 ps=0 w=3u l=6u pre_layout=0
+X8 xpm_a10 pg VDD VDD sg13_hv_pmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=6u pre_layout=0
+X9 xpm_a10 pg VDD VDD sg13_hv_pmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=6u pre_layout=0
+X10 pc su VSS VSS sg13_hv_nmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=3u pre_layout=0
+X11 arm VDD VDD VDD sg13_hv_pmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=3u pre_layout=0
+X12 pc arm VSS VSS sg13_hv_nmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=10u pre_layout=0
+X13 xpm_a12 pg VDD VDD sg13_hv_pmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=6u pre_layout=0
+X14 su VDD cap_cmim w=42.2u l=42.2u
+X15 g g g VSS sg13_hv_nmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=10u pre_layout=0
+Cw0 g VSS 2.1e-15
+Cw1 s VSS 1.3e-15
+.ends nabias
+"""
+
+# the devices that the checks want, as ngspice names them on each netlist
+WANTED = {
+    "schematic": {"M14_1": "n.x1.xm14_1.nsg13_hv_nmos", "M15_1": "n.x1.xm15_1.nsg13_hv_nmos",
+                  "M18": "n.x1.xm18.nsg13_hv_pmos", "M1_1": "n.x1.xm1_1.nsg13_hv_nmos",
+                  "M21_1": "n.x1.xm21_1.nsg13_hv_nmos"},
+    "extracted": {"M14_1": "n.x1.x5.nsg13_hv_nmos", "M15_1": "n.x1.x3.nsg13_hv_nmos",
+                  "M18": "n.x1.x11.nsg13_hv_pmos", "M1_1": "n.x1.x10.nsg13_hv_nmos",
+                  "M21_1": "n.x1.x12.nsg13_hv_nmos"},
+}
+NETLISTS = {"schematic": SCHEMATIC, "extracted": EXTRACTED}
+MIRRORS = {
+    "schematic": ["n.x1.xpm.xm6.nsg13_hv_pmos", "n.x1.xpm.xm8.nsg13_hv_pmos", "n.x1.xpm.xm10.nsg13_hv_pmos",
+                  "n.x1.xpm.xm12.nsg13_hv_pmos"],
+    "extracted": ["n.x1.x1.nsg13_hv_pmos", "n.x1.x4.nsg13_hv_pmos", "n.x1.x8.nsg13_hv_pmos",
+                  "n.x1.x9.nsg13_hv_pmos", "n.x1.x13.nsg13_hv_pmos"],
+}
+RULES = {"M14_1": measure.M14_1, "M15_1": measure.M15_1, "M18": measure.M18, "M1_1": measure.M1_1,
+         "M21_1": measure.M21_1}
+
+
+def test_schematic_nets_below_the_cell_take_their_instance_path():
+    devices = {device.name: device for device in measure.transistors(SCHEMATIC, "nabias", "x1")}
+    assert len(devices) == 16
+    assert devices["n.x1.xpm.xm6.nsg13_hv_pmos"] == measure.Transistor(
+        "n.x1.xpm.xm6.nsg13_hv_pmos", "pmos", "xpm.a6", "pg", "vdd", "vdd")
+    assert devices["n.x1.xpm.xm13.nsg13_hv_pmos"].drain == "iout"
+
+
+def test_extracted_continuation_lines_are_joined():
+    devices = {device.name: device for device in measure.transistors(EXTRACTED, "nabias", "x2")}
+    assert len(devices) == 15
+    assert devices["n.x2.x5.nsg13_hv_nmos"] == measure.Transistor(
+        "n.x2.x5.nsg13_hv_nmos", "nmos", "s", "g", "m14_1", "vss")
+
+
+@pytest.mark.parametrize("netlist", ["schematic", "extracted"])
+@pytest.mark.parametrize("device", sorted(RULES))
+def test_each_device_is_found_by_its_nets(netlist, device):
+    devices = measure.transistors(NETLISTS[netlist], "nabias", "x1")
+    assert measure.pick(devices, RULES[device]).name == WANTED[netlist][device]
+
+
+@pytest.mark.parametrize("netlist", ["schematic", "extracted"])
+def test_mirror_sources_take_every_unit(netlist):
+    devices = measure.transistors(NETLISTS[netlist], "nabias", "x1")
+    assert sorted(device.name for device in measure.every(devices, measure.MIRROR_SOURCES)) == sorted(MIRRORS[netlist])
+
+
+def _nmos(name, drain, gate, source, bulk="vss"):
+    return measure.Transistor(name, "nmos", drain, gate, source, bulk)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_candidates_fail_in_either_order(order):
+    devices = [_nmos("a", "s", "g", "m14_1"), _nmos("b", "s", "g", "vss")][::order]
+    with pytest.raises(MeasureError, match="2 transistors"):
+        measure.pick(devices, measure.M14_1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("twin", [_nmos("twin", "g", "g", "vss"), _nmos("twin", "g", "g", "g"),
+                                  _nmos("twin", "g", "g", "m15_1", bulk="g")])
+def test_the_one_candidate_is_picked_in_either_order(order, twin):
+    # a twin with its source on VSS, a shorted dummy, a twin on another bulk
+    devices = [_nmos("real", "g", "g", "m15_1"), twin][::order]
+    assert measure.pick(devices, measure.M15_1).name == "real"
+
+
+def test_pmos_on_the_nets_of_an_nmos_is_not_taken():
+    devices = [measure.Transistor("p", "pmos", "s", "g", "m14_1", "vdd")]
+    with pytest.raises(MeasureError, match="no transistor is M14_1"):
+        measure.pick(devices, measure.M14_1)
+
+
+def test_no_mirror_source_fails():
+    with pytest.raises(MeasureError, match="no transistor"):
+        measure.every([_nmos("a", "s", "g", "m14_1")], measure.MIRROR_SOURCES)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt nabias VDD VSS IOUT\nXM1 a b c VSS sg13_hv_nmos w=3u\n", "no .ends"),
+    ("+ w=3u\n.subckt nabias VDD VSS IOUT\n.ends\n", "continuation"),
+    (".subckt nabias VDD VSS IOUT\nXM1 a b c sg13_hv_nmos w=3u\n.ends\n", "3 nodes"),
+    (".subckt nabias VDD VSS IOUT\nX1 VDD VSS IOUT nabias\n.ends\n", "itself"),
+    (".subckt inner A B\nXM1 A B B B sg13_hv_nmos\n.ends\n.subckt nabias VDD VSS IOUT\nX1 VDD inner\n.ends\n",
+     "1 nodes for the 2 ports"),
+    (".subckt other VDD VSS IOUT\nXM1 a b c VSS sg13_hv_nmos\n.ends\n", "no subcircuit nabias"),
+    (".subckt nabias VDD VSS IOUT\nXC1 a VDD cap_cmim w=4u l=4u\n.ends\n", "no transistor"),
+    (".subckt nabias VDD VSS IOUT\n.subckt inner A\n.ends\n.ends\n", "inside"),
+    (".ends\n", "outside"),
+])
+def test_garbled_netlist_fails(text, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.transistors(text, "nabias", "x1")
+
+
+def test_probe_script_sets_every_parameter_of_every_transistor():
+    script = measure.probe_script(SCHEMATIC, ["ids", "ide"], ["x1", "x2"])
+    lines = script.splitlines()
+    assert lines[0] == "*ng_script"
+    words = lines[1].split()
+    assert words[:4] == ["set", "probes", "=", "("] and words[-1] == ")"
+    assert len(words[4:-1]) == 2 * 2 * 16
+    assert "@n.x2.xpm.xm6.nsg13_hv_pmos[ide]" in words
+
+
+def test_probes_are_written_into_the_run_folder(tmp_path, monkeypatch):
+    write(tmp_path / "cells.spice", EXTRACTED)
+    monkeypatch.chdir(tmp_path)
+    assert measure.main(["probes", "ids+ide", "x1"]) == 0
+    script = (tmp_path / "probes.cir").read_text()
+    assert "@n.x1.x15.nsg13_hv_nmos[ids]" in script and "@n.x1.x15.nsg13_hv_nmos[ide]" in script
+
+
+@pytest.mark.parametrize("argv", [["probes", "ids", "x1"], ["probes", "ids"]])
+def test_probes_without_a_netlist_or_an_instance_fail(tmp_path, monkeypatch, argv):
+    monkeypatch.chdir(tmp_path)
+    write(tmp_path / "probes.cir", "*ng_script\nset probes = ( )\n")
+    assert measure.main(argv) != 0
+    assert not (tmp_path / "probes.cir").exists()
+
+
 # post steps on run folders
 
 def test_post_without_run_log_fails(tmp_path):
@@ -220,16 +395,17 @@ def test_post_of_unknown_bench_fails(tmp_path):
         measure.run("nobench", tmp_path)
 
 
-def dc_folder(tmp_path, temperatures, iout=3e-9, mr=5):
+def dc_folder(tmp_path, temperatures, iout=3e-9, mr=5, netlist="schematic", m15_share=1.0):
     """A continuation whose points carry different currents, so the point read can be told apart."""
-    names = ["temp-sweep", "i(vsense)", "i(vdd)", "@n.x1.xm14_1.nsg13_hv_nmos[ids]",
-             "@n.x1.xm15_1.nsg13_hv_nmos[ids]"]
+    wanted = WANTED[netlist]
+    names = ["temp-sweep", "i(vsense)", "i(vdd)", f"@{wanted['M14_1']}[ids]", f"@{wanted['M15_1']}[ids]"]
     rows = [" ".join(names)]
     for index, temperature in enumerate(temperatures):
         current = iout * (1 + 0.1 * (len(temperatures) - 1 - index))
-        rows.append(f"{temperature} {current} {-(3 + mr) * current} {current} {mr * current}")
+        rows.append(f"{temperature} {current} {-(3 + mr) * current} {current} {mr * current * m15_share}")
     write(tmp_path / "dc.txt", "\n".join(rows) + "\n")
     write(tmp_path / "run.log", "Doing analysis at TEMP = 27.000000\n")
+    write(tmp_path / "cells.spice", NETLISTS[netlist])
     return tmp_path
 
 
@@ -253,6 +429,68 @@ def test_dc_post_judges_with_the_ratio_it_is_given(tmp_path, written, judged):
     assert measure.run("dc", folder, mr=written, temperature=27, seed="")["iref_na"] == pytest.approx(3.0)
     with pytest.raises(MeasureError, match="supply current"):
         measure.run("dc", folder, mr=judged, temperature=27, seed="")
+
+
+@pytest.mark.parametrize("netlist", ["schematic", "extracted"])
+def test_dc_post_finds_its_branches_on_either_netlist(tmp_path, netlist):
+    folder = dc_folder(tmp_path, [27], netlist=netlist)
+    assert measure.run("dc", folder, mr=5, temperature=27, seed="") == {"iref_na": pytest.approx(3.0)}
+
+
+@pytest.mark.parametrize("share, passes", [(1.0101, False), (0.9899, False), (1.0099, True)])
+def test_extracted_branch_just_past_1_percent_fails(tmp_path, share, passes):
+    folder = dc_folder(tmp_path, [27], netlist="extracted", m15_share=share)
+    if passes:
+        measure.run("dc", folder, mr=5, temperature=27, seed="")
+    else:
+        with pytest.raises(MeasureError, match="M15"):
+            measure.run("dc", folder, mr=5, temperature=27, seed="")
+
+
+def test_dc_post_on_another_netlist_than_its_table_fails(tmp_path):
+    folder = dc_folder(tmp_path, [27], netlist="schematic")
+    write(folder / "cells.spice", EXTRACTED)
+    with pytest.raises(MeasureError, match="no single column '@n.x1.x5"):
+        measure.run("dc", folder, mr=5, temperature=27, seed="")
+
+
+def test_dc_post_without_its_netlist_fails(tmp_path):
+    folder = dc_folder(tmp_path, [27])
+    (folder / "cells.spice").unlink()
+    with pytest.raises(MeasureError, match="cells.spice"):
+        measure.run("dc", folder, mr=5, temperature=27, seed="")
+
+
+def _mismatch_folder(tmp_path, netlist, total):
+    """One point under mismatch: the mirror units share total, against a supply current of 21.2 nA."""
+    folder = dc_folder(tmp_path, [27], netlist=netlist)
+    table = (folder / "dc.txt").read_text().splitlines()
+    units = MIRRORS[netlist]
+    names = table[0] + " " + " ".join(f"@{name}[ids]" for name in units)
+    values = table[1].split()
+    values[2] = f"{-21.2e-9}"
+    values += [f"{total / len(units)}"] * len(units)
+    write(folder / "dc.txt", names + "\n" + " ".join(values) + "\n")
+    return folder
+
+
+@pytest.mark.parametrize("netlist", ["schematic", "extracted"])
+@pytest.mark.parametrize("share, passes", [(1.0, True), (1.0099, True), (0.9899, False), (1.0102, False)])
+def test_mismatch_sums_every_mirror_unit(tmp_path, netlist, share, passes):
+    folder = _mismatch_folder(tmp_path, netlist, 21.2e-9 / share)
+    if passes:
+        assert measure.run("dc", folder, mr=5, temperature=27, seed="3")["iref_na"] == pytest.approx(3.0)
+    else:
+        with pytest.raises(MeasureError, match="sum"):
+            measure.run("dc", folder, mr=5, temperature=27, seed="3")
+
+
+def test_mismatch_without_a_mirror_column_fails(tmp_path):
+    folder = _mismatch_folder(tmp_path, "extracted", 21.2e-9)
+    table = (folder / "dc.txt").read_text().replace("@n.x1.x13.nsg13_hv_pmos[ids]", "@n.x1.x99.nsg13_hv_pmos[ids]")
+    write(folder / "dc.txt", table)
+    with pytest.raises(MeasureError, match="x13"):
+        measure.run("dc", folder, mr=5, temperature=27, seed="3")
 
 
 # state 30 ms after the ramp
@@ -309,12 +547,22 @@ def test_static_share_refuses_bad_input(iout, drains):
         measure.static_share(iout, drains)
 
 
-def test_static_bench_reads_every_drain(tmp_path):
-    header = ("temp-sweep i(vsense) i(vdd) @n.x1.xm14_1.nsg13_hv_nmos[ids] @n.x1.xm15_1.nsg13_hv_nmos[ids] "
-              "@n.x1.xm18.nsg13_hv_pmos[ide] @n.x1.xm1_1.nsg13_hv_nmos[ide]\n")
-    row = f"27 3.5e-9 {-8 * 3.5e-9} 3.5e-9 {5 * 3.5e-9} -2e-11 3e-12\n"
-    write(tmp_path / "static.txt", header + row)
-    with pytest.raises(MeasureError):
+def _static_table(folder, netlist, drains=(-2e-11, 3e-12, 1e-12), left_out=None):
+    wanted = WANTED[netlist]
+    names = ["temp-sweep", "i(vsense)", "i(vdd)", f"@{wanted['M14_1']}[ids]", f"@{wanted['M15_1']}[ids]"]
+    values = [27, 3.5e-9, -8 * 3.5e-9, 3.5e-9, 5 * 3.5e-9]
+    for device, current in zip(("M18", "M1_1", "M21_1"), drains):
+        if device != left_out:
+            names.append(f"@{wanted[device]}[ide]")
+            values.append(current)
+    write(folder / "static.txt", " ".join(names) + "\n" + " ".join(map(str, values)) + "\n")
+    write(folder / "cells.spice", NETLISTS[netlist])
+
+
+@pytest.mark.parametrize("left_out", ["M18", "M1_1", "M21_1"])
+def test_static_bench_reads_every_drain(tmp_path, left_out):
+    _static_table(tmp_path, "extracted", left_out=left_out)
+    with pytest.raises(MeasureError, match="no single column"):
         measure.bench_static(tmp_path, measure.Conditions(mr=5, temperature=27, seed=""))
 
 
@@ -350,6 +598,7 @@ def test_restart_waveform_ending_before_the_event_fails():
 
 def _disturb_tables(folder, before_dip=3.5e-9):
     mr = 5
+    write(folder / "cells.spice", SCHEMATIC)
     names = ("temp-sweep i(vsense) i(vdd) i(vsense2) i(vstep) @n.x1.xm14_1.nsg13_hv_nmos[ids] "
              "@n.x1.xm15_1.nsg13_hv_nmos[ids] @n.x2.xm14_1.nsg13_hv_nmos[ids] @n.x2.xm15_1.nsg13_hv_nmos[ids]\n")
     high, low = 3.5e-9, 3.48e-9
@@ -392,14 +641,19 @@ def test_disturb_without_its_low_operating_point_fails(tmp_path):
         measure.bench_disturb(tmp_path, measure.Conditions(mr=5, temperature=27, seed=""))
 
 
-def test_static_bench_sums_the_three_drains(tmp_path):
-    header = ("temp-sweep i(vsense) i(vdd) @n.x1.xm14_1.nsg13_hv_nmos[ids] @n.x1.xm15_1.nsg13_hv_nmos[ids] "
-              "@n.x1.xm18.nsg13_hv_pmos[ide] @n.x1.xm1_1.nsg13_hv_nmos[ide] @n.x1.xm21_1.nsg13_hv_nmos[ide]\n")
-    row = f"27 3.5e-9 {-8 * 3.5e-9} 3.5e-9 {5 * 3.5e-9} -2e-11 3e-12 1e-12\n"
-    write(tmp_path / "static.txt", header + row)
+@pytest.mark.parametrize("netlist", ["schematic", "extracted"])
+def test_static_bench_sums_the_three_drains(tmp_path, netlist):
+    _static_table(tmp_path, netlist)
     figures = measure.bench_static(tmp_path, measure.Conditions(mr=5, temperature=27, seed=""))
     assert figures["startup_pa"] == pytest.approx(24.0)
     assert figures["startup_pct"] == pytest.approx(100 * 24e-12 / 3.5e-9)
+
+
+@pytest.mark.parametrize("drains, past", [((-35.1e-12, 0.0, 0.0), True), ((0.0, 0.0, 34.9e-12), False)])
+def test_static_bench_just_past_one_percent(tmp_path, drains, past):
+    _static_table(tmp_path, "extracted", drains=drains)
+    share = measure.bench_static(tmp_path, measure.Conditions(mr=5, temperature=27, seed=""))["startup_pct"]
+    assert bool(share > 1.0) is past
 
 
 def test_disturb_refuses_a_false_point_of_the_second_cell(tmp_path):

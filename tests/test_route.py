@@ -132,3 +132,35 @@ def test_walled_in_pin_fails():
 def test_lone_terminal_fails():
     with pytest.raises(route.RouteError):
         route.Router((0, 0, 10, 10)).route([route.Net("a", [route.Terminal("a", [(1, 1)])])])
+
+
+def _two_pins(name, first, second, layer=route.PIN):
+    return route.Net(name, [route.Terminal(name, [first], layer=layer), route.Terminal(name, [second], layer=layer)])
+
+
+def test_blocked_nodes_of_another_net_are_avoided_and_left_out():
+    wall = {(i, 5, level): "other" for i in range(0, 9) for level in (route.METAL2, route.METAL3)}
+    result = route.Router((0, 0, 10, 10), blocked=wall).route([_two_pins("a", (4, 2), (4, 8))])
+    path = [state for state, name in result.occupied.items() if name == "a"]
+    assert path and not set(path) & set(wall)
+    assert max(i for i, _, _ in path) >= 9
+    assert "other" not in result.occupied.values()
+
+
+def test_a_path_through_blocked_nodes_of_its_own_net_is_drawn():
+    # the net's own wire already runs along row 5; the result must hold the nodes the path shares with it
+    own = {(i, 5, route.METAL3): "a" for i in range(0, 11)}
+    result = route.Router((0, 0, 10, 10), blocked=own).route([_two_pins("a", (2, 5), (8, 5), layer=route.METAL3)])
+    shared = [state for state in result.occupied if state in own]
+    assert shared
+    assert len(shared) < len(own)
+
+
+def test_open_ports_let_a_via2_land_on_a_port():
+    # both Metal3 neighbours of the port are taken, so only a Via2 at the port reaches it
+    taken = {(3, 5, route.METAL3): "x", (5, 5, route.METAL3): "x", (4, 5, route.METAL3): "a"}
+    nets = [route.Net("a", [route.Terminal("a", [(4, 5)], layer=route.METAL3), route.Terminal("a", [(4, 1)])])]
+    with pytest.raises(route.RouteError):
+        route.Router((0, 0, 10, 10), blocked=taken).route(nets)
+    result = route.Router((0, 0, 10, 10), blocked=taken, open_ports=True).route(nets)
+    assert (4, 5) in result.via2

@@ -48,6 +48,8 @@ def spiceinit(folder):
     osdi = kitmodule.load().root / "libs.tech" / "ngspice" / "osdi"
     lines = ["set ng_nomodcheck"] + [f"osdi '{osdi / name}'" for name in
                                      ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    # the decks list their probes with a script of the project, as they do under signoff
+    lines.append(f"setcs ROOT = '{ROOT}'")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
@@ -59,8 +61,10 @@ def run_deck(folder, body, size=None, **conditions):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     spiceinit(folder)
+    # the post steps read the netlist as run from cells.spice, as signoff leaves it
+    (folder / "cells.spice").write_text(cells(size))
     title, _, rest = body.partition("\n")
-    return ngspice(folder, title + "\n" + header(**conditions) + cells(size) + rest)
+    return ngspice(folder, title + "\n" + header(**conditions) + ".include cells.spice\n" + rest)
 
 
 def ngspice(folder, deck, error=RuntimeError, timeout=TIMEOUT, name="run"):

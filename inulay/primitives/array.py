@@ -227,6 +227,8 @@ class ArrayLayout:
         route.draw(self.cell, self.library, result, terminals)
         self._labels(port_nodes, ring)
         self.ring = ring
+        self.result = result
+        self.port_nodes = port_nodes
         return self.cell
 
     def _labels(self, port_nodes, ring):

@@ -7,7 +7,7 @@ Via4, Metal4 and Via3 to a Metal3 pin.
 
 import klayout.db as db
 
-from inulay.devices import Library, new_layout
+from inulay.devices import GRID, Library, ceil_grid, new_layout
 from inulay.netlist import Circuit, Mim, length_um
 
 # the generator's range; the PCell's own top plate is narrower than TM1.a below 1.64 um
@@ -56,21 +56,25 @@ class CapacitorLayout:
         variant = self.layout.create_cell("cmim", self.library.pcells.name(), {"w": f"{device.w}u", "l": f"{device.l}u"})
         self.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
         plate_top = db.Region(variant.begin_shapes_rec(self.library.index("TopMetal1"))).bbox()
-        middle = (w // 2) // 5 * 5
+        # Both pins sit on router grid nodes of the cell, so the cap can be wired where it is placed.
+        middle = (w // 2) // GRID * GRID
+        tab_y = -ceil_grid(PLATE_MARGIN + ISLAND // 2)
+        self.pins = {device.plus: None, device.minus: None}
 
         # top plate: TopMetal1 strip out of the MIM, TopVia1 onto a Metal5 island
-        island_y = l + PLATE_MARGIN + ISLAND_SPACE + ISLAND // 2
+        island_y = ceil_grid(l + PLATE_MARGIN + ISLAND_SPACE + ISLAND // 2)
         self.cell.shapes(self.library.index("TopMetal1")).insert(
             db.Box(middle - TOP_STRIP // 2, plate_top.top - TOP_STRIP, middle + TOP_STRIP // 2, island_y + TOP_STRIP // 2))
         self._box("TopVia1", middle, island_y, TOP_VIA // 2)
         self._box("Metal5", middle, island_y, ISLAND // 2)
         self._stack(middle, island_y, device.plus)
+        self.pins[device.plus] = (middle // GRID, island_y // GRID)
 
         # bottom plate: a Metal5 tab below it
-        tab_y = -PLATE_MARGIN - ISLAND // 2
         self.cell.shapes(self.library.index("Metal5")).insert(
             db.Box(middle - ISLAND // 2, tab_y - ISLAND // 2, middle + ISLAND // 2, -PLATE_MARGIN))
         self._stack(middle, tab_y, device.minus)
+        self.pins[device.minus] = (middle // GRID, tab_y // GRID)
         return self.cell
 
     def match_spec(self, ports):

@@ -9,7 +9,7 @@ On a fresh machine with the tools below, from the repository's root:
     python3 -m pip install -e . && make
     python3 -m pip install -e . && python3 -m pytest -q tests
 
-The first builds every layout, netlist and match spec into build/, the bias cell's sub-cells, and every case of tests/cases. It runs our centroid check on each cell with matched devices, our guard-ring and LU.b checks on every cell, and `signoff run` on every configuration in signoff/. The second runs the tests. CI runs both through `bash .ci/run`, which also prints the open items and the time of each step.
+The first builds every layout, netlist and match spec into build/: the bias cell, its sub-cells and every case of tests/cases. It runs our centroid check on each cell with matched devices, our guard-ring and LU.b checks on every cell, and `signoff run` on every configuration in signoff/. The second runs the tests. CI runs both through `bash .ci/run`, which also prints the open items and the time of each step.
 
 CI installs the project itself with pip and, with apt-get, the Debian packages make and patch where the image lacks them. Everything else comes from the machine image: Python 3.11 with the klayout module, ngspice, Magic, Netgen, KLayout, `signoff` and the kit under `$PDK_ROOT`. CI stops early and names what is missing.
 
@@ -68,6 +68,7 @@ Every transistor generator takes W from 3 to 30 um and L from 3 to 10 um on the 
 | inulay/netlist.py | circuit descriptions and the SPICE writer |
 | inulay/primitives/array.py | a matched array: placement, ring, routing, labels |
 | inulay/bias/cells.py | nabias_ncore, nabias_pmirror and the stacks nabias_m14 and nabias_m15 |
+| inulay/bias/layout.py | the whole bias cell: the start-up's cells nabias_startup and nabias_m18, the rows of sub-cells, the caps over the stacks and the wiring between them |
 | inulay/primitives/ | the generators of the table above, and array.py, which places, rings and routes them |
 | inulay/cases.py, tests/cases/*.toml | parameter sets of every generator, each built as its own cell and listed in signoff/primitives.toml, which the script writes |
 | inulay/bias/nabias.py, sizing.toml | the bias cell's schematic and its committed sizing |
@@ -75,7 +76,7 @@ Every transistor generator takes W from 3 to 30 um and L from 3 to 10 um on the 
 | inulay/bias/attempts/ | sizings of the start-up attempts that doc/design.rst records, for `python3 -m inulay.bias.size --startup-only --sizing FILE` |
 | inulay/measure.py | post steps of the benches: fits, settling, operating-point checks |
 | inulay/mirrors.py | the mirror bench that signoff runs on every mirror case: ratio, load line, output resistance, its 0.707 frequency and compliance, beside the hand model from the schematic's .op |
-| benches/ | ngspice decks of the bias cell |
+| benches/ | ngspice decks of the bias cell; each lists the probes of its transistors from the netlist it runs, with `inulay/measure.py probes` |
 | inulay/checks/centroid.py | centroid check on built layout |
 | inulay/checks/guard_ring.py | guard rings on built layout: closed around the gates they guard, no point more than 0.19 um from a contact, Metal1 labelled with the ring's net |
 | inulay/checks/latchup.py | LU.b on built layout (N+ Activ within 20 um of a substrate tie), which the kit's deck leaves out |
