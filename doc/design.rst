@@ -1051,9 +1051,10 @@ BENCH --schematic -j 7``).
      - 141.4 and 148.3 um
 
 The DC rows barely move. The start-up gets slower by about 5% at -20 C, which
-takes startup_fast from one condition over 3 ms to eleven. In a run of the
-fast ramp at tt, -20 C, 3.63 V, leaving out the wiring capacitance took the
-settling from 3.02 to 2.86 ms. About half of that comes from the 1 pF of
+takes startup_fast from one condition over 3 ms to eleven. We ran plain
+ngspice by hand on copies of the extracted netlist (not a project command),
+with the fast ramp at tt, -20 C, 3.63 V. Leaving out the wiring capacitance
+took the settling from 3.02 to 2.86 ms. About half of that comes from the 1 pF of
 wiring on node g and half from the 80 fF on pc, the line that M1 pulls down
 (each left out alone gave 2.94 ms).
 

@@ -72,3 +72,34 @@ def test_pin_with_a_taken_neighbour_is_not_free():
         assert not bias_layout.BiasLayout._pin_free({state: "x"}, 10, 10)
     # Metal2 two nodes off is no concern of the pin
     assert bias_layout.BiasLayout._pin_free({(10, 12, route.METAL2): "x"}, 10, 10)
+
+
+@pytest.fixture
+def fresh():
+    cell = bias_layout.BiasLayout()
+    for part in cell._parts():
+        part.builder.build(list(part.nets))
+        cell.parts[part.name] = part
+    cell._floorplan()
+    return cell
+
+
+def _cap_offset_steps(cell, name):
+    return cell.offsets[name].x // 500, cell.offsets[name].y // 500
+
+
+def test_cap_takes_the_nearest_place_with_free_pins(fresh):
+    fresh._place_cap("c2", "m14", {})
+    centre = _cap_offset_steps(fresh, "c2")
+    # with the plus pin's node taken, the pin must leave the 3 x 3 nodes around it: two steps
+    i, j = fresh._node("c2", fresh.parts["c2"].builder.pins["PLUS"])
+    fresh._place_cap("c2", "m14", {(i, j, route.METAL3): "other"})
+    moved = _cap_offset_steps(fresh, "c2")
+    assert abs(moved[0] - centre[0]) + abs(moved[1] - centre[1]) == 2
+
+
+def test_cap_with_no_free_place_is_refused(fresh):
+    everywhere = {(i, j, layer): "other" for i in range(-10, 400) for j in range(-10, 400)
+                  for layer in (route.METAL2, route.METAL3)}
+    with pytest.raises(route.RouteError, match="c2"):
+        fresh._place_cap("c2", "m14", everywhere)

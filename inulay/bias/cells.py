@@ -34,10 +34,10 @@ def ncore_circuit(w, l, cascode_w, cascode_l, units, name="nabias_ncore"):
     return circuit
 
 
-def ncore_layout(circuit):
+def ncore_layout(circuit, layout=None, library=None):
     blocks = [Block("core", ["M2", "M3"], "common_centroid", rows=2),
               Block("cascode", ["M4", "M5"], "common_centroid", rows=1)]
-    return ArrayLayout(circuit, blocks, "VSS")
+    return ArrayLayout(circuit, blocks, "VSS", layout=layout, library=library)
 
 
 def pmirror_circuit(w, l, cascode_w, cascode_l, units, mr, name="nabias_pmirror"):
@@ -60,10 +60,10 @@ def pmirror_circuit(w, l, cascode_w, cascode_l, units, mr, name="nabias_pmirror"
     return circuit
 
 
-def pmirror_layout(circuit):
+def pmirror_layout(circuit, layout=None, library=None):
     blocks = [Block("mirror", ["M6", "M8", "M10", "M12"], "common_centroid", rows=2),
               Block("cascode", ["M7", "M9", "M11", "M13"], "common_centroid", rows=2)]
-    return ArrayLayout(circuit, blocks, "VDD")
+    return ArrayLayout(circuit, blocks, "VDD", layout=layout, library=library)
 
 
 def stack_circuit(name, w, unit_l, units):

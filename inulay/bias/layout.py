@@ -7,7 +7,7 @@ import klayout.db as db
 
 from inulay import route
 from inulay.bias import cells, nabias
-from inulay.devices import GRID, Library, new_layout
+from inulay.devices import GRID, Library, ceil_grid, new_layout
 from inulay.netlist import Circuit, Mos
 from inulay.primitives import capacitor
 from inulay.primitives.array import ArrayLayout, Block
@@ -69,7 +69,8 @@ def startup_layout(circuit, layout=None, library=None):
     for device in circuit.devices:
         by_size.setdefault((device.w, device.l), []).append(device.name)
     blocks = []
-    for index, ((_, length), names) in enumerate(sorted(by_size.items(), key=lambda item: -item[0][1])):
+    longest_first = sorted(by_size.items(), key=lambda item: -item[0][1])
+    for index, (_, names) in enumerate(longest_first):
         count = sum(circuit.device(name).units for name in names)
         blocks.append(Block(f"units_{index}", names, "interdigitated", rows=_rows(count), matched=False))
     return ArrayLayout(circuit, blocks, "VSS", layout=layout, library=library)
@@ -110,22 +111,19 @@ class BiasLayout:
         caps = {device.name: device for device in self.circuit.devices if not isinstance(device, Mos)}
         shared = {"layout": self.layout, "library": self.library}
 
-        def array(circuit, make):
-            return make(circuit, **shared) if make in (startup_layout, m18_layout) else _shared(make(circuit), shared)
-
         def cap(device):
             cell = capacitor.circuit(device.w, device.l, name=f"nabias_{device.name.lower()}")
             return capacitor.CapacitorLayout(cell, **shared), {"PLUS": device.plus, "MINUS": device.minus}
 
         c1, c1_nets = cap(caps["C1"])
         parts = [
-            Part("m15", array(m15, cells.CELLS["nabias_m15"]), {"D": "g", "G": "g", "S": "VSS", "VSS": "VSS"}),
-            Part("m14", array(m14, cells.CELLS["nabias_m14"]), {"D": "s", "G": "g", "S": "VSS", "VSS": "VSS"}),
-            Part("ncore", array(core, cells.CELLS["nabias_ncore"]),
+            Part("m15", cells.CELLS["nabias_m15"](m15, **shared), {"D": "g", "G": "g", "S": "VSS", "VSS": "VSS"}),
+            Part("m14", cells.CELLS["nabias_m14"](m14, **shared), {"D": "s", "G": "g", "S": "VSS", "VSS": "VSS"}),
+            Part("ncore", cells.CELLS["nabias_ncore"](core, **shared),
                  {"NC": "nc", "X": "x", "PC": "pc", "S": "s", "VSS": "VSS"}),
-            Part("startup", array(startup, startup_layout), {port: net for net, port in STARTUP_PORTS.items()}),
-            Part("m18", array(m18, m18_layout), {port: net for net, port in M18_PORTS.items()}),
-            Part("pmirror", array(mirror, cells.CELLS["nabias_pmirror"]),
+            Part("startup", startup_layout(startup, **shared), {port: net for net, port in STARTUP_PORTS.items()}),
+            Part("m18", m18_layout(m18, **shared), {port: net for net, port in M18_PORTS.items()}),
+            Part("pmirror", cells.CELLS["nabias_pmirror"](mirror, **shared),
                  {"PG": "pg", "PC": "pc", "NC": "nc", "G": "g", "OUT": "IOUT", "VDD": "VDD"}),
             Part("c1", c1, c1_nets, ring=False),
         ]
@@ -145,7 +143,7 @@ class BiasLayout:
             height = 0
             for name in row:
                 box = self.parts[name].builder.cell.bbox()
-                self._place(name, db.Vector(_grid_up(x - box.left), _grid_up(y - box.bottom)))
+                self._place(name, db.Vector(ceil_grid(x - box.left), ceil_grid(y - box.bottom)))
                 x = box.right + self.offsets[name].x + CELL_GAP
                 height = max(height, box.top + self.offsets[name].y - y)
             y += height + CHANNEL
@@ -300,12 +298,3 @@ def _keep_out(blocked, i, j):
     for di in (-1, 0, 1):
         for dj in (-1, 0, 1):
             blocked[(i + di, j + dj, route.METAL3)] = KEEPOUT
-
-
-def _grid_up(value):
-    return -(-value // GRID) * GRID
-
-
-def _shared(builder, shared):
-    """A generator's layout object, rebuilt on the bias cell's own layout and library."""
-    return type(builder)(builder.circuit, builder.blocks, builder.supply, **shared)

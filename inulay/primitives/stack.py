@@ -30,8 +30,8 @@ def circuit(kind, w, unit_l, units, rows=1, name="long_l_stack"):
     return chain
 
 
-def layout(chain):
+def layout(chain, layout=None, library=None):
     """The units in order, row by row; a stack is one device, so it forms no matched group."""
     names = [device.name for device in chain.devices]
     return ArrayLayout(chain, [Block("stack", names, "interdigitated", rows=chain.rows, matched=False)],
-                       chain.devices[0].b)
+                       chain.devices[0].b, layout=layout, library=library)
