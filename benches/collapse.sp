@@ -20,7 +20,7 @@ set wr_singlescale
 * times of seconds need more than the default 8 digits, or steps near a restart print as equal
 set numdgt=12
 * Extraction renumbers the transistors, so each run lists their probes from its own netlist.
-shell OPENBLAS_NUM_THREADS=1 python3 $ROOT/inulay/measure.py probes ids x1
+shell OPENBLAS_NUM_THREADS=1 python3 $ROOT/inulay/bias/measure.py probes ids x1
 source probes.cir
 let target = $temp
 let step = 1

@@ -11,7 +11,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 * Extraction renumbers the transistors, so each run lists their probes from its own netlist.
-shell OPENBLAS_NUM_THREADS=1 python3 $ROOT/inulay/measure.py probes ids x1
+shell OPENBLAS_NUM_THREADS=1 python3 $ROOT/inulay/bias/measure.py probes ids x1
 source probes.cir
 save i(vsense) i(vdd) $probes
 dc temp 27 -20 -1

@@ -612,7 +612,7 @@ Benches
 
 Each bench is an ngspice deck in ``benches/`` that instantiates nabias and
 sinks IOUT into a 3/6 um hv NMOS diode (XLOAD), as a client's mirror would.
-``python3 -m inulay.measure BENCH`` runs as its post step and prints the
+``python3 -m inulay.bias.measure BENCH`` runs as its post step and prints the
 figures. Every run uses one ngspice thread, reltol of 1e-4, gmin and abstol
 of 1e-15 (see The second redesign) and vntol of 0.1 uV. The transients set a
 maximum step of 20 us, which gave the same settling times as 10 and 5 us
@@ -699,7 +699,7 @@ at any point that ngspice returns. Under mismatch the branches differ, so the
 supply current is held to the sum of the four PMOS mirror currents instead.
 
 Extraction renumbers the transistors, so no deck names a device. Each deck
-first runs ``python3 inulay/measure.py probes``, which reads the netlist of
+first runs ``python3 inulay/bias/measure.py probes``, which reads the netlist of
 its own run and lists the drain current of every transistor of the cell, and
 the post step picks the devices it needs by their nets: M14_1 is the NMOS with
 drain s and gate g, M15_1 the NMOS with drain and gate on g whose source is

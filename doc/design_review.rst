@@ -61,7 +61,7 @@ passes.
        stack). The slope is held against a settled transient, and a test keeps
        ss at -20 C.
      - The benches reach every temperature by a .dc temp sweep from 27 C and
-       start from a .nodeset. ``inulay/measure.py`` refuses a log with the
+       start from a .nodeset. ``inulay/bias/measure.py`` refuses a log with the
        transient-op fallback and a point that breaks Kirchhoff's law, supply
        against (3 + mr) x Iout and M14 and M15 against their shares of Iout,
        which it finds by their nets in the netlist of the run, so the check
@@ -171,7 +171,7 @@ passes.
      - The startup bench uses gear integration and holds the end of the
        transient to the .op within 1%.
      - Gear integration in the startup bench. ``settling_time`` in
-       ``inulay/measure.py`` gives no value when the end is more than 1% from
+       ``inulay/bias/measure.py`` gives no value when the end is more than 1% from
        the .op (``tests/test_measure.py``).
    * - R13. Locked row missed its schematic item
      - A locked row ``NAME:spec:ROW`` did not cover the item ``ROW/schematic``.
@@ -326,7 +326,7 @@ passes.
        unequal current), ``tests/test_centroid.py::test_judge_reports_the_worst
        _pair_wherever_it_falls``, and in ``tests/test_size.py`` the tests of a
        failed run and of a missing figure, which must raise and name the run.
-       The stack check is gone from ``inulay/measure.py`` and the docs. Each
+       The stack check is gone from ``inulay/bias/measure.py`` and the docs. Each
        change was made in a copy and the named test failed on it.
    * - T7. Mismatch leaves most parts outside the nominal window
      - 30 mismatch samples at another seed give sigma/mean of 0.247, and 23 of

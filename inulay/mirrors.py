@@ -12,8 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from inulay import cases, measure
-from inulay.bias import sim
+from inulay import cases, sim
 
 ROOT = Path(__file__).resolve().parent.parent
 AC_VOLTS = 5e-3
@@ -254,11 +253,11 @@ def run(cell, header, netlist, vdd, folder):
     log = _ngspice(folder, "bench", bench_deck(case, header, netlist, vdd))
     ratio = abs(printed(log, "i(vout)")) / (case["iin_ua"] * 1e-6)
     wanted = case["units_out"] / case["units_in"]
-    load = measure.read_table(folder / "load.txt")
-    volts = measure.column(load, "v-sweep")
-    comply = compliance(volts, measure.column(load, "i(vout)"), operating_voltage(vdd), case["kind"] == "nmos")
-    wave = measure.read_table(folder / "ac.txt")
-    rout, corner = output_resistance(measure.column(wave, "frequency"), measure.column(wave, "mag(i(vout))"))
+    load = sim.read_table(folder / "load.txt")
+    volts = sim.column(load, "v-sweep")
+    comply = compliance(volts, sim.column(load, "i(vout)"), operating_voltage(vdd), case["kind"] == "nmos")
+    wave = sim.read_table(folder / "ac.txt")
+    rout, corner = output_resistance(sim.column(wave, "frequency"), sim.column(wave, "mag(i(vout))"))
     hand_rout, hand_corner = hand_model(case, _ngspice(folder, "hand", hand_deck(case, header, schematic, vdd)),
                                         coupling(netlist))
     if corner is None:
@@ -281,10 +280,10 @@ def main(argv=None):
     except KeyError as error:
         print(f"mirrors: {error.args[0]} is not set", file=sys.stderr)
         return 1
-    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
+    except (BenchError, sim.MeasureError, OSError, ValueError) as error:
         print(f"mirrors: {error}", file=sys.stderr)
         return 1
-    measure.print_figures(figures)
+    sim.print_figures(figures)
     return 0
 
 

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from inulay import measure
-from inulay.measure import MeasureError
+from inulay.bias import measure
+from inulay.bias.measure import MeasureError
 
 
 def write(path, text):

@@ -5,6 +5,7 @@ import pytest
 
 from inulay import cases, mirrors, netlist
 from inulay.bias import sim
+from inulay.sim import column, read_table
 
 
 def single_pole(resistance, capacitance, frequencies):
@@ -146,10 +147,8 @@ def simple_run(tmp_path_factory):
 def test_output_resistance_from_ac_matches_the_load_line_slope(simple_run):
     # second method: the slope of the load line at the operating point, within 5%
     figures, folder = simple_run
-    from inulay import measure
-
-    load = measure.read_table(folder / "load.txt")
-    volts, currents = measure.column(load, "v-sweep"), np.abs(measure.column(load, "i(vout)"))
+    load = read_table(folder / "load.txt")
+    volts, currents = column(load, "v-sweep"), np.abs(column(load, "i(vout)"))
     near = np.abs(volts - 1.65) <= 0.05
     slope = np.polyfit(volts[near], currents[near], 1)[0]
     assert 1 / slope / 1e6 == pytest.approx(figures["rout_mohm"], rel=0.05)
@@ -158,12 +157,10 @@ def test_output_resistance_from_ac_matches_the_load_line_slope(simple_run):
 def test_ratio_at_equal_drain_voltages_is_the_ratio_of_units(simple_run):
     # second method: with OUT held at the input's own voltage both devices see one Vds, so the ratio is W/L
     _, folder = simple_run
-    from inulay import measure
-
     log = (folder / "bench.log").read_text()
     vin = mirrors.printed(log, "v(in)")
-    load = measure.read_table(folder / "load.txt")
-    iout = float(np.interp(vin, measure.column(load, "v-sweep"), np.abs(measure.column(load, "i(vout)"))))
+    load = read_table(folder / "load.txt")
+    iout = float(np.interp(vin, column(load, "v-sweep"), np.abs(column(load, "i(vout)"))))
     assert iout / 1e-6 == pytest.approx(2.0, rel=0.002)
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from inulay import measure
+from inulay.bias import measure
 from inulay.bias import mismatch, nabias, sim
 from inulay.devices import Library, new_layout
 from inulay.netlist import SizeError
@@ -144,7 +144,7 @@ class _Finished:
 
 def test_run_that_writes_no_table_is_refused(kit, tmp_path, monkeypatch):
     sim.run_bench(tmp_path, "dc", seed=1)
-    monkeypatch.setattr(sim.subprocess, "run", lambda *arguments, **keywords: _Finished())
+    monkeypatch.setattr("inulay.sim.subprocess.run", lambda *arguments, **keywords: _Finished())
     with pytest.raises(measure.MeasureError):
         sim.run_bench(tmp_path, "dc", seed=2)
 

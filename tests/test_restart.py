@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from inulay import measure
+from inulay.bias import measure
 from inulay.bias import restart, sim
 
 

@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from inulay import measure
+from inulay.bias import measure
 from inulay.bias import sim
 
 BOLTZMANN = 1.380649e-23

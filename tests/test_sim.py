@@ -1,3 +1,5 @@
+import tomllib
+
 import pytest
 
 from inulay.bias import sim
@@ -19,5 +21,5 @@ def test_missing_signoff_options_fail(tmp_path, text):
 def test_garbled_signoff_configuration_fails(tmp_path):
     path = tmp_path / "nabias.toml"
     path.write_text("[spice\noptions = 1\n")
-    with pytest.raises(Exception):
+    with pytest.raises(tomllib.TOMLDecodeError):
         sim._signoff_options(path)

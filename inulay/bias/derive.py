@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import sympy
 
-from inulay import measure
+from inulay.bias import measure
 from inulay.bias import fits, nabias, sim
 
 REFERENCE_TEMP = 27

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from inulay import measure
+from inulay.bias import measure
 from inulay.bias import nabias, sim
 
 TEMPERATURES = (-20, 27, 85)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from inulay import measure
+from inulay.bias import measure
 from inulay.bias import nabias, sim
 
 NODESET = """.nodeset v(x1.pg)={vdd-0.53} v(x1.pc)={vdd-1.29} v(x1.nc)=0.96 v(x1.x)=0.42 v(x1.g)=0.89 v(x1.s)=0.018

@@ -1,16 +1,15 @@
 """Our own ngspice runs of the bias cell's benches, outside signoff: second methods, tests and the sizing study."""
 
 import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 from inulay import kit as kitmodule
-from inulay import measure, netlist
-from inulay.bias import nabias
+from inulay import netlist
+from inulay.bias import measure, nabias
+from inulay.sim import ngspice, spiceinit
 
 ROOT = Path(__file__).resolve().parents[2]
-TIMEOUT = 600
 
 
 def _signoff_options(path=ROOT / "signoff" / "nabias.toml"):
@@ -44,15 +43,6 @@ def cells(size=None):
     return netlist.spice(nabias.circuit(size))
 
 
-def spiceinit(folder):
-    osdi = kitmodule.load().root / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set ng_nomodcheck"] + [f"osdi '{osdi / name}'" for name in
-                                     ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    # the decks list their probes with a script of the project, as they do under signoff
-    lines.append(f"setcs ROOT = '{ROOT}'")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def run_deck(folder, body, size=None, **conditions):
     """Writes title, header, cells and body into folder/run.sp, runs ngspice there and returns the log."""
     folder = Path(folder)
@@ -65,19 +55,6 @@ def run_deck(folder, body, size=None, **conditions):
     (folder / "cells.spice").write_text(cells(size))
     title, _, rest = body.partition("\n")
     return ngspice(folder, title + "\n" + header(**conditions) + ".include cells.spice\n" + rest)
-
-
-def ngspice(folder, deck, error=RuntimeError, timeout=TIMEOUT, name="run"):
-    """Runs deck as folder/NAME.sp in batch mode and returns the log, kept as folder/NAME.log."""
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=timeout)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode:
-        raise error(f"ngspice failed in {folder}:\n{log[-2000:]}")
-    return log
 
 
 def run_bench(folder, bench, size=None, **conditions):

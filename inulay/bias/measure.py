@@ -1,6 +1,6 @@
 """Post steps of the bias cell's benches: fits, settling time and the consistency of operating points.
 
-Each bench deck writes its vectors with wrdata into its run folder. `python3 -m inulay.measure BENCH`
+Each bench deck writes its vectors with wrdata into its run folder. `python3 -m inulay.bias.measure BENCH`
 runs there as the bench's post step, refuses a run whose operating point can't be trusted and prints
 the bench's figures as "name = value". The checks find their transistors by their terminal nets in the
 run's cells.spice, because extraction renumbers them. Each deck first runs `measure.py probes`, which
@@ -16,7 +16,9 @@ from pathlib import Path
 
 import numpy as np
 
-SIZING = Path(__file__).resolve().parent / "bias" / "sizing.toml"
+from inulay.sim import MeasureError, column, print_figures, read_table
+
+SIZING = Path(__file__).resolve().with_name("sizing.toml")
 
 KIRCHHOFF_TOLERANCE = 0.01
 SETTLING_BAND = 0.05
@@ -25,40 +27,6 @@ COMPLIANCE_BAND = 0.01
 # ngspice prints this when gmin and source stepping both failed and it fell back to a transient
 # operating point, which returns a non-physical point with no error for our stacked cell.
 FALLBACK_MARK = "transient op started"
-
-
-class MeasureError(RuntimeError):
-    pass
-
-
-def read_table(path):
-    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path.name} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise MeasureError(f"{path.name} holds no data")
-    names = lines[0]
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise MeasureError(f"{path.name} line {number}: {len(fields)} values for {len(names)} columns")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path.name} line {number} is not numeric") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path.name} holds a value that is not finite")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
-def column(table, prefix):
-    matches = [name for name in table if name.lower().startswith(prefix.lower())]
-    if len(matches) != 1:
-        raise MeasureError(f"no single column {prefix!r} among {sorted(table)}")
-    return table[matches[0]]
 
 
 def exact(table, name):
@@ -625,18 +593,12 @@ def run(bench, folder, mr=None, temperature=None, seed=None):
     return BENCHES[bench](folder, conditions)
 
 
-def print_figures(figures):
-    """Each figure as the 'name = value' line that signoff reads."""
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["probes"]:
         return probes_main(argv[1:])
     if len(argv) != 1:
-        print("usage: python3 -m inulay.measure BENCH", file=sys.stderr)
+        print("usage: python3 -m inulay.bias.measure BENCH", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

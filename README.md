@@ -74,9 +74,10 @@ Every transistor generator takes W from 3 to 30 um and L from 3 to 10 um on the 
 | inulay/bias/nabias.py, sizing.toml | the bias cell's schematic and its committed sizing |
 | inulay/bias/size.py, mismatch.py, pole.py, leakage.py, restart.py | the sizing study and the characterisation runs behind doc/design.rst, run outside CI |
 | inulay/bias/attempts/ | sizings of the start-up attempts that doc/design.rst records, for `python3 -m inulay.bias.size --startup-only --sizing FILE` |
-| inulay/measure.py | post steps of the benches: fits, settling, operating-point checks |
+| inulay/sim.py | our own ngspice runner and the reader of the tables that wrdata writes |
+| inulay/bias/measure.py | post steps of the bias cell's benches: fits, settling, operating-point checks |
 | inulay/mirrors.py | the mirror bench that signoff runs on every mirror case: ratio, load line, output resistance, its 0.707 frequency and compliance, beside the hand model from the schematic's .op |
-| benches/ | ngspice decks of the bias cell; each lists the probes of its transistors from the netlist it runs, with `inulay/measure.py probes` |
+| benches/ | ngspice decks of the bias cell; each lists the probes of its transistors from the netlist it runs, with `inulay/bias/measure.py probes` |
 | inulay/checks/centroid.py | centroid check on built layout |
 | inulay/checks/guard_ring.py | guard rings on built layout: closed around the gates they guard, no point more than 0.19 um from a contact, Metal1 labelled with the ring's net |
 | inulay/checks/latchup.py | LU.b on built layout (N+ Activ within 20 um of a substrate tie), which the kit's deck leaves out |
