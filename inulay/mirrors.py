@@ -17,7 +17,6 @@ from inulay import cases, sim
 ROOT = Path(__file__).resolve().parent.parent
 AC_VOLTS = 5e-3
 SWEEP_STEP = 0.005
-COMPLIANCE_BAND = 0.01
 # from far below the output pole of a Tohm cascode with some 40 fF (about 2 Hz)
 FREQUENCIES = (1e-4, 1e11)
 # the resistance at the first two frequencies must agree this well, or the sweep began above a pole
@@ -127,27 +126,10 @@ def output_resistance(frequencies, magnitudes, volts=AC_VOLTS):
 
 
 def compliance(volts, currents, vop, rail_at_zero):
-    """Distance from the mirror's own rail to the farthest output voltage, on the rail's side of vop, at
-    which the current is still within COMPLIANCE_BAND of its value at vop; rail_at_zero says whether that
-    rail is VSS (an NMOS mirror) or VDD."""
-    volts = np.asarray(volts, dtype=float)
-    currents = np.abs(np.asarray(currents, dtype=float))
-    if volts.size < 2 or np.any(np.diff(volts) <= 0):
-        raise BenchError("the load line needs two or more rising voltages")
-    if not volts[0] <= vop <= volts[-1]:
-        raise BenchError(f"the load line does not reach the operating point {vop} V")
-    reference = float(np.interp(vop, volts, currents))
-    inside = np.abs(currents - reference) <= COMPLIANCE_BAND * reference
-    side = volts <= vop if rail_at_zero else volts >= vop
-    order = np.nonzero(side)[0][::-1] if rail_at_zero else np.nonzero(side)[0]
-    edge = None
-    for index in order:
-        if not inside[index]:
-            break
-        edge = volts[index]
-    if edge is None:
-        raise BenchError("the current at the operating point is outside its own band")
-    return float(edge) if rail_at_zero else float(volts[-1] - edge)
+    """Distance from the mirror's own rail (VSS where rail_at_zero, else VDD at the sweep's end) to the
+    edge of the current's band around vop on that rail's side."""
+    low, high = sim.band(volts, currents, vop)
+    return low if rail_at_zero else float(volts[-1]) - high
 
 
 def hand_model(case, log, wiring=None):
@@ -192,7 +174,7 @@ def limits(case, vdd):
     resistance = early / iout
     if case["type"] == "simple":
         # the 1% band ends where the output has moved 1% of the Early voltage from the operating point
-        comply = operating_voltage(vdd) - COMPLIANCE_BAND * early
+        comply = operating_voltage(vdd) - sim.COMPLIANCE_BAND * early
     else:
         ratio /= CASCODE_GAIN
         resistance *= CASCODE_GAIN

@@ -3,10 +3,9 @@
 import argparse
 import csv
 import sys
-import tomllib
 from pathlib import Path
 
-from inulay import cases
+from inulay import cases, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 VALUES = ROOT / "build" / "signoff" / "primitives" / "spec" / "values.csv"
@@ -50,9 +49,7 @@ def read_values(path):
 
 
 def limits(config):
-    with open(config, "rb") as handle:
-        rows = tomllib.load(handle).get("spec", [])
-    return {row["name"]: (row.get("min"), row.get("max")) for row in rows}
+    return spec.rows(config)
 
 
 def _limit(bounds):

@@ -9,6 +9,7 @@ from inulay import kit as kitmodule
 
 ROOT = Path(__file__).resolve().parent.parent
 TIMEOUT = 600
+COMPLIANCE_BAND = 0.01
 
 
 class MeasureError(RuntimeError):
@@ -43,6 +44,29 @@ def column(table, prefix):
     if len(matches) != 1:
         raise MeasureError(f"no single column {prefix!r} among {sorted(table)}")
     return table[matches[0]]
+
+
+def band(voltages, currents, nominal, tolerance=COMPLIANCE_BAND):
+    """Output voltages between which the current stays within tolerance of its value at nominal."""
+    voltages = np.asarray(voltages, dtype=float)
+    currents = np.abs(np.asarray(currents, dtype=float))
+    if voltages.size < 2 or np.any(np.diff(voltages) <= 0):
+        raise MeasureError("a load line needs two or more rising output voltages")
+    if not voltages[0] <= nominal <= voltages[-1]:
+        raise MeasureError(f"the load line does not reach the operating point {nominal} V")
+    reference = float(np.interp(nominal, voltages, currents))
+    if reference <= 0:
+        raise MeasureError("the current at the operating point is not positive")
+    inside = np.abs(currents - reference) <= tolerance * reference
+    centre = int(np.argmin(np.abs(voltages - nominal)))
+    if not inside[centre]:
+        raise MeasureError("the current at the operating point is outside its own band")
+    low = high = centre
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    while high < voltages.size - 1 and inside[high + 1]:
+        high += 1
+    return float(voltages[low]), float(voltages[high])
 
 
 def print_figures(figures):

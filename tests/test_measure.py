@@ -203,7 +203,7 @@ def test_compliance_finds_both_edges():
     voltages = np.linspace(0, 3.3, 331)
     currents = np.where(voltages < 0.2, 3.5e-9 * voltages / 0.2, 3.5e-9)
     currents = np.where(voltages > 3.0, 3.5e-9 * (1 - (voltages - 3.0)), currents)
-    low, high = measure.compliance(voltages, currents, 0.45)
+    low, high = measure.band(voltages, currents, 0.45)
     assert low == pytest.approx(0.2, abs=0.011)
     assert high == pytest.approx(3.01, abs=0.011)
 

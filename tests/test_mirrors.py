@@ -5,7 +5,7 @@ import pytest
 
 from inulay import cases, mirrors, netlist
 from inulay.bias import sim
-from inulay.sim import column, read_table
+from inulay.sim import MeasureError, column, read_table
 
 
 def single_pole(resistance, capacitance, frequencies):
@@ -75,7 +75,7 @@ def test_compliance_just_inside_and_past_the_band(slope, inside):
 
 def test_load_line_that_misses_the_operating_point_fails():
     volts = np.arange(0, 1.0, 0.005)
-    with pytest.raises(mirrors.BenchError, match="does not reach"):
+    with pytest.raises(MeasureError, match="does not reach"):
         mirrors.compliance(volts, np.ones_like(volts), 1.65, True)
 
 

@@ -16,14 +16,13 @@ from pathlib import Path
 
 import numpy as np
 
-from inulay.sim import MeasureError, column, print_figures, read_table
+from inulay.sim import MeasureError, band, column, print_figures, read_table
 
 SIZING = Path(__file__).resolve().with_name("sizing.toml")
 
 KIRCHHOFF_TOLERANCE = 0.01
 SETTLING_BAND = 0.05
 FINAL_TOLERANCE = 0.01
-COMPLIANCE_BAND = 0.01
 # ngspice prints this when gmin and source stepping both failed and it fell back to a transient
 # operating point, which returns a non-physical point with no error for our stacked cell.
 FALLBACK_MARK = "transient op started"
@@ -139,27 +138,6 @@ def integrated_rms(frequencies, spectrum):
         raise MeasureError("noise spectrum is not increasing in frequency or has a negative density")
     power = spectrum ** 2
     return float(math.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequencies))))
-
-
-def compliance(voltages, currents, nominal_voltage):
-    """Output voltages between which the current stays within 1% of its value at nominal_voltage."""
-    voltages = np.asarray(voltages, dtype=float)
-    currents = np.asarray(currents, dtype=float)
-    if voltages.size < 3 or np.any(np.diff(voltages) <= 0):
-        raise MeasureError("a compliance sweep needs increasing output voltages")
-    reference = float(np.interp(nominal_voltage, voltages, currents))
-    if reference <= 0:
-        raise MeasureError("output current at the nominal voltage is not positive")
-    inside = np.abs(currents - reference) <= COMPLIANCE_BAND * reference
-    centre = int(np.argmin(np.abs(voltages - nominal_voltage)))
-    if not inside[centre]:
-        raise MeasureError("the nominal output voltage is outside its own band")
-    low = high = centre
-    while low > 0 and inside[low - 1]:
-        low -= 1
-    while high < voltages.size - 1 and inside[high + 1]:
-        high += 1
-    return float(voltages[low]), float(voltages[high])
 
 
 # transistors of the netlist as run
@@ -555,7 +533,7 @@ def bench_noise(folder, conditions):
 
 def bench_compliance(folder, conditions):
     table = read_table(folder / "compliance.txt")
-    low, high = compliance(column(table, "v-sweep"), column(table, "i(vout)"), 0.45)
+    low, high = band(column(table, "v-sweep"), column(table, "i(vout)"), 0.45)
     return {"vmin_v": low, "vmax_v": high}
 
 

@@ -3,6 +3,7 @@
 import tomllib
 from pathlib import Path
 
+from inulay import spec
 from inulay.bias import cells
 from inulay.netlist import UNITS_MOST, Circuit, Instance, Mim, Mos, SizeError, whole
 from inulay.primitives.stack import stack
@@ -17,12 +18,7 @@ def sizing(path=SIZING):
 
 
 def limits(path=LIMITS):
-    """(min, max) of every row of the specification table, None where a row has no such bound."""
-    with open(path, "rb") as handle:
-        rows = tomllib.load(handle).get("spec", [])
-    if not rows:
-        raise ValueError(f"{path} holds no [[spec]] row")
-    return {row["name"]: (row.get("min"), row.get("max")) for row in rows}
+    return spec.rows(path)
 
 
 def subcells(size):
