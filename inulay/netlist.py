@@ -5,11 +5,11 @@ import numbers
 from dataclasses import dataclass, field
 
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
-# the kit's hv models are fitted for W and L from 3 um (our floor) and L up to 10 um
+# The kit's hv models are fitted for W of 0.3 to 10 um and L up to 10 um (sg13g2_moshv_parm.lib,
+# "Valid range for model"), and 3 um is our floor. A wider device is drawn as more units.
 SMALLEST_UM = 3.0
 LONGEST_UM = 10.0
-# A unit taller than this can't keep its middle within 20 um of the tie rows beside it (LU.a, LU.b).
-WIDEST_UM = 30.0
+WIDEST_UM = 10.0
 # MIM.a and MIM.g: a plate of at least 1.14 um and at most 5625 um2
 MIM_SMALLEST_UM = 1.14
 MIM_LARGEST_UM = 75.0

@@ -77,7 +77,7 @@ def test_small_array_keeps_to_its_ring():
     assert drawn.tie_distance(drawn.ring) <= array.TIE_REACH
 
 
-@pytest.mark.parametrize("name", ["pmirror_t5", "ncore_largest"])
+@pytest.mark.parametrize("name", ["pmirror_t5", "pmirror_largest"])
 def test_tall_array_gets_a_tie_row_between_all_rows(name):
     drawn = case(name)
     assert len(drawn.tie_rows) == len(drawn.rows) - 1
@@ -120,7 +120,7 @@ def test_mirror_ratio_is_checked(mr):
         cells.pmirror_circuit(3, 6, 3, 6, 2, mr)
 
 
-@pytest.mark.parametrize("w, l", [(2.995, 6), (30.005, 6), (3, 2.995), (3, 10.005), (3.333, 6),
+@pytest.mark.parametrize("w, l", [(2.995, 6), (10.005, 6), (3, 2.995), (3, 10.005), (3.333, 6),
                                   ("3", 6), (float("nan"), 6), (3, float("inf"))])
 def test_unit_sizes_are_checked(kit, w, l):
     with pytest.raises(netlist.SizeError, match="nmos unit: [WL] .* from 3 to (10|30) on the 5 nm grid"):
@@ -129,5 +129,5 @@ def test_unit_sizes_are_checked(kit, w, l):
 
 def test_unit_sizes_at_the_edges_are_taken(kit):
     library = Library(new_layout(), kit)
-    for w, l in ((3, 3), (30, 10), (3.335, 9.995)):
+    for w, l in ((3, 3), (10, 10), (3.335, 9.995)):
         library.mos("pmos", w, l)

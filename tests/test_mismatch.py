@@ -44,14 +44,14 @@ def test_matched_area_by_hand():
 
 def test_units_per_branch_reach_both_arrays():
     committed = nabias.sizing()
-    size = mismatch.resized(committed, core=(25.0, 10.0), mirror=(25.0, 10.0), units=4)
+    size = mismatch.resized(committed, core=(10.0, 10.0), mirror=(10.0, 10.0), units=4)
     assert size["core"]["units"] == size["mirror"]["units"] == 4
     assert committed["core"]["units"] == committed["mirror"]["units"] == 2
     core, mirror = nabias.subcells(size)
     assert core.device("M3").units == 8
     assert mirror.device("M10").units == 4 * size["mr"]
-    # four 25/10 um units per branch hold the gate of two 50/10 um units
-    assert mismatch.matched_area_um2(size) == pytest.approx((5 + 2 * (3 + size["mr"])) * 2 * 50 * 10)
+    # four 10/10 um units per branch
+    assert mismatch.matched_area_um2(size) == pytest.approx((5 + 2 * (3 + size["mr"])) * 4 * 10 * 10)
 
 
 @pytest.mark.parametrize("units", [3, 0, 10])

@@ -73,14 +73,14 @@ def test_instance_with_wrong_net_count_is_refused():
         netlist.Instance("nc", circuit, ["a", "b"])
 
 
-@pytest.mark.parametrize("w, l", [(2.995, 6), (30.005, 6), (3, 2.995), (3, 10.005)])
+@pytest.mark.parametrize("w, l", [(2.995, 6), (10.005, 6), (3, 2.995), (3, 10.005)])
 def test_sizes_just_outside_the_range_are_refused(w, l):
-    with pytest.raises(netlist.SizeError, match="M1: [WL] = .* out of range; .* from 3 to (30|10) on the 5 nm grid"):
+    with pytest.raises(netlist.SizeError, match="M1: [WL] = .* out of range; .* from 3 to 10 on the 5 nm grid"):
         netlist.Mos("M1", "nmos", "d", "g", "s", "b", w, l)
 
 
 def test_sizes_at_the_edges_are_taken():
-    for w, l in ((3, 3), (30, 10), (3.335, 9.995), (9.32, 5.41)):
+    for w, l in ((3, 3), (10, 10), (3.335, 9.995), (9.32, 5.41)):
         netlist.Mos("M1", "nmos", "d", "g", "s", "b", w, l)
 
 

@@ -21,7 +21,7 @@ def test_cascode_mirror_stacks_two_diodes_on_the_input():
 
 
 def test_wide_swing_mirror_draws_its_own_bias_diode():
-    found = nets(mirror.wide_swing("nmos", 12, 3, 12, 3, 3, 3, 1, 2, bias_units=2))
+    found = nets(mirror.wide_swing("nmos", 10, 3, 10, 3, 3, 3, 1, 2, bias_units=2))
     assert found["M5"] == ("BIAS", "BIAS", "VSS", "VSS", 2)
     assert found["M1"][:3] == ("a", "IN", "VSS") and found["M3"][:3] == ("IN", "BIAS", "a")
     assert found["M4"][:3] == ("OUT", "BIAS", "b")
@@ -60,7 +60,7 @@ def test_ring_guards_one_device_whose_terminals_are_ports():
     (lambda: mirror.simple("nmos", 3, 10.005, 1, 2), "M1: L = 10.005 um is out of range"),
     (lambda: mirror.cascode("pmos", 3, 3, 3.333, 3, 1, 2), "M3: W = 3.333 um is off the grid"),
     (lambda: mirror.wide_swing("nmos", 3, 3, 3, 3, 3, 3, 1, 2, bias_units=0), "mirror_wide_swing M5: units"),
-    (lambda: mirror.wide_swing("nmos", 3, 3, 3, 3, 30.005, 3, 1, 2), "M5: W = 30.005 um is out of range"),
+    (lambda: mirror.wide_swing("nmos", 3, 3, 3, 3, 10.005, 3, 1, 2), "M5: W = 10.005 um is out of range"),
     (lambda: pair.circuit("nmos", 3, 3, 3), "diff_pair M1, M2: units M1 3, M2 3 in 1 row"),
     (lambda: stack.circuit("nmos", 3, 10, 1), "long_l_stack M1: units = 1 is out of range"),
     (lambda: stack.circuit("nmos", 3, 10, 129), "long_l_stack M1: units = 129 is out of range"),
@@ -88,7 +88,7 @@ def test_one_odd_count_in_one_row_is_taken_in_both_orders(low, high):
 
 
 def test_largest_legal_mirror_builds():
-    big = mirror.simple("pmos", 30, 10, 16, 16, rows=2)
+    big = mirror.simple("pmos", 10, 10, 16, 16, rows=2)
     drawn = mirror.layout(big)
     drawn.build(big.ports)
     assert drawn.cell.dbbox().width() > 0

@@ -13,11 +13,11 @@ cascode_l = 8.37
 units = 2
 mr = 3
 
-# From the same review: P+ 25 um from the ring (LU.a, T5)
+# From the same review: P+ 25 um from the ring (LU.a, T5), drawn then with W of 11.39 um, now 9.39 um
 [[array]]
 name = "pmirror_t5"
 cell = "pmirror"
-w = 11.39
+w = 9.39
 l = 9.97
 cascode_w = 9.74
 cascode_l = 4.81
@@ -29,7 +29,7 @@ name = "pmirror_r3"
 cell = "pmirror"
 w = 5.18
 l = 7.04
-cascode_w = 11.14
+cascode_w = 9.14
 cascode_l = 5.01
 units = 8
 mr = 5
@@ -39,7 +39,7 @@ name = "pmirror_r4"
 cell = "pmirror"
 w = 4.52
 l = 9.40
-cascode_w = 10.45
+cascode_w = 8.45
 cascode_l = 8.03
 units = 6
 mr = 1
@@ -47,9 +47,9 @@ mr = 1
 [[array]]
 name = "pmirror_r5"
 cell = "pmirror"
-w = 12.0
+w = 10.0
 l = 10.0
-cascode_w = 12.0
+cascode_w = 10.0
 cascode_l = 10.0
 units = 8
 mr = 8
@@ -73,7 +73,7 @@ cascode_w = 3.0
 cascode_l = 3.0
 units = 2
 
-# Our own, spread over W 3 to 12 um, L 3 to 10 um, 2 to 8 units and mr 1 to 8, both cells
+# Our own, spread over W 3 to 10 um, L 3 to 10 um, 2 to 8 units and mr 1 to 8, both cells
 [[array]]
 name = "ncore_committed"
 cell = "ncore"
@@ -86,9 +86,9 @@ units = 2
 [[array]]
 name = "ncore_wide"
 cell = "ncore"
-w = 12.0
+w = 10.0
 l = 10.0
-cascode_w = 12.0
+cascode_w = 10.0
 cascode_l = 10.0
 units = 8
 
@@ -104,7 +104,7 @@ units = 4
 [[array]]
 name = "ncore_tall_short"
 cell = "ncore"
-w = 11.85
+w = 9.85
 l = 3.0
 cascode_w = 3.15
 cascode_l = 7.5
@@ -151,9 +151,9 @@ mr = 7
 [[array]]
 name = "pmirror_tall"
 cell = "pmirror"
-w = 11.95
+w = 9.95
 l = 3.45
-cascode_w = 11.95
+cascode_w = 9.95
 cascode_l = 3.45
 units = 6
 mr = 2
@@ -171,7 +171,7 @@ mr = 8
 [[array]]
 name = "pmirror_mixed"
 cell = "pmirror"
-w = 10.1
+w = 8.1
 l = 8.6
 cascode_w = 3.35
 cascode_l = 3.05
@@ -188,13 +188,13 @@ cascode_l = 5.55
 units = 4
 mr = 3
 
-# The widest legal units (30 um), tie rows between all rows
+# The widest legal units (10 um), tie rows between all rows
 [[array]]
 name = "pmirror_largest"
 cell = "pmirror"
-w = 30.0
+w = 10.0
 l = 10.0
-cascode_w = 30.0
+cascode_w = 10.0
 cascode_l = 10.0
 units = 8
 mr = 8
@@ -202,8 +202,8 @@ mr = 8
 [[array]]
 name = "ncore_largest"
 cell = "ncore"
-w = 30.0
+w = 10.0
 l = 10.0
-cascode_w = 30.0
+cascode_w = 10.0
 cascode_l = 10.0
 units = 8

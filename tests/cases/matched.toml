@@ -2,7 +2,7 @@
 # (matched_NAME). counts lists the units of M1, M2 and on (2 to 4 devices, 1 to 16 units each); each
 # device has its own drain Dk and gate Gk, the sources share port S. order common_centroid allows at most
 # one odd count in one row and only even counts in two; order interdigitated takes two devices of equal
-# counts. W and L in um (3 to 30 and 3 to 10, on the 5 nm grid).
+# counts. W and L in um (3 to 10 each, on the 5 nm grid).
 
 # the smallest legal common centroid
 [[matched]]
@@ -18,7 +18,7 @@ rows = 1
 [[matched]]
 name = "cc_p_large"
 kind = "pmos"
-w = 30.0
+w = 10.0
 l = 10.0
 counts = [4, 4, 8]
 order = "common_centroid"
@@ -68,7 +68,7 @@ rows = 1
 [[matched]]
 name = "id_p_large"
 kind = "pmos"
-w = 30.0
+w = 10.0
 l = 10.0
 counts = [8, 8]
 order = "interdigitated"

@@ -1,6 +1,6 @@
 # Parameter sets of the current mirrors, each built by make as its own cell (mirror_NAME) and signed off
 # in signoff/primitives.toml. type is simple, cascode or wide_swing; kind nmos (on VSS) or pmos (on VDD).
-# W and L in um (3 to 30 and 3 to 10, on the 5 nm grid); units of the input (M1, M3) and output (M2, M4)
+# W and L in um (3 to 10 each, on the 5 nm grid); units of the input (M1, M3) and output (M2, M4)
 # from 1 to 16 in common-centroid order: in one row at most one count may be odd, in two rows every
 # count is even. The wide-swing mirror's bias diode M5 has its own W, L and units. iin_ua is the input
 # current of the bench (python3 -m inulay.mirrors), and the wide-swing bias diode takes the same.
@@ -33,7 +33,7 @@ iin_ua = 1.0
 name = "simple_p_largest"
 type = "simple"
 kind = "pmos"
-w = 30.0
+w = 10.0
 l = 10.0
 units_in = 16
 units_out = 16
@@ -95,9 +95,9 @@ iin_ua = 1.0
 name = "cascode_p_large"
 type = "cascode"
 kind = "pmos"
-w = 20.0
+w = 10.0
 l = 10.0
-cascode_w = 20.0
+cascode_w = 10.0
 cascode_l = 5.0
 units_in = 4
 units_out = 4
@@ -163,16 +163,16 @@ units_out = 2
 rows = 1
 iin_ua = 1.0
 
-# large PMOS units, bias diode a quarter of the cascodes' W
+# large PMOS units, bias diode at 0.3 of the cascodes' W/L (a quarter would need W below 3 um)
 [[mirror]]
 name = "wide_p_large"
 type = "wide_swing"
 kind = "pmos"
-w = 30.0
+w = 10.0
 l = 10.0
-cascode_w = 30.0
+cascode_w = 10.0
 cascode_l = 10.0
-bias_w = 7.5
+bias_w = 3.0
 bias_l = 10.0
 bias_units = 1
 units_in = 4
@@ -185,12 +185,12 @@ iin_ua = 1.0
 name = "wide_n_offgrid"
 type = "wide_swing"
 kind = "nmos"
-w = 12.345
+w = 9.345
 l = 3.335
-cascode_w = 12.345
+cascode_w = 9.345
 cascode_l = 3.335
 bias_w = 3.085
-bias_l = 3.335
+bias_l = 4.405
 bias_units = 1
 units_in = 3
 units_out = 2
@@ -202,12 +202,12 @@ iin_ua = 1.0
 name = "wide_p_odd"
 type = "wide_swing"
 kind = "pmos"
-w = 12.0
+w = 10.0
 l = 4.0
-cascode_w = 12.0
+cascode_w = 10.0
 cascode_l = 4.0
 bias_w = 3.0
-bias_l = 4.0
+bias_l = 4.8
 bias_units = 1
 units_in = 3
 units_out = 6
@@ -219,12 +219,12 @@ iin_ua = 1.0
 name = "wide_n_ratio"
 type = "wide_swing"
 kind = "nmos"
-w = 16.0
+w = 10.0
 l = 5.0
-cascode_w = 16.0
+cascode_w = 10.0
 cascode_l = 5.0
-bias_w = 4.0
-bias_l = 5.0
+bias_w = 3.0
+bias_l = 6.0
 bias_units = 2
 units_in = 2
 units_out = 4

@@ -1,6 +1,6 @@
 # Parameter sets of the differential pair, each built by make as its own cell (pair_NAME). M1 and M2 have
 # units each, from 1 to 16, in common-centroid order with dummies; both counts are equal, so a pair needs
-# an even count in one row and in two. W and L in um (3 to 30 and 3 to 10, on the 5 nm grid).
+# an even count in one row and in two. W and L in um (3 to 10 each, on the 5 nm grid).
 
 # the smallest legal set (ABBA)
 [[pair]]
@@ -15,7 +15,7 @@ rows = 1
 [[pair]]
 name = "p_largest"
 kind = "pmos"
-w = 30.0
+w = 10.0
 l = 10.0
 units = 16
 rows = 2

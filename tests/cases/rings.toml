@@ -1,7 +1,7 @@
 # Parameter sets of the guard rings, each built by make as its own cell (guard_ring_NAME) and signed off
 # in signoff/primitives.toml. kind p draws a p+ ring on VSS around an NMOS, kind n an n+ ring in an n-well
 # on VDD around a PMOS. The guarded device M1 has its drain, gate and source on ports D, G and S.
-# W and L in um (3 to 30 and 3 to 10, on the 5 nm grid); units from 1 to 8, in one row.
+# W and L in um (3 to 10 each, on the 5 nm grid); units from 1 to 8, in one row.
 
 # the smallest legal set
 [[ring]]
@@ -15,7 +15,7 @@ units = 1
 [[ring]]
 name = "p_largest"
 kind = "p"
-w = 30.0
+w = 10.0
 l = 10.0
 units = 8
 
@@ -31,7 +31,7 @@ units = 3
 [[ring]]
 name = "p_wide_short"
 kind = "p"
-w = 30.0
+w = 10.0
 l = 3.0
 units = 2
 
@@ -47,7 +47,7 @@ units = 7
 [[ring]]
 name = "p_middle"
 kind = "p"
-w = 12.55
+w = 9.55
 l = 6.45
 units = 5
 
@@ -63,7 +63,7 @@ units = 1
 [[ring]]
 name = "n_largest"
 kind = "n"
-w = 30.0
+w = 10.0
 l = 10.0
 units = 8
 
@@ -79,7 +79,7 @@ units = 3
 [[ring]]
 name = "n_wide_short"
 kind = "n"
-w = 30.0
+w = 10.0
 l = 3.0
 units = 2
 
@@ -95,6 +95,6 @@ units = 7
 [[ring]]
 name = "n_middle"
 kind = "n"
-w = 12.55
+w = 9.55
 l = 6.45
 units = 5

@@ -1,6 +1,6 @@
 # Parameter sets of the long-L stack, each built by make as its own cell (stack_NAME): units of W/unit_l in
 # series from port D to port S with one gate G, placed in order row by row. units from 2 to 128, rows a
-# divisor of units. W and unit_l in um (3 to 30 and 3 to 10, on the 5 nm grid).
+# divisor of units. W and unit_l in um (3 to 10 each, on the 5 nm grid).
 
 # the smallest legal set
 [[stack]]
@@ -15,7 +15,7 @@ rows = 1
 [[stack]]
 name = "p_large"
 kind = "pmos"
-w = 20.0
+w = 10.0
 unit_l = 10.0
 units = 16
 rows = 2
