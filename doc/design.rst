@@ -10,10 +10,6 @@ diode-connected stack M15, which carries mr times the loop current in a third
 branch. A fourth branch sources the output current. Every device is a
 thick-oxide sg13_hv_nmos or sg13_hv_pmos with W and L of at least 3 um.
 
-This page covers the schematic, its sizing and the benches that judge
-it. The layout of the sub-cells and of the whole cell is described at the
-end.
-
 Ports
 -----
 

@@ -1,15 +1,13 @@
 Design review
 =============
 
-This table holds the findings of the design review of our architecture for
-the library and the bias cell, R1 to R17, three cases from a second review,
-S1 to S3, and the findings of the review of the sizing study and the matched
-arrays, T1 to T11, and the review of the redesigned start-up, U1 to U7. Each row
-gives the failing case, its
-severity, the fix the architecture now carries and the test or run that covers it.
-Where the part that carries the fix is not built yet, the row names that part,
-and its coverage is filled in once the part is built and its test or run
-passes.
+The library and the bias cell were reviewed five times: the architecture
+(R1 to R17), three cases of a second review (S1 to S3), the sizing study and
+the matched arrays (T1 to T11), the redesigned start-up (U1 to U7) and the
+whole cell with the primitives (W1 to W13). Each row gives the failing case,
+its severity, the fix the design now carries and the test or run that covers
+it. Where the part that carries the fix is not built yet, the row names that
+part and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
