@@ -1,3 +1,4 @@
+import dataclasses
 import subprocess
 import sys
 from pathlib import Path
@@ -39,7 +40,7 @@ def test_just_inside_and_just_past_20_um(kit, tmp_path, far, passed):
     ok, line = latchup.check(gds, "lu", kit)
     assert ok is passed, line
     n_plus, ties, dbu = latchup._regions(gds, "lu", kit)
-    assert latchup.worst_distance_um(n_plus, ties, dbu) == pytest.approx(far - 1.0, abs=0.011)
+    assert latchup.worst_distance_um(n_plus, ties, kit.rule("LU.b"), dbu) == pytest.approx(far - 1.0, abs=0.011)
 
 
 @pytest.mark.parametrize("boxes", [[(5.0, 6.0), (15.0, 16.0)], [(15.0, 16.0), (5.0, 6.0)]])
@@ -69,6 +70,25 @@ def test_n_plus_in_a_well_is_not_judged(kit, tmp_path):
     gds = draw(kit, tmp_path / "lu.gds", [(50.0, 51.0)], well=(49.0, -1.0, 52.0, 3.0))
     ok, line = latchup.check(gds, "lu", kit)
     assert ok and line.startswith("latchup: N/A lu")
+
+
+def with_rule(kit, value):
+    rules = {key: item for key, item in kit.rules.items() if key != "LU_b"}
+    if value is not None:
+        rules["LU_b"] = value
+    return dataclasses.replace(kit, rules=rules)
+
+
+@pytest.mark.parametrize("value, passed", [(15.0 + 0.02, True), (15.0 - 0.02, False)])
+def test_limit_is_the_kit_rule(kit, tmp_path, value, passed):
+    ok, line = latchup.check(draw(kit, tmp_path / "lu.gds", [(15.0, 16.0)]), "lu", with_rule(kit, value))
+    assert ok is passed and line.endswith(f"limit {value:g} um"), line
+
+
+@pytest.mark.parametrize("value, message", [(None, "not in"), ("twenty", "no numeric value")])
+def test_missing_or_garbled_rule_fails(kit, tmp_path, value, message):
+    ok, line = latchup.check(draw(kit, tmp_path / "lu.gds", [(5.0, 6.0)]), "lu", with_rule(kit, value))
+    assert not ok and line.startswith("latchup: FAIL lu") and message in line, line
 
 
 def run_cli(*arguments):

@@ -6,7 +6,7 @@ import sys
 from inulay import kit as kit_module
 from inulay.checks.common import CheckError, command_line, read_cell, region
 
-LIMIT_UM = 20.0
+RULE = "LU.b"
 # the worst distance is found by bisection to this resolution
 RESOLUTION_NM = 10
 
@@ -20,11 +20,11 @@ def _regions(gds_path, cell_name, kit):
     return n_plus, ties, layout.dbu
 
 
-def worst_distance_um(n_plus, ties, dbu=0.001, ceiling_um=2 * LIMIT_UM):
-    """Least growth of the ties that covers all N+, in um; None past ceiling_um."""
+def worst_distance_um(n_plus, ties, limit_um, dbu=0.001):
+    """Least growth of the ties that covers all N+, in um; None past twice the limit."""
     if ties.is_empty():
         return None
-    low, high = 0, int(round(ceiling_um / dbu))
+    low, high = 0, int(round(2 * limit_um / dbu))
     if not (n_plus - ties.sized(high)).is_empty():
         return None
     while high - low > RESOLUTION_NM:
@@ -38,19 +38,20 @@ def worst_distance_um(n_plus, ties, dbu=0.001, ceiling_um=2 * LIMIT_UM):
 
 def check(gds_path, cell_name, kit=None):
     """(passed, line) for one cell."""
-    kit = kit or kit_module.load()
     try:
+        kit = kit or kit_module.load()
+        limit = kit.rule(RULE)
         n_plus, ties, dbu = _regions(gds_path, cell_name, kit)
     except (CheckError, kit_module.KitError) as error:
         return False, f"latchup: FAIL {cell_name}: {error}"
     if n_plus.is_empty():
         return True, f"latchup: N/A {cell_name}: no N+ Activ outside an n-well"
-    worst = worst_distance_um(n_plus, ties, dbu)
+    worst = worst_distance_um(n_plus, ties, limit, dbu)
     if worst is None:
-        return False, (f"latchup: FAIL {cell_name}: N+ Activ lies more than {2 * LIMIT_UM:g} um from "
+        return False, (f"latchup: FAIL {cell_name}: N+ Activ lies more than {2 * limit:g} um from "
                        "every p+ tie, or the cell has none")
-    verdict = "PASS" if worst <= LIMIT_UM else "FAIL"
-    return worst <= LIMIT_UM, f"latchup: {verdict} {cell_name}: LU.b worst {worst:.2f} um, limit {LIMIT_UM:g} um"
+    verdict = "PASS" if worst <= limit else "FAIL"
+    return worst <= limit, f"latchup: {verdict} {cell_name}: {RULE} worst {worst:.2f} um, limit {limit:g} um"
 
 
 def main(argv=None):
