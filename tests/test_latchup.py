@@ -12,7 +12,8 @@ REPOSITORY = Path(__file__).resolve().parents[1]
 
 
 def draw(kit, path, n_plus, ties=((0.0, 1.0),), well=None, name="lu"):
-    """N+ boxes and p+ ties as (left, right) spans in um along x, all 2 um tall; well as a box in um."""
+    """N+ as (left, right) spans in um along x, 2 um tall, or as (left, bottom, right, top) boxes; p+ ties
+    as spans, each with a contact, Metal1 and a VSS label; well as a box."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
@@ -20,17 +21,31 @@ def draw(kit, path, n_plus, ties=((0.0, 1.0),), well=None, name="lu"):
     def box(layer, left, bottom, right, top):
         cell.shapes(layout.layer(*kit.layer(layer))).insert(db.DBox(left, bottom, right, top))
 
-    for left, right in n_plus:
-        box("Activ", left, 0, right, 2)
+    for shape in n_plus:
+        box("Activ", *(shape if len(shape) == 4 else (shape[0], 0, shape[1], 2)))
+
+    half = kit.rule("Cnt.a") / 2
     for left, right in ties:
+        middle = (left + right) / 2
         box("Activ", left, 0, right, 2)
         box("pSD", left - 0.2, -0.2, right + 0.2, 2.2)
-        middle = (left + right) / 2
-        box("Cont", middle - 0.08, 0.92, middle + 0.08, 1.08)
+        box("Cont", middle - half, 1 - half, middle + half, 1 + half)
+        for layer in ("Metal1", "Metal1.pin"):
+            box(layer, left, 0.5, right, 1.5)
+        cell.shapes(layout.layer(*kit.layer("Metal1.text"))).insert(db.DText("VSS", middle, 1))
+
     if well:
         box("NWell", *well)
     layout.write(str(path))
     return path
+
+
+def write_strip(kit, folder, far=35.0):
+    """Cell lu_strip: an N+ strip from 5 um to far um beside the tie, with a schematic of its one port."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lu_strip.spice").write_text(".subckt lu_strip VSS\n.ends\n")
+    return draw(kit, folder / "lu_strip.gds", [(5.0, far)], name="lu_strip")
 
 
 @pytest.mark.parametrize("far, passed", [(21.0 - 0.02, True), (21.0 + 0.02, False)])
@@ -56,13 +71,40 @@ def test_nearer_of_two_ties_counts(kit, tmp_path):
     assert ok and "worst 10.00 um" in line
 
 
-def test_contactless_or_gated_p_plus_is_no_tie(kit, tmp_path):
+@pytest.mark.parametrize("far, passed", [(21.0 - 0.02, True), (35.0, False)])
+def test_long_strip_is_judged_along_its_length(kit, tmp_path, far, passed):
+    """The strip's near end is 4 um from the tie at any length, so the deck's whole-shape LU.b passes it."""
+    gds = write_strip(kit, tmp_path, far)
+    ok, line = latchup.check(gds, "lu_strip", kit)
+    assert ok is passed, line
+    assert f"worst {far - 1.0:.2f} um" in line
+
+
+@pytest.mark.parametrize("side, passed", [(14.128, True), (14.156, False)])
+def test_distance_off_a_corner_is_euclidean(kit, tmp_path, side, passed):
+    """A 0.5 um N+ box off the tie's corner at (1, 2), its far corner side um away along both axes."""
+    box = (1.0 + side - 0.5, 2.0 + side - 0.5, 1.0 + side, 2.0 + side)
+    gds = draw(kit, tmp_path / "lu.gds", [box])
+    ok, line = latchup.check(gds, "lu", kit)
+    assert ok is passed, line
+    n_plus, ties, dbu = latchup._regions(gds, "lu", kit)
+    worst = latchup.worst_distance_um(n_plus, ties, kit.rule("LU.b"), dbu)
+    assert worst == pytest.approx(side * 2 ** 0.5, abs=0.015)
+
+
+@pytest.mark.parametrize("damage", ["gated", "blocked", "contactless"])
+def test_p_plus_that_is_no_tie(kit, tmp_path, damage):
     layout = db.Layout()
     layout.read(str(draw(kit, tmp_path / "lu.gds", [(5.0, 6.0)])))
     cell = layout.cell("lu")
-    cell.shapes(layout.layer(*kit.layer("GatPoly"))).insert(db.DBox(0.3, -0.2, 0.7, 2.2))
-    layout.write(str(tmp_path / "gated.gds"))
-    ok, line = latchup.check(tmp_path / "gated.gds", "lu", kit)
+    if damage == "gated":
+        cell.shapes(layout.layer(*kit.layer("GatPoly"))).insert(db.DBox(0.3, -0.2, 0.7, 2.2))
+    elif damage == "blocked":
+        cell.shapes(layout.layer(*kit.layer("PWell.block"))).insert(db.DBox(-1.0, -1.0, 2.0, 3.0))
+    else:
+        cell.shapes(layout.layer(*kit.layer("Cont"))).clear()
+    layout.write(str(tmp_path / "damaged.gds"))
+    ok, line = latchup.check(tmp_path / "damaged.gds", "lu", kit)
     assert not ok and "has none" in line
 
 
@@ -117,3 +159,9 @@ def test_cli_passes_a_clean_cell(kit, tmp_path):
     completed = run_cli(draw(kit, tmp_path / "lu.gds", [(5.0, 6.0)]), "lu")
     assert completed.returncode == 0
     assert completed.stdout.strip() == "latchup: PASS lu: LU.b worst 5.00 um, limit 20 um"
+
+
+if __name__ == "__main__":
+    from inulay import kit as kit_module
+
+    print(write_strip(kit_module.load(), sys.argv[1] if len(sys.argv) > 1 else "build/lu_strip"))
