@@ -40,12 +40,20 @@ def draw(kit, path, n_plus, ties=((0.0, 1.0),), well=None, name="lu"):
     return path
 
 
-def write_strip(kit, folder, far=35.0):
-    """Cell lu_strip: an N+ strip from 5 um to far um beside the tie, with a schematic of its one port."""
+def write_cell(kit, folder, name, n_plus):
+    """GDS and a one-port schematic of a cell with the tie at 0 to 1 um, for a run of the kit's deck."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "lu_strip.spice").write_text(".subckt lu_strip VSS\n.ends\n")
-    return draw(kit, folder / "lu_strip.gds", [(5.0, far)], name="lu_strip")
+    (folder / f"{name}.spice").write_text(f".subckt {name} VSS\n.ends\n")
+    return draw(kit, folder / f"{name}.gds", n_plus, name=name)
+
+
+def write_strip(kit, folder, far=35.0):
+    return write_cell(kit, folder, "lu_strip", [(5.0, far)])
+
+
+# N+ that the deck's LU.b flags: a strip wholly out of reach, and a box off the tie's corner
+CONTROLS = {"lu_far": [(25.0, 35.0)], "lu_corner": [(15.5, 16.5, 16.0, 17.0)]}
 
 
 @pytest.mark.parametrize("far, passed", [(21.0 - 0.02, True), (21.0 + 0.02, False)])
@@ -164,4 +172,7 @@ def test_cli_passes_a_clean_cell(kit, tmp_path):
 if __name__ == "__main__":
     from inulay import kit as kit_module
 
-    print(write_strip(kit_module.load(), sys.argv[1] if len(sys.argv) > 1 else "build/lu_strip"))
+    kit, folder = kit_module.load(), sys.argv[1] if len(sys.argv) > 1 else "build/lu_strip"
+    print(write_strip(kit, folder))
+    for name, n_plus in CONTROLS.items():
+        print(write_cell(kit, folder, name, n_plus))
