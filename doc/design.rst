@@ -1094,9 +1094,48 @@ substrate of an NMOS array (LU.b). Each tie row runs from one side of the ring
 to the other and joins it in Activ and Metal1. It costs 2.3 um of height per
 row gap. With ties on both sides of every row, a unit of W up to about 36 um
 stays within 20 um, so the legal W stops at 30 um. The kit's KLayout deck
-checks LU.a. It has no LU.b, so ``inulay/checks/latchup.py`` measures it
-after every build: the least growth of the p+ substrate ties that covers every
-N+ Activ outside an n-well, grown with square corners.
+checks LU.a and LU.b. Its LU.b flags an N+ Activ shape only when the shape
+does not touch the p+ ties grown by 20 um, so a long strip with one end in
+reach passes however far the other end lies. The rule asks that every part of
+the N+ lies within reach, and ``inulay/checks/latchup.py`` measures that
+after every build: the least growth of the p+ substrate ties that covers
+every N+ Activ outside an n-well. The ties are grown by a disc, so N+ off a
+tie's corner is judged by its true distance. A tie must carry a contact and
+lie outside any gate and PWell.block. The reach is the kit's LU_b value.
+
+The deck was run on such a strip and on two cells that it must flag, at
+commit c328182 on 2026-12-26. ``python3 tests/test_latchup.py build/lu_strip``
+wrote the three cells, each with one p+ tie at 0 to 1 um and a one-port
+schematic. Two configurations of kind analog, kept in build/lu_strip and out
+of the repository, held lu_strip alone and the other two, and were run by
+``signoff run build/lu_strip/strip.toml --only drc -j 1`` and the same
+command on ``control.toml``. The deck's log shows "Executing rule LU.b" in
+both runs, and LU.b is the only rule that flagged anything.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - N+ drawn
+     - Deck's LU.b
+     - Our check
+   * - lu_strip
+     - strip from 4 to 34 um of the tie
+     - no violation
+     - FAIL, 34.00 um
+   * - lu_far
+     - strip from 24 to 34 um of the tie
+     - 1 violation
+     - FAIL, 34.00 um
+   * - lu_corner
+     - 0.5 um box 20.5 to 21.2 um off the tie's corner, on the diagonal
+     - 1 violation
+     - FAIL, 21.22 um
+
+The check at commit b0fb528, which grew the ties with square corners, passed
+lu_corner at 15.00 um. ``tests/test_latchup.py`` holds the strip at that
+length and at one just within reach, and the corner case just inside and just
+past the reach.
 
 Array cases
 ~~~~~~~~~~~

@@ -311,9 +311,9 @@ passes.
        substrate of an NMOS array.
      - The cases ``pmirror_t5``, ``pmirror_largest`` and ``ncore_largest`` in
        the signoff run above. ``tests/test_cells.py`` holds the rule that
-       places tie rows. LU.b, which the kit's deck leaves out, is measured by
-       ``inulay/checks/latchup.py`` on every built cell
-       (``tests/test_latchup.py``).
+       places tie rows. LU.b on every part of the N+, which the kit's deck
+       judges only by whole shapes, is measured by ``inulay/checks/latchup.py``
+       on every built cell (``tests/test_latchup.py``).
    * - T6. Checks and tests that can't fail
      - Four changes left every test passing: the dc post step reading the first
        row, the centroid check taking the first pair as the worst, a failed

@@ -80,7 +80,7 @@ Every transistor generator takes W and L from 3 to 10 um on the 5 nm grid, and 1
 | benches/ | ngspice decks of the bias cell; each lists the probes of its transistors from the netlist it runs, with `inulay/bias/measure.py probes` |
 | inulay/checks/centroid.py | centroid check on built layout |
 | inulay/checks/guard_ring.py | guard rings on built layout: closed around the gates they guard, no point more than 0.19 um from a contact, Metal1 labelled with the ring's net |
-| inulay/checks/latchup.py | LU.b on built layout (N+ Activ within 20 um of a substrate tie), which the kit's deck leaves out |
+| inulay/checks/latchup.py | LU.b on built layout: every part of N+ Activ within 20 um of a substrate tie, where the kit's deck judges whole shapes |
 | signoff/ | configurations, locked limits, open items (pending) |
 | tests/ | pytest, with planted faults in tests/faults |
 | doc/ | design notes (design.rst), the mirror figures (primitives.rst, written by `python3 -m inulay.primitives_doc` from signoff's values.csv) and the review table (design_review.rst) |
