@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from inulay import mirrors, netlist
+from inulay import mirror_bounds, netlist, spec
 from inulay.bias import cells
 from inulay.primitives import capacitor, matched, mirror, pair, ring, stack
 
@@ -15,9 +15,9 @@ CASES = ROOT / "tests" / "cases"
 ARRAYS = CASES / "arrays.toml"
 FILES = tuple(CASES / f"{name}.toml" for name in ("arrays", "rings", "mirrors", "pairs", "stacks", "matched",
                                                   "capacitors"))
+MIRRORS = CASES / "mirrors.toml"
 CONFIG = ROOT / "signoff" / "primitives.toml"
-# the supply of every corner of signoff/primitives.limits.toml
-VDD = 3.3
+LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 KEYS = {"ncore": {"name", "cell", "w", "l", "cascode_w", "cascode_l", "units"},
         "pmirror": {"name", "cell", "w", "l", "cascode_w", "cascode_l", "units", "mr"}}
 MIRROR_KEYS = {"simple": {"name", "type", "kind", "w", "l", "units_in", "units_out", "rows", "iin_ua"}}
@@ -199,16 +199,16 @@ MIRROR_ROWS = [
     ("rout", "rout_mohm", "Least output resistance", ("rout_mohm", None), "Mohm"),
     ("vcomp", "vcomp_v", "Greatest compliance voltage from the mirror's rail", (None, "vcomp_v"), "V"),
 ]
-SPICE = """
+SPICE = f"""
 [spice]
-options = "reltol=1e-4 gmin=1e-15 abstol=1e-15"
+options = "{mirror_bounds.SPICE_OPTIONS}"
 """
 
 
-def _mirror_rows(case):
+def _mirror_rows(case, corners, fits):
     bench = f"m_{case['name']}"
     cell = cell_name(case)
-    bounds = mirrors.limits(case, VDD)
+    bounds = mirror_bounds.limits(case, case["name"], corners, fits)
     text = MIRROR_BENCH.format(bench=bench, cell=cell)
     for row, figure, about, (low, high), unit in MIRROR_ROWS:
         lines = ["", "[[spec]]", f'name = "{row}_{case["name"]}"', f'about = "{about}, {cell}"',
@@ -223,11 +223,13 @@ def _mirror_rows(case):
     return text
 
 
-def config(cases):
+def config(cases, corners, fits):
+    """The configuration's text; corners are those of signoff/primitives.limits.toml and fits the committed
+    unit fits of the mirrors."""
     names = ", ".join(f'"{cell_name(case)}"' for case in cases)
     text = HEAD + f"cells = [{names}]\n" + SPICE
     text += "".join(SPEC.format(cell=cell_name(case)) for case in cases)
-    text += "".join(_mirror_rows(case) for case in cases if case["cell"] == "mirror")
+    text += "".join(_mirror_rows(case, corners, fits) for case in cases if case["cell"] == "mirror")
     # the swap is judged on the first common-centroid case
     first = next(case for case in cases if case["cell"] in KEYS)
     return text + FAULTS.format(cell=cell_name(first))
@@ -316,13 +318,17 @@ def draw(seed, count):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     action = parser.add_mutually_exclusive_group()
-    action.add_argument("--check", action="store_true", help="fail if signoff/primitives.toml is out of date")
+    action.add_argument("--check", action="store_true",
+                        help="fail if signoff/primitives.toml or the mirrors' unit fits are out of date")
+    action.add_argument("--fit", action="store_true",
+                        help="run the mirrors' unit fits in ngspice, write them and then signoff/primitives.toml")
     action.add_argument("--names", action="store_true", help="print the cell name of every case")
     action.add_argument("--matched", action="store_true",
                         help="print the cell name of every case with matched devices (the arrays)")
     action.add_argument("--ringed", action="store_true", help="print the cell name of every case with a guard ring")
     action.add_argument("--draw", nargs=2, type=int, metavar=("SEED", "COUNT"),
                         help="print COUNT cases drawn at random over the legal ranges")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once for --fit")
     arguments = parser.parse_args(argv)
     if arguments.draw:
         print(draw(*arguments.draw), end="")
@@ -336,7 +342,15 @@ def main(argv=None):
         left_out = UNMATCHED if arguments.matched else RINGLESS if arguments.ringed else set()
         print(" ".join(cell_name(case) for case in entries if case["cell"] not in left_out))
         return 0
-    text = config(entries)
+    try:
+        corners = spec.corners(LIMITS)
+        if arguments.fit:
+            mirrors = [(case["name"], case) for case in entries if case["cell"] == "mirror"]
+            mirror_bounds.write_fits(mirror_bounds.fit_all(mirrors, corners, jobs=arguments.jobs))
+        text = config(entries, corners, mirror_bounds.read_fits())
+    except (OSError, ValueError, mirror_bounds.FitError) as error:
+        print(f"cases: {error}", file=sys.stderr)
+        return 1
     if arguments.check:
         if not CONFIG.is_file() or CONFIG.read_text() != text:
             print(f"{CONFIG.relative_to(ROOT)} differs from the cases; run python3 -m inulay.cases", file=sys.stderr)

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from inulay import cases, sim
+from inulay.mirror_bounds import operating_voltage
 
 ROOT = Path(__file__).resolve().parent.parent
 AC_VOLTS = 5e-3
@@ -28,7 +29,7 @@ class BenchError(RuntimeError):
 
 
 def find_case(cell):
-    for case in cases.read(cases.ROOT / "tests" / "cases" / "mirrors.toml"):
+    for case in cases.read(cases.MIRRORS):
         if cases.cell_name(case) == cell:
             return case
     raise BenchError(f"{cell} is no mirror case of tests/cases/mirrors.toml")
@@ -48,10 +49,6 @@ def _setup(case, vdd):
     lines.append(f"IIN vdd in DC {iin}" if nmos else f"IIN in 0 DC {iin}")
     lines.append(f"X1 {' '.join(nodes)} {rail} {cell}")
     return lines
-
-
-def operating_voltage(vdd):
-    return vdd / 2
 
 
 def bench_deck(case, header, netlist, vdd):
@@ -155,31 +152,6 @@ def hand_model(case, log, wiring=None):
     for net, farad in (wiring or {}).items():
         capacitance += farad * (miller if net == "IN" else 1.0)
     return resistance, 1 / (2 * math.pi * resistance * capacitance)
-
-
-# Constants behind the limits that follow from a case's parameters (see tests/cases/mirrors.toml)
-EARLY_V_PER_UM = 2.0      # least Early voltage per um of L of an hv device at these currents
-CASCODE_GAIN = 10.0       # least gain that a cascode adds to the output resistance and takes off the ratio error
-VGS_MOST = 1.0            # greatest gate-source voltage of a unit at up to 10 uA
-VDSAT_MOST = 0.3          # greatest saturation voltage of a unit at up to 10 uA
-
-
-def limits(case, vdd):
-    """Bounds that follow from the case's parameters alone, before any simulation: the greatest ratio
-    error (%), the least output resistance (Mohm) and the greatest compliance voltage (V)."""
-    iout = case["iin_ua"] * 1e-6 * case["units_out"] / case["units_in"]
-    early = EARLY_V_PER_UM * case["l"]
-    # the two drains differ by at most the operating point's distance from the rail
-    ratio = 100 * operating_voltage(vdd) / early
-    resistance = early / iout
-    if case["type"] == "simple":
-        # the 1% band ends where the output has moved 1% of the Early voltage from the operating point
-        comply = operating_voltage(vdd) - sim.COMPLIANCE_BAND * early
-    else:
-        ratio /= CASCODE_GAIN
-        resistance *= CASCODE_GAIN
-        comply = VGS_MOST + VDSAT_MOST if case["type"] == "cascode" else VGS_MOST
-    return {"ratio_err_pct": ratio, "rout_mohm": resistance / 1e6, "vcomp_v": comply}
 
 
 def coupling(netlist, net="OUT"):

@@ -1,8 +1,9 @@
+import ast
 import tomllib
 
 import pytest
 
-from inulay import cases
+from inulay import cases, mirror_bounds, spec
 
 GOOD = """[[array]]
 name = "a"
@@ -106,7 +107,47 @@ def test_ringed_leaves_out_the_capacitors(capsys):
     assert any(name.startswith("guard_ring_") for name in names)
 
 
+def written_config():
+    return cases.config(cases.read(), spec.corners(cases.LIMITS), mirror_bounds.read_fits())
+
+
 def test_every_row_of_the_written_config_has_a_name_of_its_own():
-    rows = tomllib.loads(cases.config(cases.read()).replace('include = "signoff/primitives.limits.toml"\n', ""))["spec"]
+    rows = tomllib.loads(written_config().replace('include = "signoff/primitives.limits.toml"\n', ""))["spec"]
     names = [row["name"] for row in rows]
     assert len(names) == len(set(names))
+
+
+def test_check_fails_when_a_mirror_case_has_changed_since_its_fits(tmp_path, monkeypatch, capsys):
+    changed = tmp_path / "mirrors.toml"
+    changed.write_text(cases.MIRRORS.read_text().replace("w = 7.335", "w = 7.34", 1))
+    files = tuple(changed if path == cases.MIRRORS else path for path in cases.FILES)
+    original = cases.read
+    monkeypatch.setattr(cases, "read", lambda paths=files: original(paths))
+    assert cases.main(["--check"]) == 1
+    assert "the unit fit of simple_n_offgrid at tt is of other parameters" in capsys.readouterr().err
+
+
+def test_check_fails_without_the_fits(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(mirror_bounds, "FITS", tmp_path / "none.csv")
+    assert cases.main(["--check"]) == 1
+    assert "none.csv is missing" in capsys.readouterr().err
+
+
+def test_supply_comes_from_the_limits_file(tmp_path, monkeypatch, capsys):
+    limits = tmp_path / "primitives.limits.toml"
+    limits.write_text(cases.LIMITS.read_text().replace("vdd = 3.3", "vdd = 3.0"))
+    monkeypatch.setattr(cases, "LIMITS", limits)
+    assert cases.main(["--check"]) == 1
+    assert "is of other parameters" in capsys.readouterr().err
+
+
+def imported(module):
+    tree = ast.parse((cases.ROOT / "inulay" / f"{module}.py").read_text())
+    return {alias.name for node in ast.walk(tree) if isinstance(node, (ast.Import, ast.ImportFrom))
+            for alias in node.names}
+
+
+def test_the_bounds_import_neither_the_cases_nor_the_bench():
+    # the bench reads its case from cases, so cases must not import the bench
+    assert "mirrors" not in imported("cases")
+    assert not {"cases", "mirrors"} & imported("mirror_bounds")

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from inulay import cases, mirrors, netlist
+from inulay import cases, mirror_bounds, mirrors, netlist
 from inulay.bias import sim
 from inulay.sim import MeasureError, column, read_table
 
@@ -98,26 +98,6 @@ def test_missing_printed_value_fails():
         mirrors.printed("v(in) = 0.7\n", "i(vout)")
 
 
-def case(kind="simple", **changes):
-    found = {"name": "t", "type": kind, "kind": "nmos", "w": 3.0, "l": 5.0, "units_in": 1, "units_out": 2,
-             "rows": 1, "iin_ua": 1.0}
-    found.update(changes)
-    return found
-
-
-def test_limits_follow_the_parameters_by_hand():
-    # simple mirror: Early voltage 2 V/um x 5 um = 10 V, Iout 2 uA
-    bounds = mirrors.limits(case(), 3.3)
-    assert bounds["ratio_err_pct"] == pytest.approx(100 * 1.65 / 10)
-    assert bounds["rout_mohm"] == pytest.approx(10 / 2e-6 / 1e6)
-    assert bounds["vcomp_v"] == pytest.approx(1.65 - 0.01 * 10)
-    cascode = mirrors.limits(case("cascode"), 3.3)
-    assert cascode["rout_mohm"] == pytest.approx(10 * bounds["rout_mohm"])
-    assert cascode["ratio_err_pct"] == pytest.approx(bounds["ratio_err_pct"] / 10)
-    assert cascode["vcomp_v"] == pytest.approx(1.3)
-    assert mirrors.limits(case("wide_swing"), 3.3)["vcomp_v"] == pytest.approx(1.0)
-
-
 def test_unknown_cell_is_refused():
     with pytest.raises(mirrors.BenchError, match="no mirror case"):
         mirrors.find_case("mirror_nokit")
@@ -174,3 +154,14 @@ def test_hand_model_reads_the_schematic_as_laid_out_for_an_extracted_netlist(tmp
     assert ".subckt cell IN OUT VSS\n" in marked.read_text()
     # a schematic netlist leaves the schematic as it is
     assert mirrors.laid_out(schematic, schematic, tmp_path) == schematic
+
+
+def test_unit_fits_give_the_bench_figures_of_the_simple_mirror(simple_run):
+    # second method for the fits: the bench's ratio error, output resistance and compliance at tt within
+    # 5%, 5% and 10 mV of what the unit fits give, before the margin
+    figures, _ = simple_run
+    fitted = mirror_bounds.figures(mirrors.find_case("mirror_simple_n_smallest"),
+                                   mirror_bounds.read_fits()[("simple_n_smallest", "tt")], 3.3)
+    assert figures["ratio_err_pct"] == pytest.approx(fitted["ratio_err_pct"], rel=0.05)
+    assert figures["rout_mohm"] == pytest.approx(fitted["rout_mohm"], rel=0.05)
+    assert figures["vcomp_v"] == pytest.approx(fitted["vcomp_v"], abs=0.01)

@@ -5,14 +5,34 @@
 # count is even. The wide-swing mirror's bias diode M5 has its own W, L and units. iin_ua is the input
 # current of the bench (python3 -m inulay.mirrors), and the wide-swing bias diode takes the same.
 #
-# The bench holds OUT at VDD/2 = 1.65 V. Its rows in signoff/primitives.toml have limits that follow from
-# these parameters alone (inulay.mirrors.limits), with E = 2 V per um of L as the least Early voltage,
-# Iout = iin_ua x units_out / units_in, and a cascode gain of at least 10:
-#   ratio error, %         simple: 100 x 1.65 V / (E x L); cascode and wide-swing: that over 10
-#   least output resistance simple: E x L / Iout; cascode and wide-swing: 10 times that
-#   greatest compliance, V  simple: 1.65 V - 1% of E x L (the 1% band of the load line);
-#                           cascode: 1.0 V of gate-source and 0.3 V of saturation voltage, 1.3 V;
-#                           wide-swing: 1.0 V
+# The bench holds OUT at half the corner's supply (VDD/2, 1.65 V at 3.3 V). The bounds of its ratio, output
+# resistance and compliance rows in signoff/primitives.toml follow from these parameters and the kit's
+# models alone, before any mirror is simulated. `python3 -m inulay.cases --fit` runs one ngspice deck per
+# case and corner of signoff/primitives.limits.toml with single units (m=1) of the case's W and L, each at
+# its own drain current (iin_ua / units_in for M1 to M4, iin_ua / bias_units for M5), and commits what it
+# fits to inulay/mirror_fits.csv:
+#   Vgs and gm      a diode-connected unit swept 10% either side of its current
+#   the law         gds/Id = a (Vds / 1 V)^-b, fitted to a copy whose gate follows the diode and whose
+#                   drain is swept from 0.5 V to VDD/2 + 0.15 V; a point 15% off the law refuses the fit
+#   the knee        the least Vds from which the copy's current stays within 1% of that law
+# The cascode unit sits where the mirror puts its source (at M1's diode voltage in the cascode mirror, on
+# a follower from the bias diode M5 in the wide-swing one), so its body effect is in the fit; its gmb is
+# left out, which lowers the gain A = gm / gds of M4. With Iu the drain current of a unit and n the output
+# units, the fits give for each corner:
+#   simple      ratio error 100 (exp(rise) - 1), where rise = ln(Id(VDD/2) / Id(Vgs)) from the law;
+#               output resistance 1 / (n Iu exp(rise) gds/Id at VDD/2);
+#               compliance where the law has lost 1% below VDD/2, or the knee if that is higher
+#   cascode     M2's drain at M1's Vgs, M4 across VDD/2 - Vd2, ro2 and ro4 from the law there;
+#               output resistance ro2 (1 + A) + ro4; ratio error 100 (gds2/Id) (VDD/2 - Vgs1 - Vgs3) / (1 + A);
+#               compliance Vd2 + the cascode's knee
+#   wide-swing  as the cascode, with Vd2 from the follower (held at M2's knee where the bias puts it below,
+#               so that a wide-swing mirror with M2 in triode fails) and IN at Vgs1
+# Each bound is the worst corner's figure moved by a factor of 2 against the mirror: twice the greatest
+# ratio error, half the least output resistance, and the greatest compliance with the output device's
+# knee counted twice. The factor is the one that the hand-model rows resolve, and it is well above the
+# fit's own spread (the law holds to 15%, and gmb only raises the output resistance). A ratio error bound
+# is never below 0.01%, the simulator's reltol, under which the bench's .op resolves no error. The 1:2
+# mirror that delivers 1:1.6 (20%) fails every ratio row.
 # Two more rows hold the output resistance and its 0.707 frequency within 0.6 to 1.6 times the hand
 # model, so a factor of 2 either way fails.
 
