@@ -172,12 +172,13 @@ build = "make build"
 command = "python3 -m inulay.checks.centroid build/gds/{cell}.gds build/match/{cell}.json"
 says = "centroid: FAIL"
 
-# second review, S2: a mirror in triode passes its hand model but not the bound from its parameters
+# A mirror in triode passes its hand model but not the bound from its parameters. The NMOS wide-swing
+# cases miss that bound without the fault (M2 below its knee), so the fault is judged on a PMOS one.
 [[fault]]
 name = "wide_swing_triode"
 patch = "tests/faults/wide_swing_triode.patch"
 build = "make build"
-fails = "spec:rout_wide_n_smallest"
+fails = "spec:rout_wide_p_large"
 """
 
 
