@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ from inulay import cases, spec
 ROOT = Path(__file__).resolve().parent.parent
 VALUES = ROOT / "build" / "signoff" / "primitives" / "spec" / "values.csv"
 DOC = ROOT / "doc" / "primitives.rst"
-CORNERS = ("tt", "ss", "ff")
+COMMAND = "signoff run signoff/primitives.toml -j 2"
 ROWS = [("ratio", "Ratio error (%)"), ("rout", "Output resistance (Mohm)"), ("vcomp", "Compliance (V)"),
         ("rout_hand", "Output resistance over the hand model"), ("f707_hand", "0.707 frequency over the hand model")]
 
@@ -21,15 +22,19 @@ HEAD = """Mirror primitives
    edit the generator, not this file.
 
 Every mirror case of ``tests/cases/mirrors.toml`` is measured by ``python3 -m inulay.mirrors``, which
-``signoff run signoff/primitives.toml`` calls at tt, ss and ff on the netlist extracted from each cell's
-layout. The bench feeds the case's input current into IN, holds OUT at 1.65 V for the ratio, sweeps OUT
-from 0 V to 3.3 V for the load line and drives it with a small AC voltage for the output resistance. The
-hand model is built from the schematic's .op: 1/gds for a simple mirror, ro2 + ro4 + (gm4 + gmb4) ro4 ro2
-for the cascodes, and the output node's drain junction, overlap (with the input's Miller term where the
-input node drives M2) and extracted wiring for the 0.707 frequency. On an extracted netlist the .op reads
-the schematic's devices marked pre_layout=0, as the extracted ones are, so that the kit's estimate of
-overlap and fringe is not counted beside the wiring. The limits of the first three rows follow from the
-parameters alone; tests/cases/mirrors.toml gives how.
+``signoff run signoff/primitives.toml`` calls at every corner of ``signoff/primitives.limits.toml`` on the
+netlist extracted from each cell's layout. The bench feeds the case's input current into IN, holds OUT at
+half the supply for the ratio, sweeps OUT from 0 V to the supply for the load line and drives it with a
+small AC voltage for the output resistance. The hand model is built from the schematic's .op: 1/gds for a
+simple mirror, ro2 + ro4 + (gm4 + gmb4) ro4 ro2 for the cascodes, and the output node's drain junction,
+overlap (with the input's Miller term where the input node drives M2) and extracted wiring for the 0.707
+frequency. On an extracted netlist the .op reads the schematic's devices marked pre_layout=0, as the
+extracted ones are, so that the kit's estimate of overlap and fringe is not counted beside the wiring.
+The limits of the first three rows follow from the case's parameters and ngspice fits of single units of
+the kit's devices (inulay/mirror_fits.csv), with a margin of 2; tests/cases/mirrors.toml gives how. A
+figure outside its limit is an open row of signoff/pending.
+
+The figures below come from ``{command}`` on commit {commit}.
 """
 
 
@@ -43,13 +48,41 @@ def read_values(path):
         missing = {"row", "where", "value"} - set(reader.fieldnames or [])
         if missing:
             raise ValueError(f"{path} lacks the columns {sorted(missing)}")
-        for record in reader:
-            values[(record["row"], record["where"])] = float(record["value"])
+        for number, record in enumerate(reader, start=2):
+            try:
+                values[(record["row"], record["where"])] = float(record["value"])
+            except (TypeError, ValueError):
+                raise ValueError(f"{path} line {number}: {record['value']!r} is not a number") from None
     return values
 
 
 def limits(config):
     return spec.rows(config)
+
+
+def corners(limits_file=None):
+    return list(spec.corners(limits_file or cases.LIMITS))
+
+
+def _git(root, *arguments):
+    result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
+    if result.returncode:
+        raise ValueError(f"git {' '.join(arguments)} failed in {root}: {result.stderr.strip()}")
+    return result.stdout
+
+
+def commit(values_path, root=ROOT):
+    """Short hash of HEAD, the commit whose signoff run made values_path. Refused when tracked files
+    differ from HEAD (other than the doc itself), or when values_path is older than HEAD, since the run
+    would then be of another tree."""
+    changed = [line[3:] for line in _git(root, "status", "--porcelain", "--untracked-files=no").splitlines()
+               if line[3:] != "doc/primitives.rst"]
+    if changed:
+        raise ValueError(f"the tree differs from HEAD in {', '.join(changed[:3])}; commit, run signoff and "
+                         f"then write the doc")
+    if Path(values_path).stat().st_mtime < int(_git(root, "log", "-1", "--format=%ct")):
+        raise ValueError(f"{values_path} is older than HEAD; run signoff again")
+    return _git(root, "rev-parse", "--short", "HEAD").strip()
 
 
 def _limit(bounds):
@@ -59,20 +92,23 @@ def _limit(bounds):
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
-def write(values, bounds):
-    lines = [HEAD]
-    for case in cases.read(cases.ROOT / "tests" / "cases" / "mirrors.toml"):
+def write(values, bounds, corner_names, command=COMMAND, stamp="(none)"):
+    missing = sorted(set(bounds) - {row for row, _ in values})
+    if missing:
+        raise KeyError(f"values.csv has no row {', '.join(missing[:5])}")
+    lines = [HEAD.format(command=command, commit=stamp)]
+    for case in cases.read(cases.MIRRORS):
         cell = cases.cell_name(case)
         title = f"{cell}: {case['type'].replace('_', '-')} {case['kind']}, {case['w']:g}/{case['l']:g} um, " \
                 f"{case['units_in']}:{case['units_out']}, {case['iin_ua']:g} uA"
         lines += [title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
-                  "   * - Row", "     - Limit"] + [f"     - {corner}" for corner in CORNERS]
+                  "   * - Row", "     - Limit"] + [f"     - {corner}" for corner in corner_names]
         for row, label in ROWS:
             name = f"{row}_{case['name']}"
             if name not in bounds:
                 raise KeyError(f"signoff/primitives.toml has no row {name}")
             lines += [f"   * - {label}", f"     - {_limit(bounds[name])}"]
-            for corner in CORNERS:
+            for corner in corner_names:
                 if (name, corner) not in values:
                     raise KeyError(f"values.csv has no {name} at {corner}")
                 lines.append(f"     - {values[(name, corner)]:.4g}")
@@ -84,9 +120,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", type=Path, default=VALUES)
     parser.add_argument("--out", type=Path, default=DOC)
+    parser.add_argument("--command", default=COMMAND, help="the signoff command that made the values")
     arguments = parser.parse_args(argv)
     try:
-        text = write(read_values(arguments.values), limits(cases.CONFIG))
+        values = read_values(arguments.values)
+        text = write(values, limits(cases.CONFIG), corners(), arguments.command, commit(arguments.values))
     except (OSError, ValueError, KeyError) as error:
         print(f"primitives_doc: {error}", file=sys.stderr)
         return 1
