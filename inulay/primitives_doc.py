@@ -32,7 +32,7 @@ frequency. On an extracted netlist the .op reads the schematic's devices marked 
 extracted ones are, so that the kit's estimate of overlap and fringe is not counted beside the wiring.
 The limits of the first three rows follow from the case's parameters and ngspice fits of single units of
 the kit's devices (inulay/mirror_fits.csv), with a margin of 2; tests/cases/mirrors.toml gives how. A
-figure outside its limit is an open row of signoff/pending.
+figure outside its limit fails its row in signoff.
 
 The figures below come from ``{command}`` on commit {commit}.
 """
