@@ -5,15 +5,19 @@ Mirror primitives
    edit the generator, not this file.
 
 Every mirror case of ``tests/cases/mirrors.toml`` is measured by ``python3 -m inulay.mirrors``, which
-``signoff run signoff/primitives.toml`` calls at tt, ss and ff on the netlist extracted from each cell's
-layout. The bench feeds the case's input current into IN, holds OUT at 1.65 V for the ratio, sweeps OUT
-from 0 V to 3.3 V for the load line and drives it with a small AC voltage for the output resistance. The
-hand model is built from the schematic's .op: 1/gds for a simple mirror, ro2 + ro4 + (gm4 + gmb4) ro4 ro2
-for the cascodes, and the output node's drain junction, overlap (with the input's Miller term where the
-input node drives M2) and extracted wiring for the 0.707 frequency. On an extracted netlist the .op reads
-the schematic's devices marked pre_layout=0, as the extracted ones are, so that the kit's estimate of
-overlap and fringe is not counted beside the wiring. The limits of the first three rows follow from the
-parameters alone; tests/cases/mirrors.toml gives how.
+``signoff run signoff/primitives.toml`` calls at every corner of ``signoff/primitives.limits.toml`` on the
+netlist extracted from each cell's layout. The bench feeds the case's input current into IN, holds OUT at
+half the supply for the ratio, sweeps OUT from 0 V to the supply for the load line and drives it with a
+small AC voltage for the output resistance. The hand model is built from the schematic's .op: 1/gds for a
+simple mirror, ro2 + ro4 + (gm4 + gmb4) ro4 ro2 for the cascodes, and the output node's drain junction,
+overlap (with the input's Miller term where the input node drives M2) and extracted wiring for the 0.707
+frequency. On an extracted netlist the .op reads the schematic's devices marked pre_layout=0, as the
+extracted ones are, so that the kit's estimate of overlap and fringe is not counted beside the wiring.
+The limits of the first three rows follow from the case's parameters and ngspice fits of single units of
+the kit's devices (inulay/mirror_fits.csv), with a margin of 2; tests/cases/mirrors.toml gives how. A
+figure outside its limit fails its row in signoff.
+
+The figures below come from ``signoff run signoff/primitives.toml -j 2`` on commit 341468d.
 
 mirror_simple_n_smallest: simple nmos, 3/3 um, 1:2, 1 uA
 --------------------------------------------------------
@@ -27,17 +31,17 @@ mirror_simple_n_smallest: simple nmos, 3/3 um, 1:2, 1 uA
      - ss
      - ff
    * - Ratio error (%)
-     - at most 27.5
+     - at most 7.468
      - 3.394
      - 3.114
      - 3.705
    * - Output resistance (Mohm)
-     - at least 3
+     - at least 8.479
      - 17.04
      - 17.36
      - 16.71
    * - Compliance (V)
-     - at most 1.59
+     - at most 1.521
      - 1.32
      - 1.315
      - 1.325
@@ -52,7 +56,7 @@ mirror_simple_n_smallest: simple nmos, 3/3 um, 1:2, 1 uA
      - 0.9931
      - 0.9935
 
-mirror_simple_p_largest: simple pmos, 30/10 um, 16:16, 1 uA
+mirror_simple_p_largest: simple pmos, 10/10 um, 16:16, 1 uA
 -----------------------------------------------------------
 
 .. list-table::
@@ -64,20 +68,20 @@ mirror_simple_p_largest: simple pmos, 30/10 um, 16:16, 1 uA
      - ss
      - ff
    * - Ratio error (%)
-     - at most 8.25
-     - 0.2039
-     - 0.1879
-     - 0.2211
+     - at most 0.4062
+     - 0.1866
+     - 0.1715
+     - 0.2028
    * - Output resistance (Mohm)
-     - at least 20
-     - 784.7
-     - 785.2
-     - 783.9
+     - at least 395.5
+     - 789
+     - 789.4
+     - 788.5
    * - Compliance (V)
-     - at most 1.45
-     - 0.11
-     - 0.11
-     - 0.11
+     - at most 0.22
+     - 0.12
+     - 0.12
+     - 0.12
    * - Output resistance over the hand model
      - 0.6 to 1.6
      - 1
@@ -85,9 +89,9 @@ mirror_simple_p_largest: simple pmos, 30/10 um, 16:16, 1 uA
      - 1
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 0.998
-     - 0.9984
-     - 0.9973
+     - 0.9969
+     - 0.9967
+     - 0.9975
 
 mirror_simple_n_offgrid: simple nmos, 7.335/4.125 um, 3:6, 1 uA
 ---------------------------------------------------------------
@@ -101,17 +105,17 @@ mirror_simple_n_offgrid: simple nmos, 7.335/4.125 um, 3:6, 1 uA
      - ss
      - ff
    * - Ratio error (%)
-     - at most 20
+     - at most 7.241
      - 3.365
      - 3.145
      - 3.607
    * - Output resistance (Mohm)
-     - at least 4.125
+     - at least 9.624
      - 19.22
      - 19.44
      - 19
    * - Compliance (V)
-     - at most 1.567
+     - at most 1.409
      - 1.275
      - 1.27
      - 1.275
@@ -138,17 +142,17 @@ mirror_simple_p_odd: simple pmos, 5/5 um, 1:4, 1 uA
      - ss
      - ff
    * - Ratio error (%)
-     - at most 16.5
+     - at most 0.4206
      - 0.1884
      - 0.1692
      - 0.2088
    * - Output resistance (Mohm)
-     - at least 2.5
+     - at least 66.24
      - 130.8
      - 130.7
      - 130.8
    * - Compliance (V)
-     - at most 1.55
+     - at most 0.43
      - 0.24
      - 0.245
      - 0.24
@@ -175,17 +179,17 @@ mirror_simple_p_ratio: simple pmos, 3.5/6.25 um, 2:6, 1 uA
      - ss
      - ff
    * - Ratio error (%)
-     - at most 13.2
+     - at most 0.3784
      - 0.1699
      - 0.1529
      - 0.188
    * - Output resistance (Mohm)
-     - at least 4.167
+     - at least 100.9
      - 199.4
      - 199.4
      - 199.5
    * - Compliance (V)
-     - at most 1.525
+     - at most 0.41
      - 0.225
      - 0.225
      - 0.22
@@ -212,17 +216,17 @@ mirror_cascode_n_smallest: cascode nmos, 3/3 um, 1:2, 1 uA
      - ss
      - ff
    * - Ratio error (%)
-     - at most 2.75
+     - at most 0.01
      - 0.0003764
      - 0.0013
      - 0.002348
    * - Output resistance (Mohm)
-     - at least 30
+     - at least 1258
      - 3215
      - 3273
      - 3138
    * - Compliance (V)
-     - at most 1.3
+     - at most 1.173
      - 0.56
      - 0.595
      - 0.52
@@ -237,7 +241,7 @@ mirror_cascode_n_smallest: cascode nmos, 3/3 um, 1:2, 1 uA
      - 0.9638
      - 0.9672
 
-mirror_cascode_p_large: cascode pmos, 20/10 um, 4:4, 1 uA
+mirror_cascode_p_large: cascode pmos, 10/10 um, 4:4, 1 uA
 ---------------------------------------------------------
 
 .. list-table::
@@ -249,30 +253,30 @@ mirror_cascode_p_large: cascode pmos, 20/10 um, 4:4, 1 uA
      - ss
      - ff
    * - Ratio error (%)
-     - at most 0.825
-     - 1.652e-06
-     - 6.632e-06
-     - 4.063e-06
+     - at most 0.01
+     - 7.208e-06
+     - 1.263e-05
+     - 1.069e-06
    * - Output resistance (Mohm)
-     - at least 200
-     - 2.369e+06
-     - 2.389e+06
-     - 2.328e+06
+     - at least 716900
+     - 1.986e+06
+     - 1.979e+06
+     - 1.973e+06
    * - Compliance (V)
-     - at most 1.3
-     - 0.13
-     - 0.13
-     - 0.13
+     - at most 1.079
+     - 0.15
+     - 0.15
+     - 0.15
    * - Output resistance over the hand model
      - 0.6 to 1.6
-     - 0.9613
-     - 0.9624
-     - 0.9601
+     - 0.9837
+     - 0.9843
+     - 0.983
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 0.9945
-     - 0.9943
-     - 0.9963
+     - 0.9727
+     - 0.9727
+     - 0.9719
 
 mirror_cascode_n_offgrid: cascode nmos, 6.105/8.335 um, 3:2, 1 uA
 -----------------------------------------------------------------
@@ -286,17 +290,17 @@ mirror_cascode_n_offgrid: cascode nmos, 6.105/8.335 um, 3:2, 1 uA
      - ss
      - ff
    * - Ratio error (%)
-     - at most 0.9898
+     - at most 0.01
      - 0.001113
      - 0.0005513
      - 0.001777
    * - Output resistance (Mohm)
-     - at least 250.1
+     - at least 12670
      - 3.275e+04
      - 3.377e+04
      - 3.154e+04
    * - Compliance (V)
-     - at most 1.3
+     - at most 0.9863
      - 0.3
      - 0.32
      - 0.275
@@ -323,17 +327,17 @@ mirror_cascode_p_odd: cascode pmos, 4/4 um, 5:2, 1 uA
      - ss
      - ff
    * - Ratio error (%)
-     - at most 2.062
+     - at most 0.01
      - 1.964e-05
      - 3.492e-05
      - 2.718e-06
    * - Output resistance (Mohm)
-     - at least 200
+     - at least 646000
      - 1.827e+06
      - 1.826e+06
      - 1.81e+06
    * - Compliance (V)
-     - at most 1.3
+     - at most 1.086
      - 0.155
      - 0.155
      - 0.155
@@ -360,17 +364,17 @@ mirror_cascode_n_ratio: cascode nmos, 10/10 um, 2:8, 1 uA
      - ss
      - ff
    * - Ratio error (%)
-     - at most 0.825
+     - at most 0.01
      - 0.0008628
      - 0.000442
      - 0.001361
    * - Output resistance (Mohm)
-     - at least 50
+     - at least 2812
      - 7307
      - 7558
      - 7011
    * - Compliance (V)
-     - at most 1.3
+     - at most 0.9809
      - 0.255
      - 0.275
      - 0.24
@@ -397,17 +401,17 @@ mirror_wide_n_smallest: wide-swing nmos, 3/3 um, 1:2, 1 uA
      - ss
      - ff
    * - Ratio error (%)
-     - at most 2.75
+     - at most 0.06459
      - 0.7811
      - 0.7024
      - 0.8715
    * - Output resistance (Mohm)
-     - at least 30
+     - at least 769.6
      - 76.24
      - 78.9
      - 73.57
    * - Compliance (V)
-     - at most 1
+     - at most 0.6
      - 0.57
      - 0.555
      - 0.59
@@ -422,7 +426,7 @@ mirror_wide_n_smallest: wide-swing nmos, 3/3 um, 1:2, 1 uA
      - 0.9603
      - 0.9649
 
-mirror_wide_p_large: wide-swing pmos, 30/10 um, 4:4, 1 uA
+mirror_wide_p_large: wide-swing pmos, 10/10 um, 4:4, 1 uA
 ---------------------------------------------------------
 
 .. list-table::
@@ -434,33 +438,33 @@ mirror_wide_p_large: wide-swing pmos, 30/10 um, 4:4, 1 uA
      - ss
      - ff
    * - Ratio error (%)
-     - at most 0.825
-     - 0.0001283
-     - 0.0001158
-     - 0.0001422
+     - at most 0.01
+     - 0.0001278
+     - 0.0001153
+     - 0.0001415
    * - Output resistance (Mohm)
-     - at least 200
-     - 1.209e+06
-     - 1.22e+06
-     - 1.193e+06
+     - at least 441300
+     - 1.124e+06
+     - 1.122e+06
+     - 1.125e+06
    * - Compliance (V)
-     - at most 1
-     - 0.13
-     - 0.13
-     - 0.13
+     - at most 0.5472
+     - 0.165
+     - 0.165
+     - 0.165
    * - Output resistance over the hand model
      - 0.6 to 1.6
-     - 0.9683
-     - 0.9692
-     - 0.9631
+     - 0.9906
+     - 0.9909
+     - 0.9901
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 0.9751
-     - 0.9759
-     - 0.9778
+     - 0.9369
+     - 0.9385
+     - 0.9359
 
-mirror_wide_n_offgrid: wide-swing nmos, 12.345/3.335 um, 3:2, 1 uA
-------------------------------------------------------------------
+mirror_wide_n_offgrid: wide-swing nmos, 9.345/3.335 um, 3:2, 1 uA
+-----------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -471,32 +475,32 @@ mirror_wide_n_offgrid: wide-swing nmos, 12.345/3.335 um, 3:2, 1 uA
      - ss
      - ff
    * - Ratio error (%)
-     - at most 2.474
-     - 0.06554
-     - 0.06011
-     - 0.07169
+     - at most 0.03474
+     - 0.05932
+     - 0.05399
+     - 0.06544
    * - Output resistance (Mohm)
-     - at least 100
-     - 2957
-     - 3046
-     - 2868
+     - at least 4792
+     - 3293
+     - 3411
+     - 3174
    * - Compliance (V)
-     - at most 1
-     - 0.145
-     - 0.145
-     - 0.145
+     - at most 0.4063
+     - 0.15
+     - 0.15
+     - 0.15
    * - Output resistance over the hand model
      - 0.6 to 1.6
-     - 0.9424
-     - 0.9417
-     - 0.9431
+     - 0.9441
+     - 0.9435
+     - 0.9448
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
      - 1.016
-     - 1.019
+     - 1.018
      - 1.016
 
-mirror_wide_p_odd: wide-swing pmos, 12/4 um, 3:6, 1 uA
+mirror_wide_p_odd: wide-swing pmos, 10/4 um, 3:6, 1 uA
 ------------------------------------------------------
 
 .. list-table::
@@ -508,32 +512,32 @@ mirror_wide_p_odd: wide-swing pmos, 12/4 um, 3:6, 1 uA
      - ss
      - ff
    * - Ratio error (%)
-     - at most 2.062
-     - 0.0006804
-     - 0.0006007
-     - 0.0007707
+     - at most 0.01
+     - 0.0005506
+     - 0.0004899
+     - 0.0006172
    * - Output resistance (Mohm)
-     - at least 40
-     - 1.056e+05
-     - 1.095e+05
-     - 1.022e+05
+     - at least 82960
+     - 1.294e+05
+     - 1.327e+05
+     - 1.265e+05
    * - Compliance (V)
-     - at most 1
-     - 0.145
+     - at most 0.4395
      - 0.15
-     - 0.145
+     - 0.15
+     - 0.15
    * - Output resistance over the hand model
      - 0.6 to 1.6
      - 0.998
-     - 0.998
-     - 0.9977
+     - 0.9981
+     - 0.9978
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 0.9524
-     - 0.9529
-     - 0.9497
+     - 0.9505
+     - 0.9532
+     - 0.95
 
-mirror_wide_n_ratio: wide-swing nmos, 16/5 um, 2:4, 1 uA
+mirror_wide_n_ratio: wide-swing nmos, 10/5 um, 2:4, 1 uA
 --------------------------------------------------------
 
 .. list-table::
@@ -545,27 +549,27 @@ mirror_wide_n_ratio: wide-swing nmos, 16/5 um, 2:4, 1 uA
      - ss
      - ff
    * - Ratio error (%)
-     - at most 1.65
-     - 0.4489
-     - 0.418
-     - 0.4832
+     - at most 0.0215
+     - 0.412
+     - 0.38
+     - 0.4479
    * - Output resistance (Mohm)
-     - at least 50
-     - 151
-     - 152.8
-     - 149.3
+     - at least 2514
+     - 164.3
+     - 167.2
+     - 161.5
    * - Compliance (V)
-     - at most 1
-     - 0.19
-     - 0.19
-     - 0.19
+     - at most 0.42
+     - 0.205
+     - 0.205
+     - 0.205
    * - Output resistance over the hand model
      - 0.6 to 1.6
-     - 0.9883
-     - 0.9883
-     - 0.9882
+     - 0.9895
+     - 0.9895
+     - 0.9895
    * - 0.707 frequency over the hand model
      - 0.6 to 1.6
-     - 0.8557
-     - 0.8579
-     - 0.8524
+     - 0.8487
+     - 0.8506
+     - 0.8453
