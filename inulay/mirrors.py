@@ -1,9 +1,7 @@
-"""Mirror bench and hand model: ratio, load line, output resistance, its 0.707 frequency and compliance.
+"""Mirror bench and hand model: ratio, load line, output resistance, its 0.707 frequency and compliance."""
 
-Run by signoff as a command bench for one mirror cell at one corner. It simulates the netlist that signoff
-hands over (schematic or extracted), and the schematic's operating point for the hand small-signal model,
-whose device parameters keep their names only there. Every figure is printed as "name = value".
-"""
+# signoff runs this once per mirror cell and corner on the netlist it hands over. The hand model reads the
+# schematic's operating point, since device parameters keep their names only there.
 
 import math
 import os

@@ -1,11 +1,9 @@
 """Guard rings on built layout: closed around the devices they guard, contacted along their whole length,
-and tied to their net.
+and tied to their net."""
 
-The ring is the tap Activ of the cell (p+ outside an n-well for a p ring, n+ inside one for an n ring),
-tie rows included. It is closed when every gate of the guarded kind lies in a hole of it; tie rows split
-the inside into more than one hole. It is contacted when no point of it lies farther from a contact than
-reach_limit_um, which holds for contacts at up to 1.5 times the kit's contact pitch (Cnt.a + Cnt.b1).
-"""
+# The ring is the cell's tap Activ (p+ outside an n-well for a p ring, n+ inside one for an n ring), tie
+# rows included, so tie rows split its inside into more than one hole. The reach limit holds for contacts
+# at up to 1.5 times the kit's contact pitch (Cnt.a + Cnt.b1).
 
 import sys
 from pathlib import Path

@@ -1,8 +1,8 @@
-"""LU.b on built layout: every part of N+ Activ outside an n-well within reach of a p+ substrate tie.
+"""LU.b on built layout: every part of N+ Activ outside an n-well within reach of a p+ substrate tie."""
 
-The kit's deck runs LU.b as a whole-shape rule. It flags only N+ that does not touch the ties grown by the
-reach, so a long strip with one end near a tie passes there. The rule manual asks for every part of the N+,
-and that is what this check measures, so it stays after the deck's DRC."""
+# The kit's deck runs LU.b on whole shapes: N+ that touches the ties grown by the reach passes, so a long
+# strip with one end near a tie passes there. The rule asks for every part of the N+, which is what we
+# measure here, so this check stays beside the deck.
 
 import math
 import sys
