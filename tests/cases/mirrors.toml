@@ -250,3 +250,37 @@ units_in = 2
 units_out = 4
 rows = 2
 iin_ua = 1.0
+
+# NMOS wide-swing mirrors biased as designed: 10/3 um cascodes against a 3/10 um bias diode keep M2's
+# drain 0.08 to 0.2 V above its knee at tt, ss and ff, where the three NMOS sets above sit below it
+[[mirror]]
+name = "wide_n_biased"
+type = "wide_swing"
+kind = "nmos"
+w = 5.0
+l = 5.0
+cascode_w = 10.0
+cascode_l = 3.0
+bias_w = 3.0
+bias_l = 10.0
+bias_units = 1
+units_in = 2
+units_out = 4
+rows = 2
+iin_ua = 2.0
+
+[[mirror]]
+name = "wide_n_strong"
+type = "wide_swing"
+kind = "nmos"
+w = 4.0
+l = 4.0
+cascode_w = 10.0
+cascode_l = 3.0
+bias_w = 3.0
+bias_l = 10.0
+bias_units = 1
+units_in = 3
+units_out = 6
+rows = 1
+iin_ua = 5.0
