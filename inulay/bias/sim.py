@@ -1,5 +1,6 @@
 """Our own ngspice runs of the bias cell's benches, outside signoff: second methods, tests and the sizing study."""
 
+import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -43,24 +44,47 @@ def cells(size=None):
     return netlist.spice(nabias.circuit(size))
 
 
-def run_deck(folder, body, size=None, **conditions):
-    """Writes title, header, cells and body into folder/run.sp, runs ngspice there and returns the log."""
+def given_cells(path):
+    """A netlist of nabias in place of the schematic, and whether it is flat, as extraction writes it."""
+    text = Path(path).read_text()
+    names = [line.split()[1].lower() for line in text.splitlines()
+             if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    if "nabias" not in names:
+        raise ValueError(f"{path} defines no subcircuit nabias")
+    return text, len(names) == 1
+
+
+def flat_names(body, instance="x1"):
+    """Inner nets of the instance named as in a flat netlist, x1.xnc.y as x1.xnc_y."""
+    pattern = re.compile(rf"\b{instance}\.(\w+(?:\.\w+)+)", re.IGNORECASE)
+    return pattern.sub(lambda match: f"{instance}." + match.group(1).replace(".", "_"), body)
+
+
+def run_deck(folder, body, size=None, netlist=None, **conditions):
+    """Writes title, header, cells and body into folder/run.sp, runs ngspice there and returns the log.
+    netlist is a file of nabias to run in place of the schematic."""
     folder = Path(folder)
+    if netlist is None:
+        text = cells(size)
+    else:
+        text, flat = given_cells(netlist)
+        if flat:
+            body = flat_names(body)
     # a run never reads the tables of an earlier one
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     spiceinit(folder)
     # the post steps read the netlist as run from cells.spice, as signoff leaves it
-    (folder / "cells.spice").write_text(cells(size))
+    (folder / "cells.spice").write_text(text)
     title, _, rest = body.partition("\n")
     return ngspice(folder, title + "\n" + header(**conditions) + ".include cells.spice\n" + rest)
 
 
-def run_bench(folder, bench, size=None, **conditions):
+def run_bench(folder, bench, size=None, netlist=None, **conditions):
     """One bench deck of benches/ and its post step, as signoff would run them."""
     body = (ROOT / "benches" / f"{bench}.sp").read_text()
-    run_deck(folder, body, size, **conditions)
+    run_deck(folder, body, size, netlist, **conditions)
     mr = (size or nabias.sizing())["mr"]
     return measure.run(bench, folder, mr=mr, temperature=conditions.get("temp", 27),
                        seed=conditions.get("seed") or "")
