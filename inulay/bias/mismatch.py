@@ -9,9 +9,10 @@ import sys
 from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
 from pathlib import Path
 
+from inulay import netlist
 from inulay.bias import cells, nabias, sim
 from inulay.devices import Library, new_layout
-from inulay.netlist import SizeError
+from inulay.netlist import Mos, SizeError
 
 WORKERS = 3
 LIMITS = nabias.limits()
@@ -40,14 +41,15 @@ def _seed_list(seeds):
     return seeds
 
 
-def _run_seed(folder, size, seed=None):
+def _run_seed(folder, size, seed=None, netlist=None):
     # A folder left from an earlier run could hand its table to a run that wrote none.
     shutil.rmtree(folder, ignore_errors=True)
-    return sim.run_bench(folder, "dc", size, process="tt", temp=27, seed=seed)["iref_na"]
+    return sim.run_bench(folder, "dc", size, netlist, process="tt", temp=27, seed=seed)["iref_na"]
 
 
-def sigma_over_mean(size, seeds, folder, workers=WORKERS):
-    """The dc bench at tt and 27 C for each seed (1..seeds, or the seeds given), in folder/seed_N."""
+def sigma_over_mean(size, seeds, folder, workers=WORKERS, netlist=None):
+    """The dc bench at tt and 27 C for each seed (1..seeds, or the seeds given), in folder/seed_N.
+    netlist is a file of nabias to run in place of the schematic of size."""
     seeds = _seed_list(seeds)
     folder = Path(folder)
     values = {}
@@ -55,7 +57,7 @@ def sigma_over_mean(size, seeds, folder, workers=WORKERS):
     # Forked workers keep whatever the caller patched into the modules, which the tests rely on.
     context = multiprocessing.get_context("fork")
     with ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
-        futures = {pool.submit(_run_seed, folder / f"seed_{seed}", size, seed): seed for seed in seeds}
+        futures = {pool.submit(_run_seed, folder / f"seed_{seed}", size, seed, netlist): seed for seed in seeds}
         done, _ = wait(futures, return_when=FIRST_EXCEPTION)
         for future in done:
             if future.exception() is not None:
@@ -66,6 +68,34 @@ def sigma_over_mean(size, seeds, folder, workers=WORKERS):
 
     mean, sigma, ratio = spread(values.values())
     return {"mean": mean, "sigma": sigma, "sigma_over_mean": ratio, "values": dict(sorted(values.items()))}
+
+
+def units_apart(circuit):
+    """A copy of circuit whose kit MOS of several units are written one instance a unit (M2_1, M2_2, ...),
+    as the extracted netlist holds them, in place of one instance with m."""
+    circuit = copy.deepcopy(circuit)
+    for cell in [circuit] + circuit.cells():
+        devices = []
+        for device in cell.devices:
+            if not isinstance(device, Mos) or device.units == 1:
+                devices.append(device)
+                continue
+            for index in range(1, device.units + 1):
+                devices.append(Mos(f"{device.name}_{index}", device.kind, device.d, device.g, device.s, device.b,
+                                   device.w, device.l))
+        names = [device.name for device in devices]
+        if len(set(names)) != len(names):
+            raise ValueError(f"{cell.name}: writing units apart gives two devices of one name")
+        cell.devices = devices
+    return circuit
+
+
+def units_apart_netlist(size, path):
+    """The schematic of size with its units written apart, into path, for sigma_over_mean(netlist=path)."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist.spice(units_apart(nabias.circuit(size))))
+    return path
 
 
 def matched_area_um2(size):
@@ -183,6 +213,11 @@ def main(argv=None):
     parser.add_argument("--units", type=int,
                         help="core and mirror units per branch, in place of the sizing's (even, 2 to 8)")
     parser.add_argument("--m14", type=int, help="M14 unit count, in place of the sizing's")
+    views = parser.add_mutually_exclusive_group()
+    views.add_argument("--netlist", type=Path,
+                       help="a netlist of nabias to run in place of the schematic, such as the extracted one")
+    views.add_argument("--units-apart", action="store_true",
+                       help="the schematic with one instance a unit, in place of one instance with m")
     arguments = parser.parse_args(argv)
 
     size = resized(nabias.sizing(), arguments.core, arguments.mirror, arguments.m14, arguments.units)
@@ -192,9 +227,15 @@ def main(argv=None):
     except SizeError as error:
         parser.error(str(error))
 
+    view = arguments.netlist
+    if arguments.units_apart:
+        view = units_apart_netlist(size, arguments.folder / "units_apart.spice")
+    elif view is not None and not view.is_file():
+        parser.error(f"{view} is missing")
+
     seeds = range(arguments.first, arguments.first + arguments.seeds)
-    result = sigma_over_mean(size, seeds, arguments.folder, arguments.workers)
-    nominal = _run_seed(arguments.folder / "nominal", size)
+    result = sigma_over_mean(size, seeds, arguments.folder, arguments.workers, view)
+    nominal = _run_seed(arguments.folder / "nominal", size, netlist=view)
     area = matched_area_um2(size)
     layout = layout_size_um(size)
 
@@ -206,6 +247,7 @@ def main(argv=None):
         ("core unit", f"{size['core']['w']:g}/{size['core']['l']:g} um, {size['core']['units']} per branch"),
         ("mirror unit", f"{size['mirror']['w']:g}/{size['mirror']['l']:g} um, {size['mirror']['units']} per branch"),
         ("M14 units", f"{size['stack']['m14_units']}"),
+        ("netlist", "schematic, units as one instance with m" if view is None else str(view)),
         ("seeds", f"{seeds.start} to {seeds.stop - 1}"),
         ("Iref nominal", f"{nominal:.4f} nA (no mismatch)"),
         ("Iref mean", f"{result['mean']:.4f} nA"),
