@@ -4,13 +4,18 @@ import argparse
 import copy
 import math
 import multiprocessing
+import re
 import shutil
 import sys
 from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
+from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
+from inulay import kit as kitmodule
 from inulay import netlist
-from inulay.bias import cells, nabias, sim
+from inulay.bias import cells, measure, nabias, sim
 from inulay.devices import Library, new_layout
 from inulay.netlist import Mos, SizeError
 
@@ -32,6 +37,34 @@ def spread(values):
         raise ValueError("sigma/mean is undefined for a mean of zero")
     sigma = math.sqrt(math.fsum((value - mean) ** 2 for value in values) / (len(values) - 1))
     return mean, sigma, sigma / abs(mean)
+
+
+def _resampled(values, draws, generator):
+    values = [float(value) for value in values]
+    spread(values)
+    data = np.array(values)
+    picks = data[generator.integers(0, data.size, size=(draws, data.size))]
+    return picks.std(axis=1, ddof=1) / np.abs(picks.mean(axis=1))
+
+
+def _bounds(ratios, confidence):
+    if not 0 < confidence < 1:
+        raise ValueError(f"confidence {confidence!r} must lie between 0 and 1")
+    tail = (1 - confidence) / 2
+    low, high = np.quantile(ratios, [tail, 1 - tail])
+    return float(low), float(high)
+
+
+def interval(values, confidence=0.95, draws=10000, seed=1):
+    """Bootstrap percentile interval of sigma/mean. The resampling is fixed by seed, so a figure
+    can be printed again, and it is a score of the samples, not a gate."""
+    return _bounds(_resampled(values, draws, np.random.default_rng(seed)), confidence)
+
+
+def ratio_interval(first, second, confidence=0.95, draws=10000, seed=1):
+    """Bootstrap percentile interval of the sigma/mean of first over that of second, two independent sets."""
+    generator = np.random.default_rng(seed)
+    return _bounds(_resampled(first, draws, generator) / _resampled(second, draws, generator), confidence)
 
 
 def _seed_list(seeds):
@@ -96,6 +129,171 @@ def units_apart_netlist(size, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(netlist.spice(units_apart(nabias.circuit(size))))
     return path
+
+
+# hand estimate
+
+KINDS = ("nmos", "pmos")
+TERMS = ("delvto", "factuo", "dw", "dl")
+
+
+def kit_mismatch(path=None):
+    """Sigma of the kit's mismatch terms for one hv MOS instance, {kind: {term: value}}. delvto (V) and
+    factuo (relative) are for 1 um2 of gate and fall with sqrt(m W L); dw and dl (um) are drawn once per
+    instance whatever its m."""
+    path = Path(path or kitmodule.load().ngspice_models / "sg13g2_moshv_mismatch.lib")
+    text = path.read_text()
+    found = {kind: {} for kind in KINDS}
+    pattern = re.compile(r"^\s*\.param\s+sg13g2_hv_(nmos|pmos)_(\w+)_mm\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+    for kind, term, value in pattern.findall(text):
+        kind, term = kind.lower(), term.lower()
+        if term not in TERMS:
+            continue
+        if term in found[kind]:
+            raise ValueError(f"{path.name} gives {kind} {term} twice")
+        try:
+            number = float(value)
+        except ValueError:
+            raise ValueError(f"{path.name}: {kind} {term} = {value!r} is not a number") from None
+        if not math.isfinite(number) or number < 0:
+            raise ValueError(f"{path.name}: {kind} {term} = {value!r} is not a sigma")
+        # the kit gives dw and dl in m
+        found[kind][term] = number * 1e6 if term in ("dw", "dl") else number
+    for kind in KINDS:
+        for term in TERMS:
+            if term not in found[kind]:
+                raise ValueError(f"{path.name} gives no {kind} {term}")
+    return found
+
+
+@dataclass(frozen=True)
+class Matched:
+    """One device of the cell for the hand estimate. per_volt is the relative change of Iref for a
+    threshold shift of 1 V on every unit, per_beta that for a relative change of 1 in every unit's
+    current factor. instances is 1 for units written as one instance with m, units when written apart."""
+    name: str
+    kind: str
+    w: float
+    l: float
+    units: int
+    instances: int
+    per_volt: float
+    per_beta: float
+
+    def __post_init__(self):
+        if self.kind not in KINDS:
+            raise ValueError(f"{self.name}: kind {self.kind!r} is neither nmos nor pmos")
+        for what in ("w", "l", "per_volt", "per_beta"):
+            value = getattr(self, what)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"{self.name}: {what} = {value!r} is not a finite number")
+        if self.w <= 0 or self.l <= 0:
+            raise ValueError(f"{self.name}: W and L must be positive")
+        if isinstance(self.units, bool) or not isinstance(self.units, int) or self.units < 1:
+            raise ValueError(f"{self.name}: units = {self.units!r} is not a whole number of 1 or more")
+        if self.instances not in (1, self.units):
+            raise ValueError(f"{self.name}: {self.instances} instances for {self.units} units; "
+                             f"they are one instance with m or one instance a unit")
+
+
+def hand_parts(devices, kit):
+    """Pelgrom's estimate of sigma/mean of Iref from each device, and in all (key "all")."""
+    parts = {}
+    for device in devices:
+        if device.name in parts:
+            raise ValueError(f"{device.name} is given twice")
+        terms = kit[device.kind]
+        area = device.units * device.w * device.l
+        threshold = terms["delvto"] / math.sqrt(area)
+        factor = math.hypot(terms["factuo"] / math.sqrt(area),
+                            terms["dw"] / device.w / math.sqrt(device.instances),
+                            terms["dl"] / device.l / math.sqrt(device.instances))
+        parts[device.name] = math.hypot(device.per_volt * threshold, device.per_beta * factor)
+    if not parts:
+        raise ValueError("the hand estimate needs at least one device")
+    parts["all"] = math.hypot(*parts.values())
+    return parts
+
+
+def _group(transistor):
+    # n.x1.xnc.xm3_2.nsg13_hv_nmos belongs to M3, n.x1.xm14_17.nsg13_hv_nmos to M14
+    instance = transistor.name.split(".")[-2]
+    return re.sub(r"_\d+$", "", instance[1:]).upper()
+
+
+def _shifted_iref(folder, size, text, devices, parameter, value):
+    body = (sim.ROOT / "benches" / "dc.sp").read_text()
+    lines = "".join(f"alter @{device.name}[{parameter}] = {value!r}\n" for device in devices)
+    marker = "alterparam held = 1\nreset\n"
+    if marker not in body:
+        raise ValueError("the dc bench no longer resets before its .dc, so a shift has no place")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells_path = folder / "cells.spice"
+    cells_path.write_text(text)
+    run = folder / "run"
+    sim.run_deck(run, body.replace(marker, marker + lines), size, cells_path, process="tt", temp=27)
+    # each shift stays small enough for the post step's nominal checks of Kirchhoff's law
+    return measure.run("dc", run, mr=size["mr"], temperature=27, seed="")["iref_na"]
+
+
+SHIFT_V = 2e-4
+SHIFT_BETA = 5e-3
+
+
+def sensitivities(size, folder, apart=False, workers=WORKERS):
+    """per_volt and per_beta of every MOS group of the cell, from the dc bench at tt, 27 C without
+    mismatch, as central differences of delvto by +-SHIFT_V and factuo by +-SHIFT_BETA on every unit."""
+    circuit = nabias.circuit(size)
+    text = netlist.spice(units_apart(circuit) if apart else circuit)
+    groups = {}
+    for transistor in measure.transistors(text, "nabias", "x1"):
+        groups.setdefault(_group(transistor), []).append(transistor)
+
+    folder = Path(folder)
+    jobs = {"nominal": (None, None, None)}
+    for name, devices in groups.items():
+        for sign in (1, -1):
+            jobs[(name, "delvto", sign)] = (devices, "delvto", sign * SHIFT_V)
+            jobs[(name, "factuo", sign)] = (devices, "factuo", 1 + sign * SHIFT_BETA)
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
+        futures = {}
+        for index, (key, (devices, parameter, value)) in enumerate(jobs.items()):
+            futures[key] = pool.submit(_shifted_iref, folder / f"shift_{index}", size, text, devices or [],
+                                       parameter or "delvto", 0.0 if value is None else value)
+        values = {key: future.result() for key, future in futures.items()}
+
+    nominal = values["nominal"]
+    found = {}
+    for name in groups:
+        per_volt = (values[(name, "delvto", 1)] - values[(name, "delvto", -1)]) / (2 * SHIFT_V * nominal)
+        per_beta = (values[(name, "factuo", 1)] - values[(name, "factuo", -1)]) / (2 * SHIFT_BETA * nominal)
+        found[name] = (per_volt, per_beta)
+    return nominal, found
+
+
+def matched_devices(size, found, apart=False):
+    """Matched entries of every MOS group of the cell, with the sensitivities found = {group: (per_volt,
+    per_beta)}. A stack's units are instances of their own in either writing."""
+    circuit = nabias.circuit(size)
+    shapes = {}
+    for cell in [circuit] + circuit.cells():
+        for device in cell.devices:
+            if isinstance(device, Mos):
+                name = re.sub(r"_\d+$", "", device.name).upper()
+                shapes.setdefault(name, []).append(device)
+    if set(shapes) != set(found):
+        raise ValueError(f"sensitivities for {sorted(found)}, devices {sorted(shapes)}")
+    devices = []
+    for name, units in shapes.items():
+        first = units[0]
+        if any((unit.kind, unit.w, unit.l) != (first.kind, first.w, first.l) for unit in units):
+            raise ValueError(f"{name}: its units differ in kind, W or L")
+        count = sum(unit.units for unit in units)
+        devices.append(Matched(name, first.kind, first.w, first.l, count, count if apart else len(units),
+                               *found[name]))
+    return devices
 
 
 def matched_area_um2(size):
@@ -213,6 +411,9 @@ def main(argv=None):
     parser.add_argument("--units", type=int,
                         help="core and mirror units per branch, in place of the sizing's (even, 2 to 8)")
     parser.add_argument("--m14", type=int, help="M14 unit count, in place of the sizing's")
+    parser.add_argument("--hand", action="store_true",
+                        help="the hand estimate from the kit's mismatch terms and the loop's sensitivities, "
+                             "in place of the seeded runs")
     views = parser.add_mutually_exclusive_group()
     views.add_argument("--netlist", type=Path,
                        help="a netlist of nabias to run in place of the schematic, such as the extracted one")
@@ -226,6 +427,9 @@ def main(argv=None):
         nabias.circuit(size)
     except SizeError as error:
         parser.error(str(error))
+
+    if arguments.hand:
+        return print_hand(size, arguments.folder, arguments.workers)
 
     view = arguments.netlist
     if arguments.units_apart:
@@ -253,6 +457,7 @@ def main(argv=None):
         ("Iref mean", f"{result['mean']:.4f} nA"),
         ("sigma", f"{result['sigma']:.4f} nA"),
         ("sigma/mean", f"{result['sigma_over_mean']:.4f} (limit {LIMIT})"),
+        ("95% interval", "{:.4f} to {:.4f} (bootstrap)".format(*interval(result["values"].values()))),
         ("matched gate", f"{area:.0f} um2"),
     ]
     for name in ("nabias_ncore", "nabias_pmirror"):
@@ -267,6 +472,21 @@ def main(argv=None):
     ]
     for name, value in rows:
         print(f"{name:<20} {value}")
+    return 0
+
+
+def print_hand(size, folder, workers=WORKERS):
+    kit = kit_mismatch()
+    nominal, found = sensitivities(size, folder, workers=workers)
+    written = {apart: hand_parts(matched_devices(size, found, apart), kit) for apart in (False, True)}
+    print(f"Iref without mismatch {nominal:.4f} nA at tt, 27 C")
+    print(f"{'device':<7} {'kind':<5} {'W/L um':>8} {'units':>5} {'%/mV':>8} {'%/% beta':>9} "
+          f"{'with m':>8} {'apart':>8}")
+    for device in matched_devices(size, found):
+        print(f"{device.name:<7} {device.kind:<5} {f'{device.w:g}/{device.l:g}':>8} {device.units:>5} "
+              f"{device.per_volt / 10:8.3f} {device.per_beta:9.3f} "
+              f"{written[False][device.name]:8.4f} {written[True][device.name]:8.4f}")
+    print(f"{'all':<38} {written[False]['all']:8.4f} {written[True]['all']:8.4f}")
     return 0
 
 
