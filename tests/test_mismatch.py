@@ -383,3 +383,13 @@ def test_ratio_interval_in_both_orders():
 def test_garbled_interval_fails(values, confidence):
     with pytest.raises(ValueError):
         mismatch.interval(values, confidence)
+
+
+@pytest.mark.parametrize("options", [["--netlist", "missing.spice"], ["--hand", "--units-apart"],
+                                     ["--hand", "--netlist", "missing.spice"],
+                                     ["--units-apart", "--netlist", "missing.spice"]])
+def test_views_that_cannot_run_are_refused(options, tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "run_bench", _never)
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(SystemExit):
+        mismatch.main([str(tmp_path / "runs")] + options)

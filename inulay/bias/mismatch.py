@@ -241,11 +241,10 @@ SHIFT_V = 2e-4
 SHIFT_BETA = 5e-3
 
 
-def sensitivities(size, folder, apart=False, workers=WORKERS):
+def sensitivities(size, folder, workers=WORKERS):
     """per_volt and per_beta of every MOS group of the cell, from the dc bench at tt, 27 C without
     mismatch, as central differences of delvto by +-SHIFT_V and factuo by +-SHIFT_BETA on every unit."""
-    circuit = nabias.circuit(size)
-    text = netlist.spice(units_apart(circuit) if apart else circuit)
+    text = netlist.spice(nabias.circuit(size))
     groups = {}
     for transistor in measure.transistors(text, "nabias", "x1"):
         groups.setdefault(_group(transistor), []).append(transistor)
@@ -429,6 +428,8 @@ def main(argv=None):
         parser.error(str(error))
 
     if arguments.hand:
+        if arguments.netlist or arguments.units_apart:
+            parser.error("--hand runs the schematic and prints both ways of writing the units")
         return print_hand(size, arguments.folder, arguments.workers)
 
     view = arguments.netlist
