@@ -527,10 +527,207 @@ run for each sizing.
 Mismatch and area
 ~~~~~~~~~~~~~~~~~
 
-``python3 -m inulay.bias.mismatch`` runs the dc bench with the kit's
-mismatch models at fixed seeds (30 in the study, 200 outside CI). The output
-current moves by about 11% per mV of offset on the core pair, so sigma/mean
-falls with the square root of the matched gate area.
+``python3 -m inulay.bias.mismatch RUNS`` runs the dc bench at tt, 27 C with
+the kit's mismatch models, one run for each seed, and keeps the post step's
+checks. It runs the schematic, another netlist of nabias with ``--netlist``
+(such as ``build/extracted/nabias.spice``, written by ``make build`` and
+``signoff extract signoff/nabias.toml nabias``), or the schematic written
+one instance a unit with ``--units-apart``. The 95% interval that it prints
+is a bootstrap of the samples (10,000 resamples at a fixed seed). ``--hand``
+prints the hand estimate below in place of the runs. These runs are outside
+CI, and signoff's mismatch row keeps its own 30 samples.
+
+The kit draws four terms for every hv MOS instance.
+
+.. list-table:: Mismatch terms of the kit's hv MOS (sg13g2_moshv_mismatch.lib), one sigma
+   :header-rows: 1
+
+   * - Term
+     - NMOS
+     - PMOS
+     - Scaled by
+   * - delvto, threshold shift
+     - 7 mV um
+     - 4.5 mV um
+     - 1/sqrt(m W L)
+   * - factuo, mobility factor
+     - 0.5% um
+     - 0.4% um
+     - 1/sqrt(m W L)
+   * - dw and dl
+     - 3 nm
+     - 3 nm
+     - none, drawn once per instance
+
+An instance of m units therefore has the threshold and mobility spread of m
+separate units, and only dw and dl depend on how the units are written. On a
+3/6 um unit they move the current factor by 0.1% (dw) and 0.05% (dl), while
+the threshold term of M2 (two units, 1.17 mV) moves Iref by 12%.
+
+The hand estimate adds Pelgrom's terms of every device in quadrature, each
+weighted by how far Iref moves when that device's threshold or current
+factor moves. The weights come from the dc bench without mismatch, with
+delvto of every unit of one device moved by +-0.2 mV and factuo by +-0.5%
+(central differences, small enough that the post step's 1% checks still
+hold). Devices that are not listed contribute less than 0.0001 each.
+
+.. list-table:: Sensitivity of Iref and each device's part of sigma/mean, tt, 27 C (``python3 -m inulay.bias.mismatch RUNS --hand --workers 2`` at commit 18dba6a)
+   :header-rows: 1
+
+   * - Device
+     - Units
+     - Threshold sigma (mV)
+     - Iref per mV (%)
+     - Part of sigma/mean
+   * - M2
+     - 2 of 3/6 um
+     - 1.17
+     - +10.43
+     - 0.122
+   * - M3
+     - 4 of 3/6 um
+     - 0.83
+     - -10.43
+     - 0.086
+   * - M8
+     - 2 of 3/6 um
+     - 0.75
+     - +15.80
+     - 0.119
+   * - M6
+     - 2 of 3/6 um
+     - 0.75
+     - -9.24
+     - 0.069
+   * - M12
+     - 2 of 3/6 um
+     - 0.75
+     - -2.50
+     - 0.019
+   * - M10
+     - 10 of 3/6 um
+     - 0.34
+     - -4.07
+     - 0.014
+   * - M14
+     - 64 of 3/10 um
+     - 0.16
+     - -0.91
+     - 0.0015
+   * - M15
+     - 100 of 3/10 um
+     - 0.13
+     - +0.91
+     - 0.0012
+   * - All, units with m
+     -
+     -
+     -
+     - 0.2043
+   * - All, one instance a unit
+     -
+     -
+     -
+     - 0.2042
+
+An offset on M2 or M3 moves the voltage across M14, and both weigh the same
+per mV, and M3 with twice the units has the smaller part. M8 is the
+diode that sets pg, so an offset on it moves every copy against its own
+branch: M6 in the loop, M10 into M15 and M12 to the output. Its weight is
+the sum of theirs (9.24 + 4.07 + 2.50 = 15.81% per mV), which gives it as
+large a part as M2. The core pair gives 0.149 and the PMOS mirror 0.140 of
+the total. The threshold terms alone give 0.2040, so the mobility, dw and
+dl terms change the total in the fourth digit, and writing the units apart
+changes it by 0.0001.
+
+The runs agree with the estimate and with each other. For 200 samples the
+95% interval of sigma/mean runs from about 0.9 to 1.1 times the figure, and
+every interval below holds the hand figure of 0.204. All runs are at tt,
+27 C, 3.3 V, with seeds that signoff does not use.
+
+.. list-table:: Sigma/mean of Iref by view
+   :header-rows: 1
+
+   * - View
+     - Seeds
+     - Mean Iref (nA)
+     - Sigma/mean
+     - 95% interval
+     - Command (``python3 -m inulay.bias.mismatch RUNS --workers 2``, with)
+   * - Schematic, units with m
+     - 1001 to 1200
+     - 3.469
+     - 0.195
+     - 0.177 to 0.213
+     - ``--first 1001 --seeds 200``
+   * - Schematic, one instance a unit
+     - 1001 to 1200
+     - 3.478
+     - 0.209
+     - 0.189 to 0.227
+     - ``--first 1001 --seeds 200 --units-apart``
+   * - Schematic, one instance a unit
+     - 1201 to 1400
+     - 3.528
+     - 0.199
+     - 0.178 to 0.219
+     - ``--first 1201 --seeds 200 --units-apart``
+   * - Extracted
+     - 1001 to 1200
+     - 3.650
+     - 0.207
+     - 0.186 to 0.226
+     - ``--first 1001 --seeds 200 --netlist build/extracted/nabias.spice``
+   * - Extracted
+     - 1201 to 1400
+     - 3.478
+     - 0.204
+     - 0.184 to 0.223
+     - ``--first 1201 --seeds 200 --netlist build/extracted/nabias.spice``
+   * - Schematic, units with m
+     - 1 to 30
+     - 3.635
+     - 0.238
+     - 0.167 to 0.293
+     - ``--first 1 --seeds 30``
+   * - Extracted
+     - 1 to 30
+     - 3.485
+     - 0.195
+     - 0.127 to 0.250
+     - ``--first 1 --seeds 30 --netlist build/extracted/nabias.spice``
+
+The schematic with m over seeds 1001 to 1200 ran at commit 628c891 and every
+other row at 18dba6a. The seeded runs are the same code at both commits, and
+the extracted netlist, from ``make build`` and ``signoff extract
+signoff/nabias.toml nabias``, is the same file at both. Each view's
+figure lies within the other views' intervals, so the two ways of writing
+the units give the same spread, and the schematic keeps its units as one
+instance with m.
+
+The second review found 0.238 on the schematic and 0.182 after extraction
+(W5). Both are 30-sample figures, whose 95% interval spans about 0.7 to 1.3
+times the figure, and they come from different draws as well as different
+views. The 0.238 is our runner's on seeds 1 to 30 (the last but one row
+above), and the 0.182 is signoff's samples 1 to 30, where our runner gives
+0.195 on the same netlist and seeds. Signoff loads the cap library with its
+mismatch models, whose draws for C1 and C2 shift the random sequence, so
+seed N of our runner and sample N of signoff are different samples. Our
+deck for seed 1 on the extracted netlist gave 3.118 nA, and the same deck
+with the cap library's mismatch models loaded gave 1.778 nA, signoff's value
+for its sample 1 (one-off runs). The intervals of 0.238 (0.167 to 0.293,
+above) and of 0.182 (about 0.15 to 0.25 for 30 normal samples) both hold the
+hand figure of 0.204, and no difference between the views remains to be
+explained.
+
+The first 200 extracted samples had a mean of 3.650 nA, 0.18 nA above the
+schematic's over the same seeds, which is 2.5 times the standard error of
+that difference. Seeds 1201 to 1400 on the same netlist gave 3.478 nA, so we
+read it as a draw of the sampling and not as a property of the extracted
+cell. Iref without mismatch is 3.4548 nA in both views.
+
+Sigma/mean falls with the square root of the matched gate area, as long as
+the loop's weights stay those above.
 
 .. list-table:: Sigma/mean of Iref at tt, 27 C, mr = 4
    :header-rows: 1
@@ -605,7 +802,7 @@ not carry them either. The startup bench on both larger sizings (run through
 four conditions. At 20/10 um and tt the fast ramp overshoots 12 times and the
 excess decays with about 1.7 ms, so the current is still 4% high at 6 ms.
 The binding rows come first, so the committed sizing keeps 3/6 um units and
-the mismatch row stays printed with its figure of 0.238.
+the mismatch row stays printed, with signoff's 30 samples after extraction.
 
 Benches
 -------

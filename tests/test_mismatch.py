@@ -393,3 +393,25 @@ def test_views_that_cannot_run_are_refused(options, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(SystemExit):
         mismatch.main([str(tmp_path / "runs")] + options)
+
+
+def _core_transistor(name):
+    text = netlist.spice(nabias.circuit())
+    return text, [device for device in measure.transistors(text, "nabias", "x1") if mismatch._group(device) == name]
+
+
+def test_a_threshold_shift_reaches_the_run(kit, tmp_path):
+    text, devices = _core_transistor("M2")
+    size = nabias.sizing()
+    nominal = mismatch._shifted_iref(tmp_path / "nominal", size, text, [], "delvto", 0.0)
+    shifted = mismatch._shifted_iref(tmp_path / "shifted", size, text, devices, "delvto", mismatch.SHIFT_V)
+    # about 10% per mV on M2
+    assert 0.08 < (shifted / nominal - 1) / (mismatch.SHIFT_V * 1e3) < 0.13
+
+
+def test_a_shift_on_a_missing_device_fails(kit, tmp_path):
+    text, devices = _core_transistor("M2")
+    missing = [type(devices[0])("n.x1.xnc.xm99.nsg13_hv_nmos", *[getattr(devices[0], field) for field in
+                                                                 ("kind", "drain", "gate", "source", "bulk")])]
+    with pytest.raises(measure.MeasureError, match="no such device"):
+        mismatch._shifted_iref(tmp_path, nabias.sizing(), text, missing, "delvto", mismatch.SHIFT_V)

@@ -77,7 +77,7 @@ def _seed_list(seeds):
 def _run_seed(folder, size, seed=None, netlist=None):
     # A folder left from an earlier run could hand its table to a run that wrote none.
     shutil.rmtree(folder, ignore_errors=True)
-    return sim.run_bench(folder, "dc", size, netlist, process="tt", temp=27, seed=seed)["iref_na"]
+    return sim.run_bench(folder, "dc", size, netlist=netlist, process="tt", temp=27, seed=seed)["iref_na"]
 
 
 def sigma_over_mean(size, seeds, folder, workers=WORKERS, netlist=None):
