@@ -68,17 +68,19 @@ part and its row in ``signoff/pending``.
        ss, -20 C point to a settled transient.
    * - R4. Mismatch far above the stretch limit
      - With 3 x 6 um core units, 30 to 100 mismatch seeds give sigma/mean of
-       25 to 33% against 5%, because 1 mV of offset on the NMOS pair moves
-       Iref by 11%.
+       25 to 33% against 5%, because 1 mV of offset on M2 or M3 moves Iref
+       by 10.4%, and on the PMOS diode M8 by 15.8%.
      - serious
      - The sizing study carries unit areas and a mismatch term (5% needs about
        5,750 um2 of matched gate) and names the stretch row that is given up.
      - ``python3 -m inulay.bias.mismatch`` at 3/6 to 80/10 um units (30
-       seeds, and 200 seeds outside CI at 80/10 and 40/10 um, 0.035). The
-       committed 3/6 um units give 0.238 in the signoff run's mismatch row,
-       which is given up in doc/design.rst, because units large enough for 5%
-       break the start-up (no settling within 6 ms at 20/10 um) and the 150 um
-       width and height rows.
+       seeds, and 200 seeds outside CI at 80/10 and 40/10 um, 0.035, run
+       before units stopped at 10 um). The committed 3/6 um units give about
+       0.20 over 200 samples on the schematic and after extraction (0.182 in
+       signoff's 30 samples after extraction; doc/design.rst, Mismatch and
+       area). The stretch row is given up there, because units large enough
+       for 5% break the start-up (no settling within 6 ms at 20/10 um) and the
+       150 um width and height rows.
    * - R5. Guard-ring cells fail signoff LVS
      - A p+ ring drawn as a cell of its own has only a ptap1 in its schematic.
        Taps are wires, so signoff refuses the cell as holding no device.
