@@ -8,6 +8,12 @@ import klayout.db as db
 from inulay.devices import GRID, HALF_PAD, VIA
 
 PIN, METAL2, METAL3 = 0, 1, 2
+# How a route may reach a Metal3 terminal:
+#   ALONG       along its Metal3 row only, for a port that is a lone wire end; its row stays clear of
+#               other nets
+#   FROM_BELOW  by a Via2 at its centre only, for a pad wider than a wire; the nodes around it stay clear
+#   OPEN        either way, for metal that is already drawn (a placed cell's port)
+ALONG, FROM_BELOW, OPEN = "along", "from_below", "open"
 WIRE_HALF = 100
 STEP_COST = 1
 VIA1_COST = 1
@@ -23,7 +29,8 @@ class RouteError(RuntimeError):
 
 @dataclass
 class Terminal:
-    """Candidate nodes of one pin. joined: the nodes are one conductor already (a ring)."""
+    """Candidate nodes of one pin. joined: the nodes are one conductor already (a ring). reach: how a
+    route may arrive at a Metal3 terminal."""
 
     net: str
     nodes: list
@@ -31,6 +38,12 @@ class Terminal:
     joined: bool = False
     metal: dict = field(default_factory=dict)
     name: str = ""
+    reach: str = ALONG
+
+    def __post_init__(self):
+        if self.reach not in (ALONG, FROM_BELOW, OPEN):
+            raise ValueError(f"terminal {self.name or self.net}: reach {self.reach!r} is not one of "
+                             f"{ALONG}, {FROM_BELOW}, {OPEN}")
 
 
 @dataclass
@@ -49,19 +62,17 @@ class Result:
 
 class Router:
     """blocked: Metal2 and Metal3 nodes already taken, by net; the result holds those of them that a path
-    runs through, so that its wires join the metal already there. A router with
-    open_ports lets Metal3 run along port rows and Via2 land on ports, for wiring placed sub-cells whose
-    ports are already joined to their own wires."""
+    runs through, so that its wires join the metal already there."""
 
-    def __init__(self, bounds, blocked=None, open_ports=False):
+    def __init__(self, bounds, blocked=None):
         self.i0, self.j0, self.i1, self.j1 = bounds
         self.blocked = dict(blocked or {})
-        self.open_ports = open_ports
 
     def _inside(self, i, j):
         return self.i0 <= i <= self.i1 and self.j0 <= j <= self.j1
 
     def route(self, nets):
+        self.clear = self._clear_around([terminal for net in nets for terminal in net.terminals])
         order = sorted(nets, key=self._span)
         last_error = None
         for _ in range(ATTEMPTS):
@@ -86,18 +97,16 @@ class Router:
         via1 = {}
         via2 = {}
         chosen = {}
-        port_nodes = {node for net in nets for terminal in net.terminals if terminal.layer != PIN
-                      for node in terminal.nodes}
-        if self.open_ports:
-            port_nodes = set()
+        ports = [terminal for net in nets for terminal in net.terminals if terminal.layer != PIN]
+        port_nodes = {node for terminal in ports if terminal.reach == ALONG for node in terminal.nodes}
         # Metal3 along a port row is kept to each port and its two neighbours, so a port is never walled in.
         self.port_rows = {node[1] for node in port_nodes}
         self.port_access = {}
-        for net in nets:
-            for terminal in net.terminals:
-                if terminal.layer == METAL3:
-                    for i, j in terminal.nodes:
-                        self.port_access.setdefault(net.name, set()).update({(i - 1, j), (i, j), (i + 1, j)})
+        for terminal in ports:
+            if terminal.layer == METAL3 and terminal.reach == ALONG:
+                for i, j in terminal.nodes:
+                    self.port_access.setdefault(terminal.net, set()).update({(i - 1, j), (i, j), (i + 1, j)})
+        occupied.update({state: None for state in self.clear})
         self.candidates = {}
         for net in nets:
             for terminal in net.terminals:
@@ -107,8 +116,26 @@ class Router:
         for net in nets:
             self._route_net(net, occupied, via1, via2, chosen, port_nodes)
         routed = {state: name for state, name in occupied.items()
-                  if state not in self.blocked or state in self.on_paths}
+                  if state not in self.clear and (state not in self.blocked or state in self.on_paths)}
         return Result(routed, via1, via2, chosen)
+
+    @staticmethod
+    def _clear_around(terminals):
+        """Metal3 nodes around every FROM_BELOW terminal, open to no net, so that every wire keeps its space to the
+        pad; they are left out of the result."""
+        ports = [terminal for terminal in terminals if terminal.layer == METAL3]
+        taken = {node for terminal in ports for node in terminal.nodes}
+        clear = set()
+        for terminal in ports:
+            if terminal.reach != FROM_BELOW:
+                continue
+            for i, j in terminal.nodes:
+                around = {(i + di, j + dj) for di in (-1, 0, 1) for dj in (-1, 0, 1)} - {(i, j)}
+                if around & taken:
+                    raise RouteError(f"terminal {terminal.name or terminal.net}: another Metal3 terminal sits "
+                                     f"beside its pad at {sorted(around & taken)[0]}", None)
+                clear |= {(*node, METAL3) for node in around}
+        return clear
 
     def _route_net(self, net, occupied, via1, via2, chosen, port_nodes):
         terminals = list(net.terminals)

@@ -156,11 +156,69 @@ def test_a_path_through_blocked_nodes_of_its_own_net_is_drawn():
     assert len(shared) < len(own)
 
 
-def test_open_ports_let_a_via2_land_on_a_port():
+def test_a_port_reached_along_its_row_keeps_that_row_from_other_nets():
+    # Metal3 is open on row 5 alone, so net b can join its pins only along the port's row
+    walls = {(i, j, route.METAL3): "x" for i in range(0, 11) for j in range(0, 11) if j != 5}
+
+    def nets(reach):
+        port = route.Terminal("a", [(8, 5)], layer=route.METAL3, reach=reach)
+        return [route.Net("a", [port, route.Terminal("a", [(9, 1)])]),
+                route.Net("b", [route.Terminal("b", [(1, 2)]), route.Terminal("b", [(5, 8)])])]
+
+    with pytest.raises(route.RouteError, match="net b"):
+        route.Router((0, 0, 10, 10), blocked=walls).route(nets(route.ALONG))
+    result = route.Router((0, 0, 10, 10), blocked=walls).route(nets(route.OPEN))
+    assert (2, 5, route.METAL3) in result.occupied
+
+
+def test_a_port_reached_along_its_row_takes_no_via2():
+    port = route.Terminal("a", [(4, 5)], layer=route.METAL3)
+    result = route.Router((0, 0, 10, 10)).route([route.Net("a", [port, route.Terminal("a", [(4, 1)])])])
+    assert (4, 5) not in result.via2
+    assert {(3, 5, route.METAL3), (5, 5, route.METAL3)} & set(result.occupied)
+
+
+def test_a_port_reached_from_below_gets_a_via2_and_clear_metal3_around_it():
+    pad = route.Terminal("a", [(5, 5)], layer=route.METAL3, reach=route.FROM_BELOW)
+    nets = [route.Net("a", [pad, route.Terminal("a", [(1, 5)])]),
+            route.Net("b", [route.Terminal("b", [(2, 2)]), route.Terminal("b", [(8, 8)])])]
+    result = route.Router((0, 0, 10, 10)).route(nets)
+    assert (5, 5) in result.via2
+    around = {(5 + di, 5 + dj, route.METAL3) for di in (-1, 0, 1) for dj in (-1, 0, 1)} - {(5, 5, route.METAL3)}
+    assert not around & set(result.occupied)
+
+
+def test_a_port_reached_from_below_whose_way_down_is_taken_fails():
+    pad = route.Terminal("a", [(5, 5)], layer=route.METAL3, reach=route.FROM_BELOW)
+    taken = {(5, 5, route.METAL2): "x"}
+    with pytest.raises(route.RouteError):
+        route.Router((0, 0, 10, 10), blocked=taken).route([route.Net("a", [pad, route.Terminal("a", [(1, 1)])])])
+
+
+def test_two_terminals_beside_one_pad_are_refused():
+    pad = route.Terminal("a", [(5, 5)], layer=route.METAL3, reach=route.FROM_BELOW, name="pad")
+    beside = route.Terminal("b", [(6, 6)], layer=route.METAL3, reach=route.OPEN)
+    nets = [route.Net("a", [pad, route.Terminal("a", [(1, 1)])]),
+            route.Net("b", [beside, route.Terminal("b", [(9, 1)])])]
+    with pytest.raises(route.RouteError, match="pad: another Metal3 terminal sits beside its pad"):
+        route.Router((0, 0, 10, 10)).route(nets)
+
+
+def test_an_open_port_takes_a_via2_where_its_row_is_taken():
     # both Metal3 neighbours of the port are taken, so only a Via2 at the port reaches it
     taken = {(3, 5, route.METAL3): "x", (5, 5, route.METAL3): "x", (4, 5, route.METAL3): "a"}
-    nets = [route.Net("a", [route.Terminal("a", [(4, 5)], layer=route.METAL3), route.Terminal("a", [(4, 1)])])]
+
+    def nets(reach):
+        return [route.Net("a", [route.Terminal("a", [(4, 5)], layer=route.METAL3, reach=reach),
+                                route.Terminal("a", [(4, 1)])])]
+
     with pytest.raises(route.RouteError):
-        route.Router((0, 0, 10, 10), blocked=taken).route(nets)
-    result = route.Router((0, 0, 10, 10), blocked=taken, open_ports=True).route(nets)
+        route.Router((0, 0, 10, 10), blocked=taken).route(nets(route.ALONG))
+    result = route.Router((0, 0, 10, 10), blocked=taken).route(nets(route.OPEN))
     assert (4, 5) in result.via2
+
+
+@pytest.mark.parametrize("reach", ["below", None])
+def test_an_unknown_reach_is_refused(reach):
+    with pytest.raises(ValueError, match="reach"):
+        route.Terminal("a", [(1, 1)], layer=route.METAL3, reach=reach)

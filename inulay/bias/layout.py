@@ -28,9 +28,6 @@ PORT_SPACING = 6
 CAP_HOSTS = {"c1": "m15", "c2": "m14"}
 PLACED_CAPS = ("C1", "C2")
 TOP_MARGIN = 4
-# Nodes next to a pad wider than a wire: no net may use them, so a net reaches the pad through a Via2
-# at its centre.
-KEEPOUT = "keepout"
 # nets of the cell that get a label in the top cell, so a bench can probe them
 LABELLED = ("pg", "pc", "nc", "g", "x", "s", "su", "arm")
 
@@ -201,11 +198,11 @@ class BiasLayout:
             nets.setdefault(net, []).append(terminal)
             terminals.append(terminal)
 
-        def add_port(name, port, node):
+        def add_port(name, port, node, reach):
             net = self.parts[name].nets[port]
             i, j = self._node(name, node)
             blocked[(i, j, route.METAL3)] = net
-            add(net, route.Terminal(net, [(i, j)], layer=route.METAL3, name=f"{name}.{port}"))
+            add(net, route.Terminal(net, [(i, j)], layer=route.METAL3, name=f"{name}.{port}", reach=reach))
             labels.setdefault(net, (i, j))
 
         for name, part in self.parts.items():
@@ -219,15 +216,14 @@ class BiasLayout:
             ring = [self._node(name, (x // GRID, y // GRID)) for x, y in builder.ring.nodes()]
             add(supply, route.Terminal(supply, ring, joined=True, name=f"{name} ring"))
             for port, node in builder.port_nodes.items():
-                add_port(name, port, node)
+                add_port(name, port, node, route.OPEN)
 
         for name, host in CAP_HOSTS.items():
             if name not in self.parts:
                 continue
             self._place_cap(name, host, blocked)
             for port, node in self.parts[name].builder.pins.items():
-                _keep_out(blocked, *self._node(name, node))
-                add_port(name, port, node)
+                add_port(name, port, node, route.FROM_BELOW)
 
         box = self.cell.bbox()
         left, right = box.left // GRID, box.right // GRID
@@ -236,13 +232,13 @@ class BiasLayout:
         for position, port in enumerate(self.circuit.ports):
             i = first + round((last - first) * (position + 0.5) / len(self.circuit.ports))
             self.port_nodes[port] = (i, port_row)
-            _keep_out(blocked, i, port_row)
             blocked[(i, port_row, route.METAL3)] = port
-            add(port, route.Terminal(port, [(i, port_row)], layer=route.METAL3, name=f"port {port}"))
+            add(port, route.Terminal(port, [(i, port_row)], layer=route.METAL3, name=f"port {port}",
+                                     reach=route.FROM_BELOW))
 
         bounds = (left - TOP_MARGIN, box.bottom // GRID - TOP_MARGIN, right + TOP_MARGIN,
                   max(port_row, box.top // GRID) + 2)
-        router = route.Router(bounds, blocked=blocked, open_ports=True)
+        router = route.Router(bounds, blocked=blocked)
         result = router.route([route.Net(net, members) for net, members in nets.items() if len(members) > 1])
         route.draw(self.cell, self.library, result, terminals)
         self.result = result
@@ -292,9 +288,3 @@ def _check_cover(bias, startup, m18, caps):
     left = [device.name for device in bias.devices if device.name not in placed]
     if left:
         raise ValueError(f"nabias: no part of the layout holds {', '.join(left)}")
-
-
-def _keep_out(blocked, i, j):
-    for di in (-1, 0, 1):
-        for dj in (-1, 0, 1):
-            blocked[(i + di, j + dj, route.METAL3)] = KEEPOUT
