@@ -106,7 +106,7 @@ def circuit(case):
         return ring.circuit(case["kind"], case["w"], case["l"], case["units"], name=name)
     if kind == "mirror":
         sizes = {"w": case["w"], "l": case["l"], "units_in": case["units_in"], "units_out": case["units_out"],
-                 "rows": case["rows"], "name": name}
+                 "name": name}
         if case["type"] == "simple":
             return mirror.simple(case["kind"], **sizes)
         sizes.update(cascode_w=case["cascode_w"], cascode_l=case["cascode_l"])
@@ -115,14 +115,13 @@ def circuit(case):
         return mirror.wide_swing(case["kind"], bias_w=case["bias_w"], bias_l=case["bias_l"],
                                  bias_units=case["bias_units"], **sizes)
     if kind == "pair":
-        return pair.circuit(case["kind"], case["w"], case["l"], case["units"], case["rows"], name=name)
+        return pair.circuit(case["kind"], case["w"], case["l"], case["units"], name=name)
     if kind == "stack":
-        return stack.circuit(case["kind"], case["w"], case["unit_l"], case["units"], case["rows"], name=name)
+        return stack.circuit(case["kind"], case["w"], case["unit_l"], case["units"], name=name)
     if kind == "capacitor":
         return capacitor.circuit(case["w"], case["l"], name=name)
     if kind == "matched":
-        return matched.circuit(case["kind"], case["w"], case["l"], case["counts"], case["order"], case["rows"],
-                               name=name)
+        return matched.circuit(case["kind"], case["w"], case["l"], case["counts"], name=name)
     sizes = (case["w"], case["l"], case["cascode_w"], case["cascode_l"], case["units"])
     if kind == "ncore":
         return cells.ncore_circuit(*sizes, name=name)
@@ -130,9 +129,14 @@ def circuit(case):
 
 
 def layout(case, circuit):
+    """The case's layout object, with its layout options (rows, order) where the generator takes them."""
+    kind = case["cell"]
+    if kind in ("mirror", "pair", "stack"):
+        return {"mirror": mirror.layout, "pair": pair.layout, "stack": stack.layout}[kind](circuit, rows=case["rows"])
+    if kind == "matched":
+        return matched.layout(circuit, order=case["order"], rows=case["rows"])
     return {"ncore": cells.ncore_layout, "pmirror": cells.pmirror_layout, "ring": ring.layout,
-            "mirror": mirror.layout, "pair": pair.layout, "stack": stack.layout,
-            "matched": matched.layout, "capacitor": capacitor.layout}[case["cell"]](circuit)
+            "capacitor": capacitor.layout}[kind](circuit)
 
 
 HEAD = """# Every case of tests/cases (arrays, rings, mirrors, pairs, stacks, matched), one cell each,
@@ -297,7 +301,7 @@ def draw(seed, count):
                                           units=counts(2, rows, equal=True)[0], rows=rows)
         elif table == "stack":
             rows = generator.randint(1, 4)
-            units = rows * generator.randint(max(1, -(-2 // rows)), 32 // rows)
+            units = rows * generator.randint(2, 32 // rows)
             lines = ["[[stack]]"] + fields(name=name, kind=kind, w=width(), unit_l=length(), units=units, rows=rows)
         else:
             order = generator.choice(["common_centroid", "interdigitated"])

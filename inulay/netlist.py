@@ -2,6 +2,7 @@
 
 import math
 import numbers
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
@@ -20,6 +21,15 @@ UNITS_MOST = 64
 
 class SizeError(ValueError):
     pass
+
+
+@contextmanager
+def in_cell(name):
+    """A size error raised inside names the cell before the device."""
+    try:
+        yield
+    except SizeError as error:
+        raise SizeError(f"{name} {error}") from None
 
 
 def length_um(device, what, value, low, high):

@@ -29,12 +29,27 @@ def _check_counts(counts):
             raise ValueError(f"'{DUMMY}' is reserved for dummy units")
 
 
+def _check_divides(total, rows):
+    if total % rows:
+        raise ValueError(f"every row holds the same count of units, so {total} units can't fill {rows} rows")
+
+
+def in_rows(sequence, rows):
+    """The sequence cut into rows of equal length, bottom row first."""
+    if rows < 1:
+        raise ValueError("an array needs at least one row")
+    _check_divides(len(sequence), rows)
+    columns = len(sequence) // rows
+    return [list(sequence[index * columns:(index + 1) * columns]) for index in range(rows)]
+
+
 def common_centroid_1d(counts):
     """A palindrome, so every device's centroid falls on the row's centre."""
     _check_counts(counts)
     odd = [name for name, count in counts.items() if count % 2]
     if len(odd) > 1:
-        raise ValueError(f"a one-row common centroid allows one odd count at most, not {odd}")
+        raise ValueError(f"one row takes one odd count at most, since only its middle unit has no mirror "
+                         f"image, and {' and '.join(odd)} are odd")
     half = _spread({name: count // 2 for name, count in counts.items() if count // 2})
     middle = odd[:1]
     return half + middle + half[::-1]
@@ -47,11 +62,12 @@ def common_centroid_2d(counts, rows):
         raise ValueError("an array needs at least one row")
     if rows == 1:
         return [common_centroid_1d(counts)]
+    odd = [name for name, count in counts.items() if count % 2]
+    if odd:
+        raise ValueError(f"{rows} rows take only even counts, since each unit has a mirror image about the "
+                         f"array's centre, and {' and '.join(odd)} {'is' if len(odd) == 1 else 'are'} odd")
     total = sum(counts.values())
-    if total % rows:
-        raise ValueError(f"{total} units do not fill {rows} equal rows")
-    if any(count % 2 for count in counts.values()):
-        raise ValueError("a point-symmetric array needs an even count of every device")
+    _check_divides(total, rows)
     columns = total // rows
     sequence = _spread({name: count // 2 for name, count in counts.items()})
     upper = rows // 2

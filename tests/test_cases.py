@@ -54,7 +54,7 @@ def test_drawn_cases_are_legal(tmp_path):
     assert {entry["cell"] for entry in drawn} == {"ncore", "pmirror", "ring", "mirror", "pair", "stack", "matched",
                                                   "capacitor"}
     for entry in drawn:
-        cases.circuit(entry)
+        cases.layout(entry, cases.circuit(entry))
     assert cases.draw(7, 60) == path.read_text()
 
 
@@ -75,9 +75,9 @@ def test_every_generator_has_five_cases_or_more():
     assert all(found[name] >= 5 for name in generators), found
 
 
-def test_every_case_builds_its_circuit():
+def test_every_case_builds_its_circuit_and_takes_its_layout_options():
     for entry in cases.read():
-        cases.circuit(entry)
+        cases.layout(entry, cases.circuit(entry))
 
 
 @pytest.mark.parametrize("table, text, message", [

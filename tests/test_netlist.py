@@ -33,6 +33,18 @@ def test_unknown_device_kind_is_refused():
         netlist.Mos("M1", "njfet", "d", "g", "s", "b", 3, 3)
 
 
+def test_a_size_error_inside_a_cell_names_the_cell_first():
+    with pytest.raises(netlist.SizeError, match=r"^mirror_simple_n_smallest M1: W = 10.005 um is out of range"):
+        with netlist.in_cell("mirror_simple_n_smallest"):
+            netlist.Mos("M1", "nmos", "d", "g", "s", "b", 10.005, 3)
+
+
+def test_other_errors_pass_through_a_cell_unchanged():
+    with pytest.raises(KeyError, match="^'none'$"):
+        with netlist.in_cell("cell"):
+            raise KeyError("none")
+
+
 def test_bias_cell_lists_every_stack_unit():
     from inulay.bias import nabias
 

@@ -45,3 +45,13 @@ def test_dummies_close_every_row():
 def test_impossible_orders_are_refused(counts, rows):
     with pytest.raises(ValueError):
         placement.common_centroid_2d(counts, rows)
+
+
+def test_a_sequence_cut_into_rows_keeps_its_order():
+    assert placement.in_rows(list("abcdef"), 2) == [["a", "b", "c"], ["d", "e", "f"]]
+
+
+@pytest.mark.parametrize("rows, message", [(4, "6 units can't fill 4 rows"), (0, "at least one row")])
+def test_a_sequence_that_does_not_fill_its_rows_is_refused(rows, message):
+    with pytest.raises(ValueError, match=message):
+        placement.in_rows(list("abcdef"), rows)

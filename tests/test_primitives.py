@@ -38,7 +38,7 @@ def test_stack_chains_units_from_d_to_s():
 
 
 def test_matched_array_gives_each_device_its_drain_and_gate():
-    array = matched.circuit("pmos", 5, 5, [2, 2, 4], rows=2)
+    array = matched.circuit("pmos", 5, 5, [2, 2, 4])
     assert array.ports == ["D1", "G1", "D2", "G2", "D3", "G3", "S", "VDD"]
     assert nets(array)["M3"] == ("D3", "G3", "S", "VDD", 4)
 
@@ -49,36 +49,80 @@ def test_ring_guards_one_device_whose_terminals_are_ports():
 
 
 @pytest.mark.parametrize("make, message", [
-    (lambda: mirror.simple("nmos", 3, 3, 1, 1), "mirror_simple M1, M2: units M1 1, M2 1 in 1 row"),
-    (lambda: mirror.simple("nmos", 3, 3, 1, 2, rows=2), "3 units do not fill 2 equal rows"),
-    (lambda: mirror.simple("nmos", 3, 3, 1, 3, rows=2), "even count of every device"),
     (lambda: mirror.simple("nmos", 3, 3, 0, 2), "mirror_simple M1: units = 0 is out of range"),
     (lambda: mirror.simple("nmos", 3, 3, 1, 17), "mirror_simple M2: units = 17 is out of range"),
-    (lambda: mirror.simple("nmos", 3, 3, 1, 2, rows=3), "rows = 3 is out of range"),
     (lambda: mirror.simple("njfet", 3, 3, 1, 2), "mirror_simple: kind = 'njfet'"),
-    (lambda: mirror.simple("nmos", 2.995, 3, 1, 2), "M1: W = 2.995 um is out of range"),
-    (lambda: mirror.simple("nmos", 3, 10.005, 1, 2), "M1: L = 10.005 um is out of range"),
-    (lambda: mirror.cascode("pmos", 3, 3, 3.333, 3, 1, 2), "M3: W = 3.333 um is off the grid"),
+    (lambda: mirror.simple("nmos", 2.995, 3, 1, 2), "mirror_simple M1: W = 2.995 um is out of range"),
+    (lambda: mirror.simple("nmos", 3, 10.005, 1, 2), "mirror_simple M1: L = 10.005 um is out of range"),
+    (lambda: mirror.simple("nmos", 10.005, 3, 1, 2, name="mirror_simple_n_smallest"),
+     "mirror_simple_n_smallest M1: W = 10.005 um is out of range"),
+    (lambda: mirror.cascode("pmos", 3, 3, 3.333, 3, 1, 2), "mirror_cascode M3: W = 3.333 um is off the grid"),
     (lambda: mirror.wide_swing("nmos", 3, 3, 3, 3, 3, 3, 1, 2, bias_units=0), "mirror_wide_swing M5: units"),
-    (lambda: mirror.wide_swing("nmos", 3, 3, 3, 3, 10.005, 3, 1, 2), "M5: W = 10.005 um is out of range"),
-    (lambda: pair.circuit("nmos", 3, 3, 3), "diff_pair M1, M2: units M1 3, M2 3 in 1 row"),
+    (lambda: mirror.wide_swing("nmos", 3, 3, 3, 3, 10.005, 3, 1, 2),
+     "mirror_wide_swing M5: W = 10.005 um is out of range"),
+    (lambda: pair.circuit("nmos", 3, 10.005, 2), "diff_pair M1: L = 10.005 um is out of range"),
     (lambda: stack.circuit("nmos", 3, 10, 1), "long_l_stack M1: units = 1 is out of range"),
     (lambda: stack.circuit("nmos", 3, 10, 129), "long_l_stack M1: units = 129 is out of range"),
-    (lambda: stack.circuit("nmos", 3, 10, 7, rows=2), "7 units do not fill 2 equal rows"),
+    (lambda: stack.circuit("nmos", 10.005, 10, 2), "long_l_stack M1_1: W = 10.005 um is out of range"),
     (lambda: matched.circuit("nmos", 3, 3, [2]), "it must list the units of 2 to 4 devices"),
     (lambda: matched.circuit("nmos", 3, 3, [2, 2, 2, 2, 2]), "it must list the units of 2 to 4 devices"),
-    (lambda: matched.circuit("nmos", 3, 3, [2, 4], order="interdigitated"), "two devices of equal counts"),
-    (lambda: matched.circuit("nmos", 3, 3, [2, 2, 2], order="interdigitated"), "two devices of equal counts"),
-    (lambda: matched.circuit("nmos", 3, 3, [2, 2], order="spiral"), "unknown order 'spiral'"),
+    (lambda: matched.circuit("nmos", 3, 3, "2, 2"), "it must list the units of 2 to 4 devices"),
+    (lambda: matched.circuit("nmos", 3, 2.995, [2, 2]), "matched_array M1: L = 2.995 um is out of range"),
     (lambda: ring.circuit("q", 3, 3), "guard ring: kind = 'q'"),
+    (lambda: ring.circuit("p", 3, 10.005), "guard_ring_p M1: L = 10.005 um is out of range"),
     (lambda: capacitor.circuit(2.995, 10), "capacitor C1: W = 2.995 um is out of range"),
     (lambda: capacitor.circuit(10, 75.005), "capacitor C1: L = 75.005 um is out of range"),
     (lambda: capacitor.circuit(10.001, 10), "capacitor C1: W = 10.001 um is off the grid"),
     (lambda: ring.circuit("p", 3, 3, 9), "guard_ring_p M1: units = 9 is out of range"),
 ])
-def test_sizes_outside_the_range_are_refused_naming_the_device(make, message):
+def test_sizes_outside_the_range_are_refused_naming_the_cell_and_device(make, message):
     with pytest.raises(SizeError, match=message):
         make()
+
+
+@pytest.mark.parametrize("make, message", [
+    (lambda: mirror.layout(mirror.simple("nmos", 3, 3, 1, 1)),
+     "mirror_simple M1, M2: units M1 1, M2 1 in 1 row.*: one row takes one odd count at most, since only its "
+     "middle unit has no mirror image, and M1 and M2 are odd"),
+    (lambda: mirror.layout(mirror.simple("nmos", 3, 3, 1, 2), rows=2),
+     "2 rows take only even counts, since each unit has a mirror image about the array's centre, and M1 is odd"),
+    (lambda: mirror.layout(mirror.simple("nmos", 3, 3, 2, 1), rows=2), "and M2 is odd"),
+    (lambda: mirror.layout(mirror.cascode("nmos", 3, 3, 3, 3, 1, 3), rows=2), "and M1 and M2 are odd"),
+    (lambda: mirror.layout(mirror.simple("nmos", 3, 3, 1, 2), rows=3), "rows = 3 is out of range"),
+    (lambda: mirror.layout(mirror.simple("nmos", 3, 3, 1, 2), rows=0), "rows = 0 is out of range"),
+    (lambda: mirror.layout(mirror.simple("nmos", 3, 3, 1, 2), rows="2"), "rows = '2' is not a whole number"),
+    (lambda: mirror.layout(mirror.simple("nmos", 3, 3, 1, 2), rows=None), "rows = None is not a whole number"),
+    (lambda: pair.layout(pair.circuit("nmos", 3, 3, 3)), "diff_pair M1, M2: units M1 3, M2 3 in 1 row"),
+    (lambda: pair.layout(pair.circuit("nmos", 3, 3, 3), rows=2), "2 rows take only even counts"),
+    (lambda: matched.layout(matched.circuit("nmos", 3, 3, [2, 4]), order="interdigitated"),
+     "two devices of equal counts"),
+    (lambda: matched.layout(matched.circuit("nmos", 3, 3, [2, 2, 2]), order="interdigitated"),
+     "two devices of equal counts"),
+    (lambda: matched.layout(matched.circuit("nmos", 3, 3, [2, 2]), order="spiral"),
+     "matched_array M1, M2: order = 'spiral'; it must be common_centroid or interdigitated"),
+    (lambda: matched.layout(matched.circuit("nmos", 3, 3, [2, 2]), order=None), "order = None"),
+    (lambda: stack.layout(stack.circuit("nmos", 3, 10, 8), rows=5),
+     "long_l_stack M1: rows = 5 is out of range; rows must be a whole number from 1 to 4, a stack takes at most "
+     "units / 2 rows"),
+    (lambda: stack.layout(stack.circuit("nmos", 3, 10, 2), rows=2), "rows = 2 is out of range.* from 1 to 1"),
+    (lambda: stack.layout(stack.circuit("nmos", 3, 10, 7), rows=2),
+     "long_l_stack M1: 7 units in 2 rows: every row holds the same count of units, so 7 units can't fill 2 rows"),
+    (lambda: stack.layout(stack.circuit("nmos", 3, 10, 9), rows=2.0), "rows = 2.0 is not a whole number"),
+])
+def test_layout_options_that_the_units_cannot_take_are_refused_stating_the_rule(make, message):
+    with pytest.raises(SizeError, match=message):
+        make()
+
+
+@pytest.mark.parametrize("units, rows", [(8, 4), (9, 3), (7, 1), (2, 1), (128, 64)])
+def test_stack_takes_up_to_half_its_units_in_rows(units, rows):
+    stack.layout(stack.circuit("nmos", 3, 10, units), rows=rows)
+
+
+def test_layout_options_stay_off_the_schematic():
+    for circuit in (mirror.simple("nmos", 3, 3, 1, 1), pair.circuit("nmos", 3, 3, 3),
+                    stack.circuit("nmos", 3, 10, 7), matched.circuit("nmos", 3, 3, [2, 4, 1])):
+        assert not hasattr(circuit, "rows") and not hasattr(circuit, "order")
 
 
 @pytest.mark.parametrize("low, high", [(1, 2), (2, 1)])
@@ -88,8 +132,8 @@ def test_one_odd_count_in_one_row_is_taken_in_both_orders(low, high):
 
 
 def test_largest_legal_mirror_builds():
-    big = mirror.simple("pmos", 10, 10, 16, 16, rows=2)
-    drawn = mirror.layout(big)
+    big = mirror.simple("pmos", 10, 10, 16, 16)
+    drawn = mirror.layout(big, rows=2)
     drawn.build(big.ports)
     assert drawn.cell.dbbox().width() > 0
 
@@ -113,11 +157,13 @@ def test_capacitor_comes_down_to_two_metal3_pins():
     assert island.count() == 2 and island.isolated_check(600).is_empty()
 
 
-@pytest.mark.parametrize("units, rows", [(64, 8), (100, 10), (7, 1), (12, 3)])
+@pytest.mark.parametrize("units, rows", [(64, 8), (100, 10), (7, 1), (12, 3), (2, 1)])
 def test_bias_cell_stacks_take_the_most_even_rows_up_to_a_square(units, rows):
     from inulay.bias import cells
 
-    assert cells.stack_circuit("nabias_m14", 3, 10, units).rows == rows
+    assert cells.square_rows(units) == rows
+    drawn = cells.stack_layout(cells.stack_circuit("nabias_m14", 3, 10, units))
+    assert drawn.blocks[0].rows == rows
 
 
 def test_bias_cell_stacks_follow_the_sizing():

@@ -2,7 +2,7 @@
 
 import math
 
-from inulay.netlist import Circuit, Mos, SizeError, whole
+from inulay.netlist import Circuit, Mos, SizeError, in_cell, whole
 from inulay.primitives import stack
 from inulay.primitives.array import ArrayLayout, Block
 
@@ -25,12 +25,13 @@ def ncore_circuit(w, l, cascode_w, cascode_l, units, name="nabias_ncore"):
     units = _units(name, units)
     circuit = Circuit(name, ["NC", "X", "PC", "S", "VSS"],
                       title=f"{name}: NMOS core pair M2:M3 = 1:2 with cascodes M4, M5")
-    circuit.devices = [
-        Mos("M2", "nmos", "X", "X", "VSS", "VSS", w, l, units),
-        Mos("M3", "nmos", "y", "X", "S", "VSS", w, l, 2 * units),
-        Mos("M4", "nmos", "NC", "NC", "X", "VSS", cascode_w, cascode_l, units),
-        Mos("M5", "nmos", "PC", "NC", "y", "VSS", cascode_w, cascode_l, units),
-    ]
+    with in_cell(name):
+        circuit.devices = [
+            Mos("M2", "nmos", "X", "X", "VSS", "VSS", w, l, units),
+            Mos("M3", "nmos", "y", "X", "S", "VSS", w, l, 2 * units),
+            Mos("M4", "nmos", "NC", "NC", "X", "VSS", cascode_w, cascode_l, units),
+            Mos("M5", "nmos", "PC", "NC", "y", "VSS", cascode_w, cascode_l, units),
+        ]
     return circuit
 
 
@@ -47,16 +48,17 @@ def pmirror_circuit(w, l, cascode_w, cascode_l, units, mr, name="nabias_pmirror"
     circuit = Circuit(name, ["PG", "PC", "NC", "G", "OUT", "VDD"],
                       title=f"{name}: PMOS cascode mirror bank, branches 1:1:{mr}:1")
     branch = {"M6": units, "M8": units, "M10": mr * units, "M12": units}
-    circuit.devices = [
-        Mos("M6", "pmos", "a6", "PG", "VDD", "VDD", w, l, branch["M6"]),
-        Mos("M8", "pmos", "PG", "PG", "VDD", "VDD", w, l, branch["M8"]),
-        Mos("M10", "pmos", "a10", "PG", "VDD", "VDD", w, l, branch["M10"]),
-        Mos("M12", "pmos", "a12", "PG", "VDD", "VDD", w, l, branch["M12"]),
-        Mos("M7", "pmos", "NC", "PC", "a6", "VDD", cascode_w, cascode_l, branch["M6"]),
-        Mos("M9", "pmos", "PC", "PC", "PG", "VDD", cascode_w, cascode_l, branch["M8"]),
-        Mos("M11", "pmos", "G", "PC", "a10", "VDD", cascode_w, cascode_l, branch["M10"]),
-        Mos("M13", "pmos", "OUT", "PC", "a12", "VDD", cascode_w, cascode_l, branch["M12"]),
-    ]
+    with in_cell(name):
+        circuit.devices = [
+            Mos("M6", "pmos", "a6", "PG", "VDD", "VDD", w, l, branch["M6"]),
+            Mos("M8", "pmos", "PG", "PG", "VDD", "VDD", w, l, branch["M8"]),
+            Mos("M10", "pmos", "a10", "PG", "VDD", "VDD", w, l, branch["M10"]),
+            Mos("M12", "pmos", "a12", "PG", "VDD", "VDD", w, l, branch["M12"]),
+            Mos("M7", "pmos", "NC", "PC", "a6", "VDD", cascode_w, cascode_l, branch["M6"]),
+            Mos("M9", "pmos", "PC", "PC", "PG", "VDD", cascode_w, cascode_l, branch["M8"]),
+            Mos("M11", "pmos", "G", "PC", "a10", "VDD", cascode_w, cascode_l, branch["M10"]),
+            Mos("M13", "pmos", "OUT", "PC", "a12", "VDD", cascode_w, cascode_l, branch["M12"]),
+        ]
     return circuit
 
 
@@ -67,15 +69,22 @@ def pmirror_layout(circuit, layout=None, library=None):
 
 
 def stack_circuit(name, w, unit_l, units):
-    """M14 or M15 as a cell of its own: the units in the most rows that still fill them evenly, up to a
-    square."""
-    rows = max(divisor for divisor in range(1, math.isqrt(units) + 1) if units % divisor == 0)
-    return stack.circuit("nmos", w, unit_l, units, rows, name=name)
+    """M14 or M15 as a cell of its own."""
+    return stack.circuit("nmos", w, unit_l, units, name=name)
+
+
+def square_rows(count):
+    """The most rows, up to a square, that a count of units fills evenly."""
+    return max(divisor for divisor in range(1, math.isqrt(count) + 1) if count % divisor == 0)
+
+
+def stack_layout(circuit, layout=None, library=None):
+    return stack.layout(circuit, square_rows(len(circuit.devices)), layout=layout, library=library)
 
 
 CELLS = {
     "nabias_ncore": ncore_layout,
     "nabias_pmirror": pmirror_layout,
-    "nabias_m14": stack.layout,
-    "nabias_m15": stack.layout,
+    "nabias_m14": stack_layout,
+    "nabias_m15": stack_layout,
 }

@@ -1,6 +1,5 @@
 """The bias cell's layout: its sub-cells placed in rows, each in its own ring, and wired by the router."""
 
-import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -55,11 +54,6 @@ def m18_circuit(bias):
     return _part(bias, "nabias_m18", ("M18",), M18_PORTS, "nabias_m18: leakage source of the DC re-arm")
 
 
-def _rows(count):
-    """The most rows, up to a square, that a count fills evenly."""
-    return max(divisor for divisor in range(1, math.isqrt(count) + 1) if count % divisor == 0)
-
-
 def startup_layout(circuit, layout=None, library=None):
     """Units of one size in one block, in the order of the schematic, so a stack's units sit side by side."""
     by_size = {}
@@ -69,7 +63,7 @@ def startup_layout(circuit, layout=None, library=None):
     longest_first = sorted(by_size.items(), key=lambda item: -item[0][1])
     for index, (_, names) in enumerate(longest_first):
         count = sum(circuit.device(name).units for name in names)
-        blocks.append(Block(f"units_{index}", names, "interdigitated", rows=_rows(count), matched=False))
+        blocks.append(Block(f"units_{index}", names, "interdigitated", rows=cells.square_rows(count), matched=False))
     return ArrayLayout(circuit, blocks, "VSS", layout=layout, library=library)
 
 

@@ -38,11 +38,7 @@ def _orders(block, counts):
     if block.kind == "common_centroid":
         return placement.common_centroid_2d(counts, block.rows)
     if block.kind == "interdigitated":
-        sequence = placement.interdigitated(counts)
-        if len(sequence) % block.rows:
-            raise ValueError(f"{block.name}: {len(sequence)} units do not fill {block.rows} rows")
-        columns = len(sequence) // block.rows
-        return [sequence[index * columns:(index + 1) * columns] for index in range(block.rows)]
+        return placement.in_rows(placement.interdigitated(counts), block.rows)
     raise ValueError(f"{block.name}: unknown order {block.kind!r}")
 
 

@@ -6,6 +6,7 @@ from inulay.netlist import SizeError, whole
 SUPPLY = {"nmos": "VSS", "pmos": "VDD"}
 UNITS = (1, 16)
 ROWS = (1, 2)
+ORDERS = ("common_centroid", "interdigitated")
 
 
 def supply(name, kind):
@@ -18,21 +19,26 @@ def units(name, device, value):
     return whole(f"{name} {device}", "units", value, *UNITS)
 
 
+def counts(circuit, names):
+    """Units of the named devices of a circuit, in that order."""
+    return {name: circuit.device(name).units for name in names}
+
+
 def order(name, counts, rows, kind="common_centroid"):
     """rows, refused unless the devices' counts fill that many rows in the order."""
-    rows = whole(f"{name} {', '.join(counts)}", "rows", rows, *ROWS)
+    devices = f"{name} {', '.join(counts)}"
+    if kind not in ORDERS:
+        raise SizeError(f"{devices}: order = {kind!r}; it must be {' or '.join(ORDERS)}")
+    rows = whole(devices, "rows", rows, *ROWS)
     try:
         if kind == "common_centroid":
             placement.common_centroid_2d(counts, rows)
-        elif kind == "interdigitated":
+        elif len(counts) != 2 or len(set(counts.values())) != 1:
             # ABAB keeps the two centroids one step apart; a third device or unequal counts move them further
-            if len(counts) != 2 or len(set(counts.values())) != 1:
-                raise ValueError("an interdigitated order takes two devices of equal counts")
-            if sum(counts.values()) % rows:
-                raise ValueError(f"{sum(counts.values())} units do not fill {rows} equal rows")
+            raise ValueError("an interdigitated order takes two devices of equal counts")
         else:
-            raise ValueError(f"unknown order {kind!r}, expected common_centroid or interdigitated")
+            placement.in_rows(placement.interdigitated(counts), rows)
     except ValueError as error:
         shown = ", ".join(f"{device} {count}" for device, count in counts.items())
-        raise SizeError(f"{name} {', '.join(counts)}: units {shown} in {rows} row(s): {error}") from None
+        raise SizeError(f"{devices}: units {shown} in {rows} row(s): {error}") from None
     return rows

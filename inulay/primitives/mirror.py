@@ -6,65 +6,67 @@ the diode M5, which takes a bias current at port BIAS. In strong inversion, M5 a
 cascodes' W/L and a bias current equal to the input's puts M1 near the edge of saturation.
 """
 
-from inulay.netlist import Circuit, Mos
+from inulay.netlist import Circuit, Mos, in_cell
 from inulay.primitives import common
 from inulay.primitives.array import ArrayLayout, Block
 
 
-def _entry(name, kind, units_in, units_out, rows):
+def _entry(name, kind, units_in, units_out):
     supply = common.supply(name, kind)
     counts = {"M1": common.units(name, "M1", units_in), "M2": common.units(name, "M2", units_out)}
-    return supply, counts, common.order(name, counts, rows)
+    return supply, counts
 
 
-def simple(kind, w, l, units_in, units_out, rows=1, name="mirror_simple"):
-    supply, counts, rows = _entry(name, kind, units_in, units_out, rows)
+def simple(kind, w, l, units_in, units_out, name="mirror_simple"):
+    supply, counts = _entry(name, kind, units_in, units_out)
     mirror = Circuit(name, ["IN", "OUT", supply], title=f"{name}: {kind} mirror, {units_in}:{units_out}")
-    mirror.devices = [
-        Mos("M1", kind, "IN", "IN", supply, supply, w, l, counts["M1"]),
-        Mos("M2", kind, "OUT", "IN", supply, supply, w, l, counts["M2"]),
-    ]
-    mirror.rows = rows
+    with in_cell(name):
+        mirror.devices = [
+            Mos("M1", kind, "IN", "IN", supply, supply, w, l, counts["M1"]),
+            Mos("M2", kind, "OUT", "IN", supply, supply, w, l, counts["M2"]),
+        ]
     return mirror
 
 
-def cascode(kind, w, l, cascode_w, cascode_l, units_in, units_out, rows=1, name="mirror_cascode"):
+def cascode(kind, w, l, cascode_w, cascode_l, units_in, units_out, name="mirror_cascode"):
     """M3 on M1 and M4 on M2, each pair of stacked diodes on the input side."""
-    supply, counts, rows = _entry(name, kind, units_in, units_out, rows)
+    supply, counts = _entry(name, kind, units_in, units_out)
     mirror = Circuit(name, ["IN", "OUT", supply], title=f"{name}: {kind} cascode mirror, {units_in}:{units_out}")
-    mirror.devices = [
-        Mos("M1", kind, "a", "a", supply, supply, w, l, counts["M1"]),
-        Mos("M2", kind, "b", "a", supply, supply, w, l, counts["M2"]),
-        Mos("M3", kind, "IN", "IN", "a", supply, cascode_w, cascode_l, counts["M1"]),
-        Mos("M4", kind, "OUT", "IN", "b", supply, cascode_w, cascode_l, counts["M2"]),
-    ]
-    mirror.rows = rows
+    with in_cell(name):
+        mirror.devices = [
+            Mos("M1", kind, "a", "a", supply, supply, w, l, counts["M1"]),
+            Mos("M2", kind, "b", "a", supply, supply, w, l, counts["M2"]),
+            Mos("M3", kind, "IN", "IN", "a", supply, cascode_w, cascode_l, counts["M1"]),
+            Mos("M4", kind, "OUT", "IN", "b", supply, cascode_w, cascode_l, counts["M2"]),
+        ]
     return mirror
 
 
-def wide_swing(kind, w, l, cascode_w, cascode_l, bias_w, bias_l, units_in, units_out, bias_units=1, rows=1,
+def wide_swing(kind, w, l, cascode_w, cascode_l, bias_w, bias_l, units_in, units_out, bias_units=1,
                name="mirror_wide_swing"):
     """M1 takes its gate from IN above M3, so its drain sits a cascode's saturation voltage above the supply."""
-    supply, counts, rows = _entry(name, kind, units_in, units_out, rows)
+    supply, counts = _entry(name, kind, units_in, units_out)
     bias_units = common.units(name, "M5", bias_units)
     mirror = Circuit(name, ["IN", "OUT", "BIAS", supply],
                      title=f"{name}: {kind} wide-swing cascode mirror, {units_in}:{units_out}, bias diode M5")
-    mirror.devices = [
-        Mos("M1", kind, "a", "IN", supply, supply, w, l, counts["M1"]),
-        Mos("M2", kind, "b", "IN", supply, supply, w, l, counts["M2"]),
-        Mos("M3", kind, "IN", "BIAS", "a", supply, cascode_w, cascode_l, counts["M1"]),
-        Mos("M4", kind, "OUT", "BIAS", "b", supply, cascode_w, cascode_l, counts["M2"]),
-        Mos("M5", kind, "BIAS", "BIAS", supply, supply, bias_w, bias_l, bias_units),
-    ]
-    mirror.rows = rows
+    with in_cell(name):
+        mirror.devices = [
+            Mos("M1", kind, "a", "IN", supply, supply, w, l, counts["M1"]),
+            Mos("M2", kind, "b", "IN", supply, supply, w, l, counts["M2"]),
+            Mos("M3", kind, "IN", "BIAS", "a", supply, cascode_w, cascode_l, counts["M1"]),
+            Mos("M4", kind, "OUT", "BIAS", "b", supply, cascode_w, cascode_l, counts["M2"]),
+            Mos("M5", kind, "BIAS", "BIAS", supply, supply, bias_w, bias_l, bias_units),
+        ]
     return mirror
 
 
-def layout(mirror):
-    blocks = [Block("mirror", ["M1", "M2"], "common_centroid", rows=mirror.rows)]
+def layout(mirror, rows=1):
+    """M1 and M2 in rows (1 or 2) of one common centroid, the cascodes M3 and M4 in as many of another."""
+    rows = common.order(mirror.name, common.counts(mirror, ["M1", "M2"]), rows)
+    blocks = [Block("mirror", ["M1", "M2"], "common_centroid", rows=rows)]
     names = {device.name for device in mirror.devices}
     if "M3" in names:
-        blocks.append(Block("cascode", ["M3", "M4"], "common_centroid", rows=mirror.rows))
+        blocks.append(Block("cascode", ["M3", "M4"], "common_centroid", rows=rows))
     if "M5" in names:
         blocks.append(Block("bias", ["M5"], "interdigitated", rows=1, dummies=False))
     return ArrayLayout(mirror, blocks, mirror.devices[0].b)

@@ -1,6 +1,6 @@
 """Guard rings around one device: a p+ ring on VSS around an NMOS, an n+ ring in an n-well on VDD around a PMOS."""
 
-from inulay.netlist import Circuit, Mos, SizeError, whole
+from inulay.netlist import Circuit, Mos, SizeError, in_cell, whole
 from inulay.primitives.array import ArrayLayout, Block
 
 KINDS = {"p": ("nmos", "VSS"), "n": ("pmos", "VDD")}
@@ -15,7 +15,8 @@ def circuit(kind, w, l, units=1, name=None):
     name = name or f"guard_ring_{kind}"
     units = whole(f"{name} M1", "units", units, *UNITS, "the units stand in one row")
     ring = Circuit(name, ["D", "G", "S", net], title=f"{name}: {device} M1 inside a {kind}+ guard ring on {net}")
-    ring.devices = [Mos("M1", device, "D", "G", "S", net, w, l, units)]
+    with in_cell(name):
+        ring.devices = [Mos("M1", device, "D", "G", "S", net, w, l, units)]
     return ring
 
 

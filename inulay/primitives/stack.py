@@ -1,11 +1,13 @@
 """Long-L stacks: series units of one gate, so each unit stays inside the models' fitted length."""
 
-from inulay.netlist import Circuit, Mos, SizeError, whole
+from inulay import placement
+from inulay.netlist import Circuit, Mos, SizeError, in_cell, whole
 from inulay.primitives import common
 from inulay.primitives.array import ArrayLayout, Block
 
 # units of one stack; the bias cell's M15 holds 100
 UNITS = (2, 128)
+ROWS_RULE = "a stack takes at most units / 2 rows, so that every row holds two units or more"
 
 
 def stack(name, kind, drain, gate, source, bulk, w, unit_l, units):
@@ -17,21 +19,23 @@ def stack(name, kind, drain, gate, source, bulk, w, unit_l, units):
             for index in range(units)]
 
 
-def circuit(kind, w, unit_l, units, rows=1, name="long_l_stack"):
+def circuit(kind, w, unit_l, units, name="long_l_stack"):
     """One long device as a stack of units between ports D and S, gate G, bulk on the supply."""
     supply = common.supply(name, kind)
     units = whole(f"{name} M1", "units", units, *UNITS)
-    rows = whole(f"{name} M1", "rows", rows, 1, units)
-    if units % rows:
-        raise SizeError(f"{name} M1: {units} units do not fill {rows} equal rows")
     chain = Circuit(name, ["D", "G", "S", supply], title=f"{name}: {kind} stack of {units} units of {w}/{unit_l} um")
-    chain.devices = stack("M1", kind, "D", "G", "S", supply, w, unit_l, units)
-    chain.rows = rows
+    with in_cell(name):
+        chain.devices = stack("M1", kind, "D", "G", "S", supply, w, unit_l, units)
     return chain
 
 
-def layout(chain, layout=None, library=None):
+def layout(chain, rows=1, layout=None, library=None):
     """The units in order, row by row; a stack is one device, so it forms no matched group."""
     names = [device.name for device in chain.devices]
-    return ArrayLayout(chain, [Block("stack", names, "interdigitated", rows=chain.rows, matched=False)],
+    rows = whole(f"{chain.name} M1", "rows", rows, 1, len(names) // 2, ROWS_RULE)
+    try:
+        placement.in_rows(names, rows)
+    except ValueError as error:
+        raise SizeError(f"{chain.name} M1: {len(names)} units in {rows} rows: {error}") from None
+    return ArrayLayout(chain, [Block("stack", names, "interdigitated", rows=rows, matched=False)],
                        chain.devices[0].b, layout=layout, library=library)

@@ -26,7 +26,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 ## Array sizes
 
-The two arrays of the bias cell take any set in these ranges, and a size outside them is refused with a message that names the device. W and L are real numbers of um on the kit's 5 nm drawing grid.
+The two arrays of the bias cell take any set in these ranges, and a size outside them is refused with a message that names the cell and the device. W and L are real numbers of um on the kit's 5 nm drawing grid.
 
 | Parameter | Range |
 |---|---|
@@ -39,20 +39,20 @@ A PMOS array whose P+ would lie more than 18 um from its ring gets an n+ tie row
 
 ## Generators
 
-Each generator returns a circuit (the schematic, as `inulay.netlist.Circuit`) and a layout object whose `build(ports)` draws the cell; `match_spec(ports)` gives what our checks read. A size outside the range is refused with a message that names the device.
+Each generator returns a circuit (the schematic, as `inulay.netlist.Circuit`), and its `layout` function takes that circuit with the layout options (rows, order) and returns a layout object whose `build(ports)` draws the cell; `match_spec(ports)` gives what our checks read. A size outside the range, or layout options that the units can't take, is refused with a message that names the cell and the device and states the rule.
 
-| Generator | Parameters | Example |
-|---|---|---|
-| `inulay.bias.cells.ncore_circuit`, `ncore_layout` | W, L of M2 and M3, W, L of the cascodes, units per branch | `ncore_layout(ncore_circuit(3.0, 6.0, 3.0, 6.0, 2))` |
-| `inulay.bias.cells.pmirror_circuit`, `pmirror_layout` | the same, and mr | `pmirror_layout(pmirror_circuit(3.0, 6.0, 3.0, 6.0, 2, 5))` |
-| `inulay.primitives.mirror.simple`, `layout` | kind (nmos on VSS, pmos on VDD), W, L, units of input M1 and output M2, rows (1 or 2) | `layout(simple("pmos", 3.5, 6.25, 2, 6, rows=2))` |
-| `inulay.primitives.mirror.cascode`, `layout` | as simple, and W, L of the cascodes M3 and M4 | `layout(cascode("nmos", 3.0, 3.0, 3.0, 3.0, 1, 2))` |
-| `inulay.primitives.mirror.wide_swing`, `layout` | as cascode, and W, L and units of the bias diode M5 (port BIAS) | `layout(wide_swing("nmos", 10.0, 5.0, 10.0, 5.0, 3.0, 6.0, 2, 4, bias_units=2, rows=2))` |
-| `inulay.primitives.pair.circuit`, `layout` | kind, W, L, units of each side, rows | `layout(circuit("nmos", 3.0, 3.0, 2))` |
-| `inulay.primitives.stack.circuit`, `layout` | kind, W, unit L, units in series (2 to 128), rows (a divisor of units) | `layout(circuit("nmos", 3.0, 10.0, 100, rows=10))` |
-| `inulay.primitives.matched.circuit`, `layout` | kind, W, L, counts of 2 to 4 devices, order (common_centroid or interdigitated), rows | `layout(circuit("pmos", 5.0, 5.0, [2, 2, 2, 2], rows=2))` |
-| `inulay.primitives.capacitor.circuit`, `layout` | W and L of the cap_cmim plate, 3 to 75 um; via stacks from both plates to Metal3 pins PLUS and MINUS | `layout(circuit(42.2, 42.2))` |
-| `inulay.primitives.ring.circuit`, `layout` | kind (p: p+ ring on VSS around an NMOS; n: n+ ring in an n-well on VDD around a PMOS), W and L of the guarded device M1, units from 1 to 8 | `layout(circuit("n", 7.335, 4.125, 3))` |
+| Generator | Circuit parameters | Layout options | Example |
+|---|---|---|---|
+| `inulay.bias.cells.ncore_circuit`, `ncore_layout` | W, L of M2 and M3, W, L of the cascodes, units per branch | none | `ncore_layout(ncore_circuit(3.0, 6.0, 3.0, 6.0, 2))` |
+| `inulay.bias.cells.pmirror_circuit`, `pmirror_layout` | the same, and mr | none | `pmirror_layout(pmirror_circuit(3.0, 6.0, 3.0, 6.0, 2, 5))` |
+| `inulay.primitives.mirror.simple`, `layout` | kind (nmos on VSS, pmos on VDD), W, L, units of input M1 and output M2 | rows (1 or 2) | `layout(simple("pmos", 3.5, 6.25, 2, 6), rows=2)` |
+| `inulay.primitives.mirror.cascode`, `layout` | as simple, and W, L of the cascodes M3 and M4 | rows | `layout(cascode("nmos", 3.0, 3.0, 3.0, 3.0, 1, 2))` |
+| `inulay.primitives.mirror.wide_swing`, `layout` | as cascode, and W, L and units of the bias diode M5 (port BIAS) | rows | `layout(wide_swing("nmos", 10.0, 5.0, 10.0, 5.0, 3.0, 6.0, 2, 4, bias_units=2), rows=2)` |
+| `inulay.primitives.pair.circuit`, `layout` | kind, W, L, units of each side | rows | `layout(circuit("nmos", 3.0, 3.0, 2))` |
+| `inulay.primitives.stack.circuit`, `layout` | kind, W, unit L, units in series (2 to 128) | rows (a divisor of units, at most units / 2) | `layout(circuit("nmos", 3.0, 10.0, 100), rows=10)` |
+| `inulay.primitives.matched.circuit`, `layout` | kind, W, L, counts of 2 to 4 devices | order (common_centroid or interdigitated), rows | `layout(circuit("pmos", 5.0, 5.0, [2, 2, 2, 2]), rows=2)` |
+| `inulay.primitives.capacitor.circuit`, `layout` | W and L of the cap_cmim plate, 3 to 75 um; via stacks from both plates to Metal3 pins PLUS and MINUS | none | `layout(circuit(42.2, 42.2))` |
+| `inulay.primitives.ring.circuit`, `layout` | kind (p: p+ ring on VSS around an NMOS; n: n+ ring in an n-well on VDD around a PMOS), W and L of the guarded device M1, units from 1 to 8 | none | `layout(circuit("n", 7.335, 4.125, 3))` |
 
 Every transistor generator takes W and L from 3 to 10 um on the 5 nm grid, and 1 to 16 units per device. The kit's hv models are fitted for W up to 10 um, so a unit is never wider and a wider device is drawn as more units. A common-centroid order in one row takes at most one odd count, and in two rows only even counts; an interdigitated order takes two devices of equal counts. The guarded device's drain, gate and source are the ports D, G and S, so that signoff's LVS has a device to compare. tests/cases holds at least five sets for each generator, each built as its own cell and signed off in signoff/primitives.toml. The stack places each unit as its own device and wires the chain with the router.
 
