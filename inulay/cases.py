@@ -294,8 +294,8 @@ def draw(seed, count):
                 values.update(bias_w=width(), bias_l=length(), bias_units=generator.randint(1, 4))
             lines = ["[[mirror]]"] + fields(**values)
         elif table == "capacitor":
-            lines = ["[[capacitor]]"] + fields(name=name, w=length(capacitor.SMALLEST_UM, capacitor.LARGEST_UM),
-                                               l=length(capacitor.SMALLEST_UM, capacitor.LARGEST_UM))
+            lines = ["[[capacitor]]"] + fields(name=name, w=length(*capacitor.plate_range_um()),
+                                               l=length(*capacitor.plate_range_um()))
         elif table == "pair":
             lines = ["[[pair]]"] + fields(name=name, kind=kind, w=width(), l=length(),
                                           units=counts(2, rows, equal=True)[0], rows=rows)

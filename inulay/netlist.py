@@ -5,16 +5,14 @@ import numbers
 from contextlib import contextmanager
 from dataclasses import dataclass, field
 
+from inulay import kit
+
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 # The kit's hv models are fitted for W of 0.3 to 10 um and L up to 10 um (sg13g2_moshv_parm.lib,
 # "Valid range for model"), and 3 um is our floor. A wider device is drawn as more units.
 SMALLEST_UM = 3.0
 LONGEST_UM = 10.0
 WIDEST_UM = 10.0
-# MIM.a and MIM.g: a plate of at least 1.14 um and at most 5625 um2
-MIM_SMALLEST_UM = 1.14
-MIM_LARGEST_UM = 75.0
-DRAWING_GRID_NM = 5
 # units of one device: a unit count beyond this belongs in a stack or a larger unit
 UNITS_MOST = 64
 
@@ -32,9 +30,21 @@ def in_cell(name):
         raise SizeError(f"{name} {error}") from None
 
 
+def grid_nm():
+    """The kit's drawing grid."""
+    return int(round(kit.load().rule("grid") * 1000))
+
+
+def mim_range_um():
+    """Plate sides from MIM.a up to a square of MIM.g, the largest plate area."""
+    technology = kit.load()
+    return technology.rule("Mim.a"), math.sqrt(technology.rule("Mim.g"))
+
+
 def length_um(device, what, value, low, high):
-    """value as a float, refused unless it is a real number of um on the 5 nm grid from low to high."""
-    allowed = f"{what} must be a number of um from {low:g} to {high:g} on the {DRAWING_GRID_NM} nm grid"
+    """value as a float, refused unless it is a real number of um on the kit's drawing grid from low to high."""
+    grid = grid_nm()
+    allowed = f"{what} must be a number of um from {low:g} to {high:g} on the {grid} nm grid"
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise SizeError(f"{device}: {what} = {value!r} is not a number; {allowed}")
     value = float(value)
@@ -43,7 +53,7 @@ def length_um(device, what, value, low, high):
     if not low <= value <= high:
         raise SizeError(f"{device}: {what} = {value:g} um is out of range; {allowed}")
     nanometres = value * 1000
-    if abs(nanometres - DRAWING_GRID_NM * round(nanometres / DRAWING_GRID_NM)) > 1e-6:
+    if abs(nanometres - grid * round(nanometres / grid)) > 1e-6:
         raise SizeError(f"{device}: {what} = {value:g} um is off the grid; {allowed}")
     return value
 
@@ -96,8 +106,9 @@ class Mim:
     l: float
 
     def __post_init__(self):
-        self.w = length_um(self.name, "W", self.w, MIM_SMALLEST_UM, MIM_LARGEST_UM)
-        self.l = length_um(self.name, "L", self.l, MIM_SMALLEST_UM, MIM_LARGEST_UM)
+        low, high = mim_range_um()
+        self.w = length_um(self.name, "W", self.w, low, high)
+        self.l = length_um(self.name, "L", self.l, low, high)
 
     def nets(self):
         return {"plus": self.plus, "minus": self.minus}

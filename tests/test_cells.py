@@ -74,14 +74,14 @@ def case(name):
 def test_small_array_keeps_to_its_ring():
     drawn = case("pmirror_committed")
     assert drawn.tie_rows == []
-    assert drawn.tie_distance(drawn.ring) <= array.TIE_REACH
+    assert drawn.tie_distance(drawn.ring) <= drawn.tie_reach()
 
 
 @pytest.mark.parametrize("name", ["pmirror_t5", "pmirror_largest"])
 def test_tall_array_gets_a_tie_row_between_all_rows(name):
     drawn = case(name)
     assert len(drawn.tie_rows) == len(drawn.rows) - 1
-    assert drawn.tie_distance(drawn.ring) <= array.TIE_REACH
+    assert drawn.tie_distance(drawn.ring) <= drawn.tie_reach()
     bottoms = [origins[0][1] for _, _, origins in drawn.rows]
     assert all(low < tie < high for low, tie, high in zip(bottoms, drawn.tie_rows, bottoms[1:]))
 

@@ -45,6 +45,24 @@ def test_other_errors_pass_through_a_cell_unchanged():
             raise KeyError("none")
 
 
+@pytest.mark.parametrize("w, l, message", [
+    (1.135, 10, "C1: W = 1.135 um is out of range"),
+    (10, 75.005, "C1: L = 75.005 um is out of range"),
+    (1.1425, 10, "C1: W = 1.1425 um is off the grid"),
+    ("10", 10, "C1: W = '10' is not a number"),
+])
+def test_mim_plates_outside_the_kit_rules_are_refused(w, l, message):
+    with pytest.raises(netlist.SizeError, match=message):
+        netlist.Mim("C1", "a", "b", w, l)
+
+
+def test_mim_plates_at_the_kit_rules_are_taken():
+    low, high = netlist.mim_range_um()
+    assert (low, high) == (1.14, 75.0)
+    netlist.Mim("C1", "a", "b", low, high)
+    netlist.Mim("C1", "a", "b", high, low)
+
+
 def test_bias_cell_lists_every_stack_unit():
     from inulay.bias import nabias
 

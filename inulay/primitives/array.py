@@ -12,9 +12,8 @@ ARRAY_GAP = GRID
 RING_MARGIN = 750
 PORT_OFFSET = 3 * GRID
 ROUTER_MARGIN = 3
-TGO_OVER_RING = 270
-# LU.a and LU.b allow 20 um from Activ to a tie; we keep 2 um of that in hand
-TIE_REACH = 18000
+# of the reach that LU.a and LU.b allow from Activ to a tie, we keep this in hand
+TIE_MARGIN = 2000
 # A tie row sits this far above the node row of the unit below it, and the unit above keeps its
 # W plus this from that node row, which holds pSD.d, pSD over poly and Metal1 space for either kind.
 TIE_ROW_OFFSET = 2 * GRID
@@ -135,6 +134,10 @@ class ArrayLayout:
             "p" if self.kind == "nmos" else "n",
         )
 
+    def tie_reach(self):
+        """Greatest distance (nm) we allow from a unit's Activ to a tie: LU.a in an n-well, LU.b outside."""
+        return self.library.kit.nm("LU.a" if self.kind == "pmos" else "LU.b") - TIE_MARGIN
+
     def tie_distance(self, ring):
         """Greatest distance (nm) from a unit's Activ to the nearest tie above or below it."""
         ties = sorted([ring.bottom + ACTIV_HALF, ring.top - ACTIV_HALF]
@@ -175,7 +178,7 @@ class ArrayLayout:
         # Tie rows go between all rows once the ring alone leaves Activ too far from a tie
         # (LU.a in an n-well, LU.b on the substrate).
         self.place()
-        if self.tie_distance(self._ring()) > TIE_REACH:
+        if self.tie_distance(self._ring()) > self.tie_reach():
             self.cell.clear()
             self.placed, self.groups = [], []
             self.place(ties=True)
@@ -185,7 +188,8 @@ class ArrayLayout:
         for y in self.tie_rows:
             tie_row(self.cell, self.library, ring, y)
         outer = ring.outer_box()
-        oxide = outer.enlarged(TGO_OVER_RING, TGO_OVER_RING) if self.kind == "nmos" else outer
+        beyond = self.library.kit.nm("TGO.a")
+        oxide = outer.enlarged(beyond, beyond) if self.kind == "nmos" else outer
         self.cell.shapes(self.library.index("ThickGateOx")).insert(oxide)
 
         nets, terminals = self._terminals()

@@ -8,23 +8,23 @@ Via4, Metal4 and Via3 to a Metal3 pin.
 import klayout.db as db
 
 from inulay.devices import GRID, Library, ceil_grid, new_layout
-from inulay.netlist import Circuit, Mim, length_um
+from inulay.netlist import Circuit, Mim, length_um, mim_range_um
 
-# the generator's range; the PCell's own top plate is narrower than TM1.a below 1.64 um
+# Our own sizes. The floor keeps the PCell's top plate at TM1.a or wider, which it is not below 1.64 um.
 SMALLEST_UM = 3.0
-LARGEST_UM = 75.0
-TOP_STRIP = 1640          # TM1.a
-ISLAND = 1000             # Metal5 under TopVia1 (TV1.c), and the tab of the bottom plate
+ISLAND = 1000             # Metal5 under TopVia1, and the tab of the bottom plate
 ISLAND_SPACE = 1000       # Metal5 island to the bottom plate, above Mn.f for a wide plate
-TOP_VIA = 420             # TV1.a
-VIA = 190                 # Vn.a
 PAD = 500                 # Metal4 and Metal3 around the stacked Via4 and Via3
-PLATE_MARGIN = 600        # Mim.c, the bottom plate beyond the MIM
+
+
+def plate_range_um():
+    """Plate sides from our floor up to the kit's largest square plate."""
+    return SMALLEST_UM, mim_range_um()[1]
 
 
 def circuit(w, l, name="capacitor"):
-    w = length_um(f"{name} C1", "W", w, SMALLEST_UM, LARGEST_UM)
-    l = length_um(f"{name} C1", "L", l, SMALLEST_UM, LARGEST_UM)
+    w = length_um(f"{name} C1", "W", w, *plate_range_um())
+    l = length_um(f"{name} C1", "L", l, *plate_range_um())
     cap = Circuit(name, ["PLUS", "MINUS"], title=f"{name}: cap_cmim of {w:g} x {l:g} um")
     cap.devices = [Mim("C1", "PLUS", "MINUS", w, l)]
     return cap
@@ -43,36 +43,39 @@ class CapacitorLayout:
 
     def _stack(self, x, y, port):
         """Via4, Metal4, Via3 and the Metal3 pin under a Metal5 shape at (x, y)."""
-        self._box("Via4", x, y, VIA // 2)
+        via = self.library.kit.nm("Vn.a")
+        self._box("Via4", x, y, via // 2)
         self._box("Metal4", x, y, PAD // 2)
-        self._box("Via3", x, y, VIA // 2)
+        self._box("Via3", x, y, via // 2)
         self._box("Metal3", x, y, PAD // 2)
         self._box("Metal3.pin", x, y, PAD // 2)
         self.cell.shapes(self.library.index("Metal3.text")).insert(db.Text(port, db.Trans(x, y)))
 
     def build(self, ports=None):
         device = self.circuit.devices[0]
+        rule = self.library.kit.nm
+        top_strip, top_via, plate_margin = rule("TM1.a"), rule("TV1.a"), rule("Mim.c")
         w, l = int(round(device.w * 1000)), int(round(device.l * 1000))
         variant = self.layout.create_cell("cmim", self.library.pcells.name(), {"w": f"{device.w}u", "l": f"{device.l}u"})
         self.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
         plate_top = db.Region(variant.begin_shapes_rec(self.library.index("TopMetal1"))).bbox()
         # Both pins sit on router grid nodes of the cell, so the cap can be wired where it is placed.
         middle = (w // 2) // GRID * GRID
-        tab_y = -ceil_grid(PLATE_MARGIN + ISLAND // 2)
+        tab_y = -ceil_grid(plate_margin + ISLAND // 2)
         self.pins = {device.plus: None, device.minus: None}
 
         # top plate: TopMetal1 strip out of the MIM, TopVia1 onto a Metal5 island
-        island_y = ceil_grid(l + PLATE_MARGIN + ISLAND_SPACE + ISLAND // 2)
+        island_y = ceil_grid(l + plate_margin + ISLAND_SPACE + ISLAND // 2)
         self.cell.shapes(self.library.index("TopMetal1")).insert(
-            db.Box(middle - TOP_STRIP // 2, plate_top.top - TOP_STRIP, middle + TOP_STRIP // 2, island_y + TOP_STRIP // 2))
-        self._box("TopVia1", middle, island_y, TOP_VIA // 2)
+            db.Box(middle - top_strip // 2, plate_top.top - top_strip, middle + top_strip // 2, island_y + top_strip // 2))
+        self._box("TopVia1", middle, island_y, top_via // 2)
         self._box("Metal5", middle, island_y, ISLAND // 2)
         self._stack(middle, island_y, device.plus)
         self.pins[device.plus] = (middle // GRID, island_y // GRID)
 
         # bottom plate: a Metal5 tab below it
         self.cell.shapes(self.library.index("Metal5")).insert(
-            db.Box(middle - ISLAND // 2, tab_y - ISLAND // 2, middle + ISLAND // 2, -PLATE_MARGIN))
+            db.Box(middle - ISLAND // 2, tab_y - ISLAND // 2, middle + ISLAND // 2, -plate_margin))
         self._stack(middle, tab_y, device.minus)
         self.pins[device.minus] = (middle // GRID, tab_y // GRID)
         return self.cell
