@@ -929,6 +929,15 @@ between two gates, would be shorter and carry less junction capacitance. We
 have not drawn them, since they would be our own device rather than the kit's
 PCell.
 
+The stacks carry no dummy units at their row ends. A dummy gives the end unit
+of a row the same poly neighbourhood as the units inside it, so that etch
+leaves its gate length equal to theirs, and that matters only where the end
+unit has a partner to match. The units of a stack are in series under one gate
+and match nothing, and an end unit's etch changes only a small part of the
+stack's total length. The 16 dummies of M14 and the 20 of M15 are therefore
+left out. A stack also takes at most units / 2 rows, so every row holds two
+units or more.
+
 The start-up's NMOS devices form nabias_startup (ports PC, SU, G, X, ARM and
 VSS): one row of the 3/3 um units (M1, M17 and M20) and three rows of the
 3/10 um units (M16, M19 and M21), each stack's units side by side in the

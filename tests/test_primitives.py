@@ -125,6 +125,17 @@ def test_layout_options_stay_off_the_schematic():
         assert not hasattr(circuit, "rows") and not hasattr(circuit, "order")
 
 
+def test_stack_places_its_units_without_dummies():
+    from inulay import placement
+
+    chain = stack.circuit("nmos", 3, 3, 6)
+    drawn = stack.layout(chain, rows=2)
+    drawn.build(chain.ports)
+    placed = [name for name, _, _ in drawn.placed]
+    assert placement.DUMMY not in placed and sorted(placed) == sorted(device.name for device in chain.devices)
+    assert drawn.groups == []
+
+
 @pytest.mark.parametrize("low, high", [(1, 2), (2, 1)])
 def test_one_odd_count_in_one_row_is_taken_in_both_orders(low, high):
     mirror.simple("nmos", 3, 3, low, high)

@@ -30,12 +30,12 @@ def circuit(kind, w, unit_l, units, name="long_l_stack"):
 
 
 def layout(chain, rows=1, layout=None, library=None):
-    """The units in order, row by row; a stack is one device, so it forms no matched group."""
+    """The units in order, row by row, without dummies: a stack is one device, so it matches nothing."""
     names = [device.name for device in chain.devices]
     rows = whole(f"{chain.name} M1", "rows", rows, 1, len(names) // 2, ROWS_RULE)
     try:
         placement.in_rows(names, rows)
     except ValueError as error:
         raise SizeError(f"{chain.name} M1: {len(names)} units in {rows} rows: {error}") from None
-    return ArrayLayout(chain, [Block("stack", names, "interdigitated", rows=rows, matched=False)],
+    return ArrayLayout(chain, [Block("stack", names, "interdigitated", rows=rows, dummies=False, matched=False)],
                        chain.devices[0].b, layout=layout, library=library)

@@ -54,7 +54,7 @@ Each generator returns a circuit (the schematic, as `inulay.netlist.Circuit`), a
 | `inulay.primitives.capacitor.circuit`, `layout` | W and L of the cap_cmim plate, 3 to 75 um; via stacks from both plates to Metal3 pins PLUS and MINUS | none | `layout(circuit(42.2, 42.2))` |
 | `inulay.primitives.ring.circuit`, `layout` | kind (p: p+ ring on VSS around an NMOS; n: n+ ring in an n-well on VDD around a PMOS), W and L of the guarded device M1, units from 1 to 8 | none | `layout(circuit("n", 7.335, 4.125, 3))` |
 
-Every transistor generator takes W and L from 3 to 10 um on the 5 nm grid, and 1 to 16 units per device. The kit's hv models are fitted for W up to 10 um, so a unit is never wider and a wider device is drawn as more units. A common-centroid order in one row takes at most one odd count, and in two rows only even counts; an interdigitated order takes two devices of equal counts. The guarded device's drain, gate and source are the ports D, G and S, so that signoff's LVS has a device to compare. tests/cases holds at least five sets for each generator, each built as its own cell and signed off in signoff/primitives.toml. The stack places each unit as its own device and wires the chain with the router.
+Every transistor generator takes W and L from 3 to 10 um on the 5 nm grid, and 1 to 16 units per device. The kit's hv models are fitted for W up to 10 um, so a unit is never wider and a wider device is drawn as more units. A common-centroid order in one row takes at most one odd count, and in two rows only even counts; an interdigitated order takes two devices of equal counts. The guarded device's drain, gate and source are the ports D, G and S, so that signoff's LVS has a device to compare. tests/cases holds at least five sets for each generator, each built as its own cell and signed off in signoff/primitives.toml. The stack places each unit as its own device, without dummies since it has no matched partner, and wires the chain with the router.
 
 ## Layout
 
