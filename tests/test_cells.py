@@ -71,13 +71,14 @@ def case(name):
     return drawn
 
 
-def test_small_array_keeps_to_its_ring():
-    drawn = case("pmirror_committed")
+@pytest.mark.parametrize("name", ["pmirror_committed", "ncore_largest"])
+def test_small_array_keeps_to_its_ring(name):
+    drawn = case(name)
     assert drawn.tie_rows == []
     assert drawn.tie_distance(drawn.ring) <= drawn.tie_reach()
 
 
-@pytest.mark.parametrize("name", ["pmirror_t5", "pmirror_largest"])
+@pytest.mark.parametrize("name", ["pmirror_t5", "pmirror_largest", "n_tie_edge", "n_m15"])
 def test_tall_array_gets_a_tie_row_between_all_rows(name):
     drawn = case(name)
     assert len(drawn.tie_rows) == len(drawn.rows) - 1

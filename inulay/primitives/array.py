@@ -176,7 +176,8 @@ class ArrayLayout:
 
     def build(self, ports):
         # Tie rows go between all rows once the ring alone leaves Activ too far from a tie
-        # (LU.a in an n-well, LU.b on the substrate).
+        # (LU.a in an n-well, LU.b on the substrate). An NMOS array needs them only as a two-row cascode
+        # or wide-swing mirror or a stack of four rows or more; the core array never does.
         self.place()
         if self.tie_distance(self._ring()) > self.tie_reach():
             self.cell.clear()

@@ -35,7 +35,7 @@ The two arrays of the bias cell take any set in these ranges, and a size outside
 | units per branch | 2 to 8, even (two-row common centroids) |
 | mr (PMOS bank only) | 1 to 8 |
 
-A PMOS array whose P+ would lie more than 18 um from its ring gets an n+ tie row between all rows (LU.a), and an NMOS array a p+ tie row in the same way (LU.b). `python3 -m inulay.cases --draw SEED COUNT` prints random array and ring sets in the form of tests/cases, for a review outside CI.
+A PMOS array whose P+ would lie more than 18 um from its ring gets an n+ tie row between all rows (LU.a), and an NMOS array a p+ tie row in the same way (LU.b). The core array stays within 18 um at every size in the table, while NMOS cascode and wide-swing mirrors in two rows and NMOS stacks of four rows or more can need tie rows. `python3 -m inulay.cases --draw SEED COUNT` prints random array and ring sets in the form of tests/cases, for a review outside CI.
 
 ## Generators
 
