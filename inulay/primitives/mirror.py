@@ -28,17 +28,22 @@ def simple(kind, w, l, units_in, units_out, name="mirror_simple"):
     return mirror
 
 
+def _cascoded(kind, supply, counts, w, l, cascode_w, cascode_l, gate, cascode_gate):
+    """M1 and M2 on gate, with M3 on M1 and M4 on M2 on cascode_gate."""
+    return [
+        Mos("M1", kind, "a", gate, supply, supply, w, l, counts["M1"]),
+        Mos("M2", kind, "b", gate, supply, supply, w, l, counts["M2"]),
+        Mos("M3", kind, "IN", cascode_gate, "a", supply, cascode_w, cascode_l, counts["M1"]),
+        Mos("M4", kind, "OUT", cascode_gate, "b", supply, cascode_w, cascode_l, counts["M2"]),
+    ]
+
+
 def cascode(kind, w, l, cascode_w, cascode_l, units_in, units_out, name="mirror_cascode"):
     """M3 on M1 and M4 on M2, each pair of stacked diodes on the input side."""
     supply, counts = _entry(name, kind, units_in, units_out)
     mirror = Circuit(name, ["IN", "OUT", supply], title=f"{name}: {kind} cascode mirror, {units_in}:{units_out}")
     with in_cell(name):
-        mirror.devices = [
-            Mos("M1", kind, "a", "a", supply, supply, w, l, counts["M1"]),
-            Mos("M2", kind, "b", "a", supply, supply, w, l, counts["M2"]),
-            Mos("M3", kind, "IN", "IN", "a", supply, cascode_w, cascode_l, counts["M1"]),
-            Mos("M4", kind, "OUT", "IN", "b", supply, cascode_w, cascode_l, counts["M2"]),
-        ]
+        mirror.devices = _cascoded(kind, supply, counts, w, l, cascode_w, cascode_l, "a", "IN")
     return mirror
 
 
@@ -50,13 +55,8 @@ def wide_swing(kind, w, l, cascode_w, cascode_l, bias_w, bias_l, units_in, units
     mirror = Circuit(name, ["IN", "OUT", "BIAS", supply],
                      title=f"{name}: {kind} wide-swing cascode mirror, {units_in}:{units_out}, bias diode M5")
     with in_cell(name):
-        mirror.devices = [
-            Mos("M1", kind, "a", "IN", supply, supply, w, l, counts["M1"]),
-            Mos("M2", kind, "b", "IN", supply, supply, w, l, counts["M2"]),
-            Mos("M3", kind, "IN", "BIAS", "a", supply, cascode_w, cascode_l, counts["M1"]),
-            Mos("M4", kind, "OUT", "BIAS", "b", supply, cascode_w, cascode_l, counts["M2"]),
-            Mos("M5", kind, "BIAS", "BIAS", supply, supply, bias_w, bias_l, bias_units),
-        ]
+        mirror.devices = _cascoded(kind, supply, counts, w, l, cascode_w, cascode_l, "IN", "BIAS")
+        mirror.devices.append(Mos("M5", kind, "BIAS", "BIAS", supply, supply, bias_w, bias_l, bias_units))
     return mirror
 
 
