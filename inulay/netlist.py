@@ -31,7 +31,7 @@ def in_cell(name):
 
 
 def grid_nm():
-    """The kit's drawing grid."""
+    """The kit's drawing grid in nm."""
     return int(round(kit.load().rule("grid") * 1000))
 
 

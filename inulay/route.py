@@ -9,10 +9,9 @@ from inulay.devices import GRID, HALF_PAD, VIA
 
 PIN, METAL2, METAL3 = 0, 1, 2
 # How a route may reach a Metal3 terminal:
-#   ALONG       along its Metal3 row only, for a port that is a lone wire end; its row stays clear of
-#               other nets
-#   FROM_BELOW  by a Via2 at its centre only, for a pad wider than a wire; the nodes around it stay clear
-#   OPEN        either way, for metal that is already drawn (a placed cell's port)
+#   ALONG       only along its row, for a port that is a lone wire end, whose row other nets keep off
+#   FROM_BELOW  only through a Via2 at its centre, for a pad wider than a wire, with clear Metal3 around it
+#   OPEN        either way, for metal already drawn (a placed cell's port)
 ALONG, FROM_BELOW, OPEN = "along", "from_below", "open"
 WIRE_HALF = 100
 STEP_COST = 1
@@ -121,8 +120,8 @@ class Router:
 
     @staticmethod
     def _clear_around(terminals):
-        """Metal3 nodes around every FROM_BELOW terminal, open to no net, so that every wire keeps its space to the
-        pad; they are left out of the result."""
+        """Metal3 nodes around every FROM_BELOW terminal. They are open to no net, so that every wire keeps
+        its space to the pad, and are left out of the result."""
         ports = [terminal for terminal in terminals if terminal.layer == METAL3]
         taken = {node for terminal in ports for node in terminal.nodes}
         clear = set()

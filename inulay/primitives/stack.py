@@ -30,7 +30,7 @@ def circuit(kind, w, unit_l, units, name="long_l_stack"):
 
 
 def layout(chain, rows=1, layout=None, library=None):
-    """The units in order, row by row, without dummies: a stack is one device, so it matches nothing."""
+    """The units in order, row by row, and no dummies, since a stack is one device and matches nothing."""
     names = [device.name for device in chain.devices]
     rows = whole(f"{chain.name} M1", "rows", rows, 1, len(names) // 2, ROWS_RULE)
     try:
