@@ -12,9 +12,8 @@ ARRAY_GAP = GRID
 RING_MARGIN = 750
 PORT_OFFSET = 3 * GRID
 ROUTER_MARGIN = 3
-TGO_OVER_RING = 270
-# LU.a and LU.b allow 20 um from Activ to a tie; we keep 2 um of that in hand
-TIE_REACH = 18000
+# of the reach that LU.a and LU.b allow from Activ to a tie, we keep this in hand
+TIE_MARGIN = 2000
 # A tie row sits this far above the node row of the unit below it, and the unit above keeps its
 # W plus this from that node row, which holds pSD.d, pSD over poly and Metal1 space for either kind.
 TIE_ROW_OFFSET = 2 * GRID
@@ -38,11 +37,7 @@ def _orders(block, counts):
     if block.kind == "common_centroid":
         return placement.common_centroid_2d(counts, block.rows)
     if block.kind == "interdigitated":
-        sequence = placement.interdigitated(counts)
-        if len(sequence) % block.rows:
-            raise ValueError(f"{block.name}: {len(sequence)} units do not fill {block.rows} rows")
-        columns = len(sequence) // block.rows
-        return [sequence[index * columns:(index + 1) * columns] for index in range(block.rows)]
+        return placement.in_rows(placement.interdigitated(counts), block.rows)
     raise ValueError(f"{block.name}: unknown order {block.kind!r}")
 
 
@@ -139,6 +134,10 @@ class ArrayLayout:
             "p" if self.kind == "nmos" else "n",
         )
 
+    def tie_reach(self):
+        """Greatest distance (nm) we allow from a unit's Activ to a tie: LU.a in an n-well, LU.b outside."""
+        return self.library.kit.nm("LU.a" if self.kind == "pmos" else "LU.b") - TIE_MARGIN
+
     def tie_distance(self, ring):
         """Greatest distance (nm) from a unit's Activ to the nearest tie above or below it."""
         ties = sorted([ring.bottom + ACTIV_HALF, ring.top - ACTIV_HALF]
@@ -177,9 +176,10 @@ class ArrayLayout:
 
     def build(self, ports):
         # Tie rows go between all rows once the ring alone leaves Activ too far from a tie
-        # (LU.a in an n-well, LU.b on the substrate).
+        # (LU.a in an n-well, LU.b on the substrate). An NMOS array needs them only as a two-row cascode
+        # or wide-swing mirror or a stack of four rows or more; the core array never does.
         self.place()
-        if self.tie_distance(self._ring()) > TIE_REACH:
+        if self.tie_distance(self._ring()) > self.tie_reach():
             self.cell.clear()
             self.placed, self.groups = [], []
             self.place(ties=True)
@@ -189,7 +189,8 @@ class ArrayLayout:
         for y in self.tie_rows:
             tie_row(self.cell, self.library, ring, y)
         outer = ring.outer_box()
-        oxide = outer.enlarged(TGO_OVER_RING, TGO_OVER_RING) if self.kind == "nmos" else outer
+        beyond = self.library.kit.nm("TGO.a")
+        oxide = outer.enlarged(beyond, beyond) if self.kind == "nmos" else outer
         self.cell.shapes(self.library.index("ThickGateOx")).insert(oxide)
 
         nets, terminals = self._terminals()
