@@ -163,7 +163,7 @@ def test_capacitor_comes_down_to_two_metal3_pins():
     assert shapes("TopVia1").count() == 1 and shapes("Via3").count() == 2 and shapes("Via4").count() == 2
     labels = {shape.text.string for shape in drawn.cell.shapes(drawn.layout.layer(*kit.layer("Metal3.text"))).each()}
     assert labels == {"PLUS", "MINUS"}
-    # the TopVia1 island stands clear of the bottom plate by more than Mn.f
+    # the TopVia1 island and the bottom plate's strap
     island = shapes("Metal5").merged()
     assert island.count() == 2
 

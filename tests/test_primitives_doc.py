@@ -42,7 +42,8 @@ def test_corners_come_from_the_limits_file(tmp_path):
 def test_every_mirror_row_and_corner_is_written_with_its_run():
     bounds = primitives_doc.limits(cases.CONFIG)
     text = primitives_doc.write(full_values(), bounds, CORNERS, "signoff run signoff/primitives.toml -j 2", "abc1234")
-    assert text.count("   * - Ratio error (%)") == 15
+    mirrors = [case for case in cases.read() if case["cell"] == "mirror"]
+    assert text.count("   * - Ratio error (%)") == len(mirrors) > 0
     assert "``signoff run signoff/primitives.toml -j 2`` on commit abc1234." in text
 
 
