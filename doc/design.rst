@@ -1152,7 +1152,7 @@ side by side keep 3 um between them. The two capacitors lie over the stacks
 take no room from the stacks' wiring, which stays on Metal1 to Metal3. Each
 cap is moved from the centre of its stack to the nearest grid position where
 both of its Metal3 pins, and the nodes around them, are free of the stack's
-wires. The cell measures 131.1 x 148.3 um (``make build`` at this commit).
+wires. The cell measures 131.1 x 148.3 um, as ``make build`` prints it.
 
 The router then wires the sub-cells on Metal2 and Metal3, on the same 0.5 um
 grid as inside them. Every wire of a sub-cell stays an obstacle for the other

@@ -63,7 +63,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", default=sorted(CELLS) + sorted(PARTS) + [TOP])
     parser.add_argument("--out", default="build")
     parser.add_argument("--cases", type=Path, nargs="+", default=[],
-                        help="also build every array and ring case of these files")
+                        help="also build every case of these files")
     arguments = parser.parse_args(argv)
     for name in arguments.cells:
         if name not in CELLS and name not in PARTS and name != TOP:

@@ -1,4 +1,4 @@
-"""Parameter sets of the matched arrays and guard rings in tests/cases, and the signoff configuration that lists them."""
+"""Parameter sets of every generator in tests/cases, and the signoff configuration that lists them."""
 
 import argparse
 import random
@@ -149,8 +149,7 @@ layout = "build/gds/{cell}.gds"
 schematic = "build/netlist/{cell}.spice"
 """
 
-# An analog configuration needs a [[spec]] row. Until the mirror benches exist, the cells carry
-# only their area, which gates nothing.
+# every cell's area, printed and gating nothing
 SPEC = """
 [[spec]]
 name = "area_{cell}"
