@@ -185,8 +185,8 @@ fails = "spec:rout_wide_p_large"
 """
 
 
-# The mirror rows (second review, S2): the bench against the hand model within a factor that a
-# factor of 2 in either direction fails, and bounds that follow from the case's parameters alone.
+# The mirror rows: the bench against the hand model within a band that a factor of 2 either way
+# leaves, and bounds fitted from the case's own units before any bench runs.
 HAND_BAND = (0.6, 1.6)
 MIRROR_BENCH = """
 [[bench]]

@@ -102,7 +102,7 @@ def test_tie_distance_finds_the_middle_row():
         assert drawn.tie_distance(ring) == 30000
 
 
-# sizes on entry (T8)
+# sizes on entry
 
 @pytest.mark.parametrize("units, message", [(1, "out of range"), (10, "out of range"), (3, "odd"),
                                             (4.0, "not a whole number"), ("4", "not a whole number"),

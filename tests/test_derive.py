@@ -46,7 +46,7 @@ def test_fits_are_physical(values):
 
 
 def test_pair_gives_ut_ln2_not_n_ut_ln2(values):
-    """R15: with the wide device's bulk at VSS, V_R stays near UT ln 2."""
+    """With the wide device's bulk at VSS, V_R stays near UT ln 2."""
     for entry in values.values():
         assert 0.98 < entry["n_eff"] < 1.1
         assert entry["n_eff"] < entry["n_core"] - 0.2
@@ -140,7 +140,7 @@ def test_slope_has_the_sign_and_size_of_the_bench(values, bench):
 
 
 def test_stack_law_gives_about_six_percent_less_current(values, bench):
-    """R14: the unit law, which is that of one long device, overestimates the stacked cell."""
+    """The unit law, which is that of one long device, overestimates the stacked cell."""
     simulated, _ = bench
     stack = derive.Model(values).iref(*LENGTHS)
     long = derive.Model(values, stack=False).iref(*LENGTHS)

@@ -21,7 +21,7 @@ PARAMETERS = ("kprime", "vt", "n_triode", "vt_s", "n_s", "vt_s_stack", "n_s_stac
 current, l14, l15, ratio, temp, width = sympy.symbols("I_ref L_14 L_15 m_r T W", positive=True)
 kprime, vt, n_triode, vt_s, n_s, n_eff, thermal = sympy.symbols("k' V_T n_t V_Ts n_s n_eff U_T", positive=True)
 
-# V_R across M14 is UT ln 2 scaled by the fitted n_eff (R15)
+# V_R across M14 is UT ln 2 scaled by the fitted n_eff
 v_r = n_eff * thermal * sympy.log(2)
 
 # M15 sets g at mr x Iref: mr Iref = (k' / (2 n_s)) (W / L15) (Vg - VT_s)^2

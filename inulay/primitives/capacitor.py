@@ -1,9 +1,7 @@
-"""MIM capacitor: the kit's cmim PCell with its own via stacks down to Metal3 pins PLUS (top plate) and MINUS.
+"""MIM capacitor: the kit's cmim PCell with its own via stacks down to Metal3 pins PLUS (top plate) and MINUS."""
 
-The top plate leaves the MIM on a TopMetal1 strip and comes down through TopVia1 on a Metal5 island, clear
-of the bottom plate; the bottom plate comes down from a Metal5 tab below it. Both stacks continue through
-Via4, Metal4 and Via3 to a Metal3 pin.
-"""
+# The top plate leaves on a TopMetal1 strip and comes down through TopVia1 onto a Metal5 island clear of
+# the bottom plate, which comes down from a Metal5 tab. Both stacks go on through Via4, Metal4 and Via3.
 
 import klayout.db as db
 

@@ -1,10 +1,10 @@
-"""Current mirrors, NMOS on VSS or PMOS on VDD: simple, cascode and wide-swing cascode.
+"""Current mirrors, NMOS on VSS or PMOS on VDD: simple, cascode and wide-swing cascode, input at IN and
+output at OUT."""
 
-The input takes its current at port IN, the output gives it at port OUT. M1 (input) and M2 (output) share
-one common-centroid block, the cascodes M3 and M4 another. The wide-swing mirror draws its own cascode bias,
-the diode M5, which takes a bias current at port BIAS. In strong inversion, M5 at about a quarter of the
-cascodes' W/L and a bias current equal to the input's puts M1 near the edge of saturation.
-"""
+# M1 and M2 share one common-centroid block, the cascodes M3 and M4 another. The wide-swing mirror's own
+# bias diode M5 takes its current at BIAS. In strong inversion M5 at a quarter of the cascodes' W/L puts
+# M1 and M2 at the edge of saturation, so M5 must be weaker than that; a stronger M5 pushes them into
+# triode, which the mirror rows catch.
 
 from inulay.netlist import Circuit, Mos, in_cell
 from inulay.primitives import common
