@@ -1295,7 +1295,8 @@ two rows: an n+ strip in the well of a PMOS array (LU.a) and a p+ strip on the
 substrate of an NMOS array (LU.b). Each tie row runs from one side of the ring
 to the other and joins it in Activ and Metal1. It costs 2.3 um of height per
 row gap. With ties on both sides of every row, a unit of W up to about 36 um
-stays within 20 um, so the legal W stops at 30 um. The kit's KLayout deck
+would stay within 20 um, but the legal W stops at 10 um, the W for which the
+kit's hv models are fitted. The kit's KLayout deck
 checks LU.a and LU.b. Its LU.b flags an N+ Activ shape only when the shape
 does not touch the p+ ties grown by 20 um, so a long strip with one end in
 reach passes however far the other end lies. The rule asks that every part of

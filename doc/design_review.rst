@@ -435,6 +435,138 @@ part and its row in ``signoff/pending``.
      - serious
      - Not fixed. The start-up was not resized for larger units.
      - The T7 runs above.
+   * - W1. The LU.b check's reason is false
+     - Fourth review. The docs said the kit's deck leaves LU.b out. It runs
+       LU.b as a whole-shape rule, so a long N+ strip with one end within
+       20 um of a tie passes there, while the rule asks that every part lies
+       within 20 um.
+     - serious
+     - The claim is corrected in the check, the README and the design notes.
+       Our check stays as the measurement of every part of the N+, and grows
+       the ties by a disc, so N+ off a tie's corner is judged by its true
+       distance (it passed at up to 1.41 times the reach before).
+     - ``tests/test_latchup.py`` (the strip from 5 to 35 um fails at
+       34.00 um, 5 to 20.98 um passes, a corner box just inside and just past
+       20 um). The kit's deck ran once on the strip through ``signoff run
+       --only drc`` at c328182 and passed it (doc/design.rst, Implants and
+       ties).
+   * - W2. The mirror ratio rows pass the failing case they were made for
+     - Fourth review. A 1:2 mirror that delivers 1:1.6 passed ratio bounds of
+       20 to 27.5%, typed from an Early voltage of 2 V/um.
+     - serious
+     - The bounds come from ngspice fits of single kit units at each case's
+       W, L and current at tt, ss and ff (``inulay/mirror_bounds.py``,
+       committed as ``inulay/mirror_fits.csv``), moved by a factor of 2
+       against the mirror. The largest ratio bound is 7.47%.
+     - ``tests/test_mirror_bounds.py`` (the 1:1.6 mirror fails every case's
+       ratio row). ``signoff run signoff/primitives.toml -j 2`` at 341468d:
+       three NMOS wide-swing sets miss their ratio and output-resistance
+       rows, since their bias diodes leave M2 below its knee. They stay as
+       listed misses in ``signoff/pending``, and two NMOS wide-swing sets
+       biased above the knee meet every row (``signoff sim`` at 812f90a).
+       The fault wide_swing_triode is judged on wide_p_large, where it is
+       caught.
+   * - W3. Pending wildcards hide rows that pass or don't run
+     - Fourth review. ``startup_slow*`` also covered startup_slow_brownout,
+       ``disturb*`` covered disturb_dip and disturb_step, and a start-up or
+       disturbance bench that printed no value read as open.
+     - serious
+     - W3_FIX
+     - W3_COVER
+   * - W4. The planted start-up cap short is voided, not caught
+     - Fourth review. With C1 shorted in both views the cell runs at
+       6.75 uA, but the benches' .nodeset named the node that the fault
+       removes, and the post step refused the valid point because the supply
+       current was not (3 + mr) x Iout.
+     - serious
+     - W4_FIX
+     - W4_COVER
+   * - W5. The mismatch figure differs by a third between the two views
+     - Fourth review. 30 samples gave 0.238 on the schematic (units written
+       with m) and 0.182 after extraction (one instance a unit).
+     - serious
+     - Explained as sampling. 200 samples give 0.195 on the schematic with
+       m, 0.209 and 0.199 written one instance a unit, 0.207 and 0.204 after
+       extraction, against a hand estimate of 0.204 from the kit's mismatch
+       terms and the loop's measured weights. The writer keeps m.
+     - ``python3 -m inulay.bias.mismatch`` with seeds 1001 to 1400 and
+       ``--hand`` (doc/design.rst, Mismatch and area, with each run).
+       Our runner's seed N is not signoff's sample N, since signoff also
+       draws the caps' mismatch.
+   * - W6. The start-up row is out of reach for the capacitor kick as drawn
+     - Fourth review. After extraction startup_fast misses at 11 of 45
+       conditions and startup_slow at 4.
+     - serious
+     - Not fixed here. The third redesign of the start-up is a later issue.
+     - Open under ``nabias:spec:startup_fast*``, ``nabias:spec:startup_slow``
+       and ``nabias:spec:disturb_brownout*``.
+   * - W7. Stale records
+     - Fourth review. Rows S1, R1, T2 and U4 and the pending row of the cell
+       gave figures and keys that had changed.
+     - minor
+     - The rows and the pending list give the figures of the runs named in
+       doc/design.rst, Schematic against extraction.
+     - This table and ``signoff/pending``.
+   * - W8. Figures without their run
+     - Fourth review. "The run of this change" and "the last such run" in
+       doc/design.rst, and doc/primitives.rst naming only a csv.
+     - minor
+     - Each figure names its commit and command. ``python3 -m
+       inulay.primitives_doc`` stamps the commit and command of the run
+       behind doc/primitives.rst and refuses values from another tree.
+     - ``tests/test_primitives_doc.py``.
+   * - W9. Values typed into code
+     - Fourth review. The primitives' supply in cases.py, the limits in
+       test_size.py, and kit rule values in latchup.py, array.py,
+       capacitor.py and netlist.py.
+     - minor
+     - Corners and supplies come from ``signoff/primitives.limits.toml``
+       through ``inulay/spec.py``, rule values from ``kit.rule()``.
+     - ``tests/test_latchup.py`` (a missing or garbled rule fails),
+       ``tests/test_cases.py``.
+   * - W10. Structure
+     - Fourth review. Layout options on the schematic's Circuit, open_ports
+       and a keepout net in the router for the bias layout alone, the bias
+       cell's post steps outside inulay/bias, cases.py and mirrors.py
+       importing each other, the compliance band and the limits reader
+       written twice.
+     - minor
+     - Rows and order go to the layout call. Each Metal3 terminal says how a
+       route may reach it, in place of open_ports and the keepout net. The
+       post steps are ``inulay/bias/measure.py``, the runner and table reader
+       ``inulay/sim.py``, which also holds the one band reader, and
+       ``inulay/spec.py`` reads the rows.
+     - ``tests/test_route.py`` (one test for each way of reaching a
+       terminal), ``tests/test_cases.py`` (no import between cases.py and
+       mirrors.py).
+   * - W11. Tests and comments
+     - Fourth review. A test that passed on any exception, comments that
+       explain routine lines, files that open with a summary, and docs that
+       open with an outline.
+     - minor
+     - The garbled-configuration test expects the TOML error. Files open with
+       one line and code comments cite no review identifiers.
+     - ``tests/test_sim.py``.
+   * - W12. Messages and stack rows
+     - Fourth review. Messages for an odd count in two rows and for rows that
+       don't divide a stack's units did not state the rule, W and L messages
+       named no cell, and a stack took as many rows as units with dummies at
+       both ends of every row.
+     - minor
+     - Messages name the cell and the device and state the rule. A stack
+       takes at most units / 2 rows and has no row-end dummies, since its
+       units are in series under one gate and match nothing. M14 and M15 are
+       23 um narrower, and the cell is 131.1 x 148.3 um.
+     - ``tests/test_primitives.py``, ``tests/test_netlist.py``;
+       ``signoff run signoff/nabias.toml --only drc,lvs,pex`` on the new
+       cell, and 24 of 24 fresh random sets clean (``--draw 4111 24``).
+   * - W13. Units wider than the models' fitted range
+     - Fourth review. The kit's hv models are fitted for W of 0.3 to 10 um,
+       and the generators took units of up to 30 um.
+     - minor
+     - Units stop at 10 um, and a wider device is drawn as more units. The
+       cases past 10 um came down to 10 um or below.
+     - ``tests/test_netlist.py`` (10.005 um refused).
 
 Checked and sound
 -----------------
