@@ -1,10 +1,14 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
-from inulay.bias import measure
+from inulay import netlist
+from inulay.bias import measure, nabias, sim
 from inulay.bias.measure import MeasureError
+
+ROOT = sim.ROOT
 
 
 def write(path, text):
@@ -51,44 +55,148 @@ def test_clean_log_passes():
     measure.check_log("Note: Starting source stepping\nNote: Source stepping completed\n")
 
 
-# Kirchhoff
+# hold of an operating point
 
-@pytest.mark.parametrize("share", [0.9899, 1.0101])
-def test_supply_just_past_1_percent_fails(share):
-    with pytest.raises(MeasureError, match="supply"):
-        measure.check_kirchhoff(7 * 3e-9 * share, 3e-9, 4)
-
-
-@pytest.mark.parametrize("share", [0.9901, 1.0099])
-def test_supply_just_inside_1_percent_passes(share):
-    measure.check_kirchhoff(7 * 3e-9 * share, 3e-9, 4)
+def _point(iout=3.5e-9, idd=-28e-9, rows=1):
+    """A continuation whose earlier points carry other currents, so the point held can be told apart."""
+    scale = np.linspace(1 + 0.1 * (rows - 1), 1, rows)
+    return {"temp-sweep": np.linspace(27, 27 - (rows - 1), rows), "i(vsense)": iout * scale, "i(vdd)": idd * scale}
 
 
-@pytest.mark.parametrize("past, inside", [(0.9899, 0.9901), (1.0101, 1.0099)])
-def test_branch_share_just_past_1_percent_fails(past, inside):
-    with pytest.raises(MeasureError, match="M15"):
-        measure.check_kirchhoff(21e-9, 3e-9, 4, branches=[("M15", 4 * 3e-9 * past, 4)])
-    measure.check_kirchhoff(21e-9, 3e-9, 4, branches=[("M15", 4 * 3e-9 * inside, 4)])
+def _held(point, moves=(), times=None):
+    """The point's currents held for HOLD_TIME, each (name, share, index) of moves shifting one sample."""
+    times = np.linspace(0, measure.HOLD_TIME, 101) if times is None else np.asarray(times, dtype=float)
+    held = {"time": times}
+    for name in ("i(vsense)", "i(vdd)"):
+        held[name] = np.full(times.size, point[name][-1])
+    for name, share, index in moves:
+        held[name][index] *= 1 + share
+    return held
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_each_branch_is_judged_in_either_order(order):
-    branches = [("M14", 3e-9, 1), ("M15", 4 * 3e-9 * 1.02, 4)]
-    with pytest.raises(MeasureError, match="M15"):
-        measure.check_kirchhoff(21e-9, 3e-9, 4, branches=branches[::-1] if order else branches)
+@pytest.mark.parametrize("name", ["i(vsense)", "i(vdd)"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_hold_just_past_its_tolerance_fails(name, sign):
+    point = _point()
+    with pytest.raises(MeasureError, match=re.escape(name)):
+        measure.check_hold(point, _held(point, [(name, sign * 1.01 * measure.HOLD_TOLERANCE, 50)]))
+    measure.check_hold(point, _held(point, [(name, sign * 0.99 * measure.HOLD_TOLERANCE, 50)]))
 
 
-def test_mismatch_sums_the_mirrors():
-    sources = [-3.1e-9, -2.9e-9, -12.2e-9, -3.0e-9]
-    measure.check_kirchhoff(21.2e-9, 3.0e-9, 4, sources=sources,
-                            branches=[("M15", 5e-9, 4)])
-    with pytest.raises(MeasureError, match="sum"):
-        measure.check_kirchhoff(21.2e-9 * 1.0102, 3.0e-9, 4, sources=sources)
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_takes_the_largest_move_wherever_it_falls(order):
+    point = _point()
+    small, large = 0.5 * measure.HOLD_TOLERANCE, 1.5 * measure.HOLD_TOLERANCE
+    moves = [("i(vsense)", share, index) for share, index in zip((small, large)[::order], (10, 90))]
+    with pytest.raises(MeasureError, match="does not hold"):
+        measure.check_hold(point, _held(point, moves))
 
 
-def test_dead_loop_fails():
-    with pytest.raises(MeasureError, match="not positive"):
-        measure.check_kirchhoff(0.0, 0.0, 4)
+def test_hold_judges_the_last_point_of_the_continuation():
+    point = _point(rows=3)
+    measure.check_hold(point, _held(point))
+    first = {name: values[:1] for name, values in point.items()}
+    with pytest.raises(MeasureError, match="does not hold"):
+        measure.check_hold(point, _held(first))
+
+
+def test_valid_point_of_a_faulted_cell_holds():
+    # the start-up cap shorted: 6.75 uA out, 160 uA from the supply, far from (3 + mr) x Iout
+    point = _point(iout=6.75e-6, idd=-160e-6)
+    measure.check_hold(point, _held(point))
+
+
+@pytest.mark.parametrize("times, message", [
+    (np.linspace(0, 0.5e-3, 51), "not from 0"),
+    (np.linspace(1e-6, 1e-3, 51), "not from 0"),
+    (np.array([0.0, 0.5e-3, 0.5e-3, 1e-3]), "do not increase"),
+    (np.array([0.0]), "do not increase"),
+])
+def test_short_or_garbled_hold_fails(times, message):
+    point = _point()
+    with pytest.raises(MeasureError, match=message):
+        measure.check_hold(point, _held(point, times=times))
+
+
+def test_hold_without_a_current_of_the_point_fails():
+    point = _point()
+    held = _held(point)
+    del held["i(vdd)"]
+    with pytest.raises(MeasureError, match="i\\(vdd\\)"):
+        measure.check_hold(point, held)
+
+
+def test_point_without_currents_fails():
+    with pytest.raises(MeasureError, match="no current"):
+        measure.check_hold({"temp-sweep": np.array([27.0])}, _held(_point()))
+
+
+def test_hold_parameter_is_the_same_on_either_netlist():
+    assert measure.hold_parameter("v(x1.xnc.y)") == measure.hold_parameter("V(x1.xnc_y)") == "at_x1_xnc_y"
+    for name in ("i(vdd)", "v()", "x1.g"):
+        with pytest.raises(MeasureError):
+            measure.hold_parameter(name)
+
+
+HOLD_TABLE = "temp-sweep i(vsense) i(vdd) v(x1.g) v(x1.xnc_y)\n27 3.5e-9 -28e-9 0.93 0.42\n26 3.4e-9 -27e-9 0.94 0.43\n"
+
+
+DECK = "nabias dc\n.control\ndc temp 27 27 1\n.endc\n"
+
+
+def test_hold_script_sets_each_node_and_runs_at_the_point(tmp_path):
+    script = measure.hold_script(write(tmp_path / "dc.txt", HOLD_TABLE), DECK).splitlines()
+    assert script[0] == "*ng_script"
+    assert "alterparam at_x1_g = 0.94" in script and "alterparam at_x1_xnc_y = 0.43" in script
+    assert script.index("alterparam hold = 1") < script.index("reset") < script.index("set temp=26")
+    assert "save i(vsense) i(vdd)" in script
+    assert f"tran {measure.HOLD_STEP:g} {measure.HOLD_TIME:g} 0 {measure.HOLD_STEP:g}" in script
+    assert "wrdata hold_dc.txt i(vsense) i(vdd)" in script
+    assert script[-1] == "alterparam hold = 0" and script.count("reset") == 1
+
+
+@pytest.mark.parametrize("text, message", [
+    ("temp-sweep i(vsense) i(vdd)\n27 3.5e-9 -28e-9\n", "no node voltage"),
+    ("temp-sweep v(x1.g)\n27 0.93\n", "no current"),
+    ("i(vsense) v(x1.g)\n3.5e-9 0.93\n", "temp-sweep"),
+    ("temp-sweep i(vsense) v(x1.g)\n27 x 0.93\n", "not numeric"),
+])
+def test_hold_script_of_a_garbled_table_fails(tmp_path, text, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.hold_script(write(tmp_path / "dc.txt", text), DECK)
+
+
+def test_hold_makes_the_decks_alters_again_after_its_reset(tmp_path):
+    deck = ("nabias dc\n.control\nalterparam held = 1\nreset\nalter @n.x1.xm3.nsg13_hv_nmos[delvto] = 0.0002\n"
+            "altermod @nch[vth0] = 0.4\ndc temp 27 27 1\n.endc\n")
+    script = measure.hold_script(write(tmp_path / "dc.txt", HOLD_TABLE), deck).splitlines()
+    alter = script.index("alter @n.x1.xm3.nsg13_hv_nmos[delvto] = 0.0002")
+    assert script.index("reset") < alter < script.index("altermod @nch[vth0] = 0.4") < script.index("set temp=26")
+
+
+def test_hold_refuses_a_deck_that_resets_after_an_alter(tmp_path):
+    deck = "nabias dc\n.control\nalter @vdd[dc] = 3\nreset\ndc temp 27 27 1\n.endc\n"
+    with pytest.raises(MeasureError, match="resets after 'alter @vdd"):
+        measure.hold_script(write(tmp_path / "dc.txt", HOLD_TABLE), deck)
+
+
+@pytest.mark.parametrize("argv", [["hold", "dc.txt"], ["hold"], ["hold", "dc.txt", "dc.txt"]])
+def test_hold_without_its_table_leaves_no_script(tmp_path, monkeypatch, argv):
+    monkeypatch.chdir(tmp_path)
+    write(tmp_path / "hold.cir", "*ng_script\nalterparam hold = 1\n")
+    assert measure.main(argv) != 0
+    assert not (tmp_path / "hold.cir").exists()
+
+
+def test_hold_script_is_written_into_the_run_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write(tmp_path / "dc.txt", HOLD_TABLE)
+    write(tmp_path / "run.sp", DECK)
+    assert measure.main(["hold", "dc.txt"]) == 0
+    assert "wrdata hold_dc.txt" in (tmp_path / "hold.cir").read_text()
+    (tmp_path / "run.sp").unlink()
+    assert measure.main(["hold", "dc.txt"]) == 1
+    assert not (tmp_path / "hold.cir").exists()
 
 
 # slope
@@ -277,8 +385,11 @@ MIRRORS = {
     "extracted": ["n.x1.x1.nsg13_hv_pmos", "n.x1.x4.nsg13_hv_pmos", "n.x1.x8.nsg13_hv_pmos",
                   "n.x1.x9.nsg13_hv_pmos", "n.x1.x13.nsg13_hv_pmos"],
 }
-RULES = {"M14_1": measure.M14_1, "M15_1": measure.M15_1, "M18": measure.M18, "M1_1": measure.M1_1,
-         "M21_1": measure.M21_1}
+# the stacks' first units and the mirror sources, found by the same rules as the static bench's devices
+M14_1 = measure.Rule("M14_1", "nmos", (("drain", "s"), ("gate", "g")))
+M15_1 = measure.Rule("M15_1", "nmos", (("drain", "g"), ("gate", "g"), ("bulk", "vss")), (("source", "vss"),))
+MIRROR_SOURCES = measure.Rule("a PMOS mirror device on VDD", "pmos", (("gate", "pg"), ("source", "vdd")))
+RULES = {"M14_1": M14_1, "M15_1": M15_1, "M18": measure.M18, "M1_1": measure.M1_1, "M21_1": measure.M21_1}
 
 
 def test_schematic_nets_below_the_cell_take_their_instance_path():
@@ -306,7 +417,7 @@ def test_each_device_is_found_by_its_nets(netlist, device):
 @pytest.mark.parametrize("netlist", ["schematic", "extracted"])
 def test_mirror_sources_take_every_unit(netlist):
     devices = measure.transistors(NETLISTS[netlist], "nabias", "x1")
-    assert sorted(device.name for device in measure.every(devices, measure.MIRROR_SOURCES)) == sorted(MIRRORS[netlist])
+    assert sorted(device.name for device in measure.every(devices, MIRROR_SOURCES)) == sorted(MIRRORS[netlist])
 
 
 def _nmos(name, drain, gate, source, bulk="vss"):
@@ -317,7 +428,7 @@ def _nmos(name, drain, gate, source, bulk="vss"):
 def test_two_candidates_fail_in_either_order(order):
     devices = [_nmos("a", "s", "g", "m14_1"), _nmos("b", "s", "g", "vss")][::order]
     with pytest.raises(MeasureError, match="2 transistors"):
-        measure.pick(devices, measure.M14_1)
+        measure.pick(devices, M14_1)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -326,18 +437,18 @@ def test_two_candidates_fail_in_either_order(order):
 def test_the_one_candidate_is_picked_in_either_order(order, twin):
     # a twin with its source on VSS, a shorted dummy, a twin on another bulk
     devices = [_nmos("real", "g", "g", "m15_1"), twin][::order]
-    assert measure.pick(devices, measure.M15_1).name == "real"
+    assert measure.pick(devices, M15_1).name == "real"
 
 
 def test_pmos_on_the_nets_of_an_nmos_is_not_taken():
     devices = [measure.Transistor("p", "pmos", "s", "g", "m14_1", "vdd")]
     with pytest.raises(MeasureError, match="no transistor is M14_1"):
-        measure.pick(devices, measure.M14_1)
+        measure.pick(devices, M14_1)
 
 
 def test_no_mirror_source_fails():
     with pytest.raises(MeasureError, match="no transistor"):
-        measure.every([_nmos("a", "s", "g", "m14_1")], measure.MIRROR_SOURCES)
+        measure.every([_nmos("a", "s", "g", "m14_1")], MIRROR_SOURCES)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -395,102 +506,87 @@ def test_post_of_unknown_bench_fails(tmp_path):
         measure.run("nobench", tmp_path)
 
 
-def dc_folder(tmp_path, temperatures, iout=3e-9, mr=5, netlist="schematic", m15_share=1.0):
-    """A continuation whose points carry different currents, so the point read can be told apart."""
-    wanted = WANTED[netlist]
-    names = ["temp-sweep", "i(vsense)", "i(vdd)", f"@{wanted['M14_1']}[ids]", f"@{wanted['M15_1']}[ids]"]
-    rows = [" ".join(names)]
-    for index, temperature in enumerate(temperatures):
-        current = iout * (1 + 0.1 * (len(temperatures) - 1 - index))
-        rows.append(f"{temperature} {current} {-(3 + mr) * current} {current} {mr * current * m15_share}")
-    write(tmp_path / "dc.txt", "\n".join(rows) + "\n")
-    write(tmp_path / "run.log", "Doing analysis at TEMP = 27.000000\n")
-    write(tmp_path / "cells.spice", NETLISTS[netlist])
-    return tmp_path
+def _table(path, columns):
+    names = list(columns)
+    rows = zip(*(np.atleast_1d(columns[name]) for name in names))
+    write(path, " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9g}" for value in row) for row in rows) + "\n")
+
+
+def operating_point(folder, name, point, moves=()):
+    """The dc table name and its hold, with the point's currents moved as in _held."""
+    _table(folder / name, point)
+    _table(folder / f"hold_{name}", _held(point, moves))
+
+
+def dc_folder(folder, temperatures=(27,), iout=3e-9, idd=-24e-9, moves=()):
+    point = _point(iout, idd, len(temperatures))
+    point["temp-sweep"] = np.array(temperatures, dtype=float)
+    operating_point(folder, "dc.txt", point, moves)
+    write(folder / "run.log", "Doing analysis at TEMP = 27.000000\n")
+    return folder
 
 
 def test_dc_post_reads_the_last_point(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "-20")
-    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
-    folder = dc_folder(tmp_path, [27, 3, -20])
-    assert measure.run("dc", folder, mr=5) == {"iref_na": pytest.approx(3.0)}
+    assert measure.run("dc", dc_folder(tmp_path, [27, 3, -20])) == {"iref_na": pytest.approx(3.0)}
 
 
 def test_dc_post_refuses_a_sweep_short_of_its_temperature(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "-20")
-    folder = dc_folder(tmp_path, [27, 3, -19])
     with pytest.raises(MeasureError, match="continuation"):
-        measure.run("dc", folder, mr=5)
+        measure.run("dc", dc_folder(tmp_path, [27, 3, -19]))
 
 
-@pytest.mark.parametrize("written, judged", [(4, 5), (5, 4)])
-def test_dc_post_judges_with_the_ratio_it_is_given(tmp_path, written, judged):
-    folder = dc_folder(tmp_path, [27], mr=written)
-    assert measure.run("dc", folder, mr=written, temperature=27, seed="")["iref_na"] == pytest.approx(3.0)
-    with pytest.raises(MeasureError, match="supply current"):
-        measure.run("dc", folder, mr=judged, temperature=27, seed="")
+def test_dc_post_of_a_faulted_cell_reads_its_point(tmp_path):
+    folder = dc_folder(tmp_path, iout=6.75e-6, idd=-160e-6)
+    assert measure.run("dc", folder, temperature=27) == {"iref_na": pytest.approx(6750.0)}
 
 
-@pytest.mark.parametrize("netlist", ["schematic", "extracted"])
-def test_dc_post_finds_its_branches_on_either_netlist(tmp_path, netlist):
-    folder = dc_folder(tmp_path, [27], netlist=netlist)
-    assert measure.run("dc", folder, mr=5, temperature=27, seed="") == {"iref_na": pytest.approx(3.0)}
-
-
-@pytest.mark.parametrize("share, passes", [(1.0101, False), (0.9899, False), (1.0099, True)])
-def test_extracted_branch_just_past_1_percent_fails(tmp_path, share, passes):
-    folder = dc_folder(tmp_path, [27], netlist="extracted", m15_share=share)
+@pytest.mark.parametrize("share, passes", [(1.01, False), (-1.01, False), (0.99, True)])
+def test_dc_post_of_a_point_that_moves_fails(tmp_path, share, passes):
+    folder = dc_folder(tmp_path, moves=[("i(vsense)", share * measure.HOLD_TOLERANCE, 100)])
     if passes:
-        measure.run("dc", folder, mr=5, temperature=27, seed="")
+        measure.run("dc", folder, temperature=27)
     else:
-        with pytest.raises(MeasureError, match="M15"):
-            measure.run("dc", folder, mr=5, temperature=27, seed="")
+        with pytest.raises(MeasureError, match="does not hold"):
+            measure.run("dc", folder, temperature=27)
 
 
-def test_dc_post_on_another_netlist_than_its_table_fails(tmp_path):
-    folder = dc_folder(tmp_path, [27], netlist="schematic")
-    write(folder / "cells.spice", EXTRACTED)
-    with pytest.raises(MeasureError, match="no single column '@n.x1.x5"):
-        measure.run("dc", folder, mr=5, temperature=27, seed="")
-
-
-def test_dc_post_without_its_netlist_fails(tmp_path):
-    folder = dc_folder(tmp_path, [27])
-    (folder / "cells.spice").unlink()
-    with pytest.raises(MeasureError, match="cells.spice"):
-        measure.run("dc", folder, mr=5, temperature=27, seed="")
-
-
-def _mismatch_folder(tmp_path, netlist, total):
-    """One point under mismatch: the mirror units share total, against a supply current of 21.2 nA."""
-    folder = dc_folder(tmp_path, [27], netlist=netlist)
-    table = (folder / "dc.txt").read_text().splitlines()
-    units = MIRRORS[netlist]
-    names = table[0] + " " + " ".join(f"@{name}[ids]" for name in units)
-    values = table[1].split()
-    values[2] = f"{-21.2e-9}"
-    values += [f"{total / len(units)}"] * len(units)
-    write(folder / "dc.txt", names + "\n" + " ".join(values) + "\n")
-    return folder
-
-
-@pytest.mark.parametrize("netlist", ["schematic", "extracted"])
-@pytest.mark.parametrize("share, passes", [(1.0, True), (1.0099, True), (0.9899, False), (1.0102, False)])
-def test_mismatch_sums_every_mirror_unit(tmp_path, netlist, share, passes):
-    folder = _mismatch_folder(tmp_path, netlist, 21.2e-9 / share)
-    if passes:
-        assert measure.run("dc", folder, mr=5, temperature=27, seed="3")["iref_na"] == pytest.approx(3.0)
+@pytest.mark.parametrize("text", [None, "", "time i(vsense) i(vdd)\n0 3e-9 x\n"])
+def test_dc_post_without_a_readable_hold_fails(tmp_path, text):
+    folder = dc_folder(tmp_path)
+    if text is None:
+        (folder / "hold_dc.txt").unlink()
     else:
-        with pytest.raises(MeasureError, match="sum"):
-            measure.run("dc", folder, mr=5, temperature=27, seed="3")
+        write(folder / "hold_dc.txt", text)
+    with pytest.raises(MeasureError, match="hold_dc.txt"):
+        measure.run("dc", folder, temperature=27)
 
 
-def test_mismatch_without_a_mirror_column_fails(tmp_path):
-    folder = _mismatch_folder(tmp_path, "extracted", 21.2e-9)
-    table = (folder / "dc.txt").read_text().replace("@n.x1.x13.nsg13_hv_pmos[ids]", "@n.x1.x99.nsg13_hv_pmos[ids]")
-    write(folder / "dc.txt", table)
-    with pytest.raises(MeasureError, match="x13"):
-        measure.run("dc", folder, mr=5, temperature=27, seed="3")
+def test_dead_point_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.run("dc", dc_folder(tmp_path, iout=0.0, idd=0.0), temperature=27)
+
+
+def test_dc_post_with_a_fallback_in_its_log_fails(tmp_path):
+    folder = dc_folder(tmp_path)
+    write(folder / "run.log", "Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(MeasureError, match="transient"):
+        measure.run("dc", folder, temperature=27)
+
+
+@pytest.mark.parametrize("end", ["tempco_cold.txt", "tempco_hot.txt"])
+def test_tempco_holds_both_ends(tmp_path, end):
+    for name, temperatures in (("tempco_cold.txt", np.arange(27, -21, -1)), ("tempco_hot.txt", np.arange(27, 86))):
+        point = {"temp-sweep": temperatures, "i(vsense)": 3.5e-9 + 10e-12 * (temperatures - 27),
+                 "i(vdd)": -8 * (3.5e-9 + 10e-12 * (temperatures - 27))}
+        moves = [("i(vdd)", 1.01 * measure.HOLD_TOLERANCE, 3)] if name == end else []
+        operating_point(tmp_path, name, point, moves)
+    write(tmp_path / "run.log", "Doing analysis at TEMP = 27.000000\n")
+    with pytest.raises(MeasureError, match="i\\(vdd\\)"):
+        measure.run("tempco", tmp_path, temperature=27)
+    operating_point(tmp_path, end, {name: values for name, values in measure.read_table(tmp_path / end).items()})
+    assert measure.run("tempco", tmp_path, temperature=27)["slope_pa_per_k"] == pytest.approx(10.0)
 
 
 # state 30 ms after the ramp
@@ -547,25 +643,6 @@ def test_static_share_refuses_bad_input(iout, drains):
         measure.static_share(iout, drains)
 
 
-def _static_table(folder, netlist, drains=(-2e-11, 3e-12, 1e-12), left_out=None):
-    wanted = WANTED[netlist]
-    names = ["temp-sweep", "i(vsense)", "i(vdd)", f"@{wanted['M14_1']}[ids]", f"@{wanted['M15_1']}[ids]"]
-    values = [27, 3.5e-9, -8 * 3.5e-9, 3.5e-9, 5 * 3.5e-9]
-    for device, current in zip(("M18", "M1_1", "M21_1"), drains):
-        if device != left_out:
-            names.append(f"@{wanted[device]}[ide]")
-            values.append(current)
-    write(folder / "static.txt", " ".join(names) + "\n" + " ".join(map(str, values)) + "\n")
-    write(folder / "cells.spice", NETLISTS[netlist])
-
-
-@pytest.mark.parametrize("left_out", ["M18", "M1_1", "M21_1"])
-def test_static_bench_reads_every_drain(tmp_path, left_out):
-    _static_table(tmp_path, "extracted", left_out=left_out)
-    with pytest.raises(MeasureError, match="no single column"):
-        measure.bench_static(tmp_path, measure.Conditions(mr=5, temperature=27, seed=""))
-
-
 def _collapse(low, back):
     times = np.linspace(0, 1.0, 100001)
     currents = np.full(times.size, 3.5e-9)
@@ -596,55 +673,27 @@ def test_restart_waveform_ending_before_the_event_fails():
         measure.restart_time(times, np.full(11, 3.5e-9), 3.5e-9)
 
 
-def _disturb_tables(folder, before_dip=3.5e-9):
-    mr = 5
-    write(folder / "cells.spice", SCHEMATIC)
-    names = ("temp-sweep i(vsense) i(vdd) i(vsense2) i(vstep) @n.x1.xm14_1.nsg13_hv_nmos[ids] "
-             "@n.x1.xm15_1.nsg13_hv_nmos[ids] @n.x2.xm14_1.nsg13_hv_nmos[ids] @n.x2.xm15_1.nsg13_hv_nmos[ids]\n")
-    high, low = 3.5e-9, 3.48e-9
-    write(folder / "disturb_op.txt", names + f"27 {high} {-(3 + mr) * high} {high} {-(3 + mr) * high} "
-                                             f"{high} {mr * high} {high} {mr * high}\n")
-    write(folder / "disturb_low.txt",
-          "temp-sweep i(vsense2) i(vstep) @n.x2.xm14_1.nsg13_hv_nmos[ids] @n.x2.xm15_1.nsg13_hv_nmos[ids]\n"
-          f"27 {low} {-(3 + mr) * low} {low} {mr * low}\n")
-    times = np.round(np.arange(0, 24e-3 + 1e-9, 10e-6), 9)
-    first = np.full(times.size, high)
-    first[times < 1e-3] = 0.0
-    first[(times > 6.99e-3) & (times < 7.5e-3)] = before_dip
-    first[(times >= 7.5e-3) & (times <= 8.2e-3)] = 0.8 * high
-    first[(times > 13e-3) & (times <= 20.31e-3)] = 0.0
-    second = np.full(times.size, low)
-    second[(times > 7e-3) & (times <= 8.6e-3)] = 1.2 * high
-    second[times > 8.6e-3] = high
-    rows = "\n".join(f"{t:.9g} {a:.6g} {b:.6g}" for t, a, b in zip(times, first, second))
-    write(folder / "disturb.txt", "time i(vsense) i(vsense2)\n" + rows + "\n")
+def _static_table(folder, netlist, drains=(-2e-11, 3e-12, 1e-12), left_out=None):
+    wanted = WANTED[netlist]
+    point = _point()
+    for device, current in zip(("M18", "M1_1", "M21_1"), drains):
+        if device != left_out:
+            point[f"@{wanted[device]}[ide]"] = np.array([current])
+    operating_point(folder, "static.txt", point)
+    write(folder / "cells.spice", NETLISTS[netlist])
 
 
-def test_disturb_settling_by_hand(tmp_path):
-    _disturb_tables(tmp_path)
-    figures = measure.bench_disturb(tmp_path, measure.Conditions(mr=5, temperature=27, seed=""))
-    assert figures["dip_ms"] == pytest.approx(1.2, abs=0.011)
-    assert figures["brownout_ms"] == pytest.approx(20.31 - 18.01, abs=0.011)
-    assert figures["step_ms"] == pytest.approx(1.6, abs=0.011)
-
-
-def test_disturb_refuses_a_cell_not_settled_before_the_event(tmp_path):
-    _disturb_tables(tmp_path, before_dip=3.3e-9)
-    with pytest.raises(MeasureError, match="before the event"):
-        measure.bench_disturb(tmp_path, measure.Conditions(mr=5, temperature=27, seed=""))
-
-
-def test_disturb_without_its_low_operating_point_fails(tmp_path):
-    _disturb_tables(tmp_path)
-    (tmp_path / "disturb_low.txt").unlink()
-    with pytest.raises(MeasureError):
-        measure.bench_disturb(tmp_path, measure.Conditions(mr=5, temperature=27, seed=""))
+@pytest.mark.parametrize("left_out", ["M18", "M1_1", "M21_1"])
+def test_static_bench_reads_every_drain(tmp_path, left_out):
+    _static_table(tmp_path, "extracted", left_out=left_out)
+    with pytest.raises(MeasureError, match="no single column"):
+        measure.bench_static(tmp_path, measure.Conditions(27))
 
 
 @pytest.mark.parametrize("netlist", ["schematic", "extracted"])
 def test_static_bench_sums_the_three_drains(tmp_path, netlist):
     _static_table(tmp_path, netlist)
-    figures = measure.bench_static(tmp_path, measure.Conditions(mr=5, temperature=27, seed=""))
+    figures = measure.bench_static(tmp_path, measure.Conditions(27))
     assert figures["startup_pa"] == pytest.approx(24.0)
     assert figures["startup_pct"] == pytest.approx(100 * 24e-12 / 3.5e-9)
 
@@ -652,19 +701,8 @@ def test_static_bench_sums_the_three_drains(tmp_path, netlist):
 @pytest.mark.parametrize("drains, past", [((-35.1e-12, 0.0, 0.0), True), ((0.0, 0.0, 34.9e-12), False)])
 def test_static_bench_just_past_one_percent(tmp_path, drains, past):
     _static_table(tmp_path, "extracted", drains=drains)
-    share = measure.bench_static(tmp_path, measure.Conditions(mr=5, temperature=27, seed=""))["startup_pct"]
+    share = measure.bench_static(tmp_path, measure.Conditions(27))["startup_pct"]
     assert bool(share > 1.0) is past
-
-
-def test_disturb_refuses_a_false_point_of_the_second_cell(tmp_path):
-    _disturb_tables(tmp_path)
-    table = (tmp_path / "disturb_op.txt").read_text().splitlines()
-    values = table[1].split()
-    # M15 of x2 just past the 1% tolerance
-    values[-1] = f"{float(values[-1]) * 1.011:.6g}"
-    write(tmp_path / "disturb_op.txt", table[0] + "\n" + " ".join(values) + "\n")
-    with pytest.raises(MeasureError, match="M15"):
-        measure.bench_disturb(tmp_path, measure.Conditions(mr=5, temperature=27, seed=""))
 
 
 @pytest.mark.parametrize("early", [True, False])
@@ -675,3 +713,98 @@ def test_restart_takes_the_lowest_point_wherever_it_falls(early):
     currents[(times > 6e-3) & (times < 0.2)] = 0.5 * 3.5e-9
     currents[np.argmin(abs(times - (0.01 if early else 0.19)))] = 0.01 * 3.5e-9
     assert measure.restart_time(times, currents, 3.5e-9) == pytest.approx(0.2 - 6e-3, abs=2e-5)
+
+
+# disturbances
+
+def _log(folder):
+    write(folder / "run.log", "Doing analysis at TEMP = 27.000000\n")
+
+
+def _wave(folder, name, times, columns):
+    _table(folder / name, {"time": times, **columns})
+
+
+def _disturb_tables(folder, before_dip=3.5e-9, low_moves=()):
+    _log(folder)
+    high, low = 3.5e-9, 3.48e-9
+    operating_point(folder, "disturb_op.txt", {"temp-sweep": np.array([27.0]), "i(vsense)": np.array([high]),
+                                               "i(vdd)": np.array([-8 * high]), "i(vsense2)": np.array([high]),
+                                               "i(vstep)": np.array([-8 * high])})
+    _table(folder / "hold_disturb_op.txt", {"time": np.linspace(0, measure.HOLD_TIME, 11),
+                                            **{name: np.full(11, value) for name, value in
+                                               (("i(vsense)", high), ("i(vdd)", -8 * high), ("i(vsense2)", high),
+                                                ("i(vstep)", -8 * high))}})
+    low_point = {"temp-sweep": np.array([27.0]), "i(vsense2)": np.array([low]), "i(vstep)": np.array([-8 * low])}
+    _table(folder / "disturb_low.txt", low_point)
+    held = {"time": np.linspace(0, measure.HOLD_TIME, 11), "i(vsense2)": np.full(11, low), "i(vstep)": np.full(11, -8 * low)}
+    for name, share in low_moves:
+        held[name][5] *= 1 + share
+    _table(folder / "hold_disturb_low.txt", held)
+
+    times = np.round(np.arange(0, 24e-3 + 1e-9, 10e-6), 9)
+    first = np.full(times.size, high)
+    first[times < 1e-3] = 0.0
+    first[(times > 6.99e-3) & (times < 7.5e-3)] = before_dip
+    first[(times >= 7.5e-3) & (times <= 8.2e-3)] = 0.8 * high
+    first[(times > 13e-3) & (times <= 20.31e-3)] = 0.0
+    second = np.full(times.size, low)
+    second[(times > 7e-3) & (times <= 8.6e-3)] = 1.2 * high
+    second[times > 8.6e-3] = high
+    _wave(folder, "disturb.txt", times, {"i(vsense)": first, "i(vsense2)": second})
+
+
+def test_disturb_settling_by_hand(tmp_path):
+    _disturb_tables(tmp_path)
+    figures = measure.run("disturb", tmp_path, temperature=27)
+    assert figures["dip_ms"] == pytest.approx(1.2, abs=0.011)
+    assert figures["brownout_ms"] == pytest.approx(20.31 - 18.01, abs=0.011)
+    assert figures["step_ms"] == pytest.approx(1.6, abs=0.011)
+
+
+def test_disturb_refuses_a_cell_not_settled_before_the_event(tmp_path):
+    _disturb_tables(tmp_path, before_dip=3.3e-9)
+    with pytest.raises(MeasureError, match="before the event"):
+        measure.run("disturb", tmp_path, temperature=27)
+
+
+def test_disturb_without_its_low_operating_point_fails(tmp_path):
+    _disturb_tables(tmp_path)
+    (tmp_path / "disturb_low.txt").unlink()
+    with pytest.raises(MeasureError, match="disturb_low.txt"):
+        measure.run("disturb", tmp_path, temperature=27)
+
+
+def test_disturb_refuses_a_low_point_of_the_second_cell_that_moves(tmp_path):
+    _disturb_tables(tmp_path, low_moves=[("i(vstep)", 1.01 * measure.HOLD_TOLERANCE)])
+    with pytest.raises(MeasureError, match="i\\(vstep\\)"):
+        measure.run("disturb", tmp_path, temperature=27)
+
+
+# against the simulator
+
+def test_false_point_moves_in_its_hold(kit, tmp_path):
+    """ss at -20 C straight from the 27 C guess: gmin and source stepping fail and the transient-op fallback
+    returns a false point, which the hold must refuse on its own."""
+    body = (ROOT / "benches" / "supply.sp").read_text().replace("dc temp 27 $&target $&step", "dc temp -20 -20 1")
+    sim.run_deck(tmp_path, body, process="ss", cap="bcs", temp=-20, vdd=3.3)
+    assert measure.FALLBACK_MARK in (tmp_path / "run.log").read_text().lower()
+    with pytest.raises(MeasureError, match="does not hold"):
+        measure.check_hold(measure.read_table(tmp_path / "supply.txt"), measure.read_table(tmp_path / "hold_supply.txt"))
+
+
+def _short_c1(size=None):
+    circuit = nabias.circuit(size)
+    for device in circuit.devices:
+        for terminal in ("d", "g", "s", "b", "plus", "minus"):
+            if getattr(device, terminal, None) == "su":
+                setattr(device, terminal, "VDD")
+    return netlist.spice(circuit)
+
+
+def test_valid_point_of_a_shorted_start_up_cap_is_read(kit, tmp_path, monkeypatch):
+    """C1 shorted: the cell runs at microamperes, and the post step reads that point rather than voiding it."""
+    monkeypatch.setattr(sim, "cells", _short_c1)
+    figures = sim.run_bench(tmp_path, "dc")
+    assert "su" not in (tmp_path / "cells.spice").read_text().lower().split()
+    assert figures["iref_na"] > 1000

@@ -95,7 +95,7 @@ def test_three_seeds(kit, tmp_path):
 
 def _garbled(folder, bench, size=None, **conditions):
     if conditions["seed"] == 2:
-        raise measure.MeasureError("supply current is not the mirrors' sum within 1%")
+        raise measure.MeasureError("the operating point does not hold")
     return {"iref_na": 3.5 + conditions["seed"] / 10}
 
 
@@ -107,15 +107,15 @@ def test_garbled_run_is_raised_not_skipped(tmp_path, monkeypatch):
 
 # weaknesses found on the way
 
-def test_run_bench_keeps_each_seed_in_threads(tmp_path, monkeypatch):
-    """Our runner hands the seed to the post step itself, so threads can't read each other's."""
+def test_run_bench_keeps_each_temperature_in_threads(tmp_path, monkeypatch):
+    """Our runner hands the temperature to the post step itself, so threads can't read each other's."""
     first_inside = threading.Event()
     second_inside = threading.Event()
     first_done = threading.Event()
     seen = {}
 
     # the first run reads while the second is inside, the second after the first has returned
-    def post(bench, folder, mr=None, temperature=None, seed=None):
+    def post(bench, folder, temperature=None):
         name = Path(folder).name
         if name == "1":
             first_inside.set()
@@ -123,20 +123,21 @@ def test_run_bench_keeps_each_seed_in_threads(tmp_path, monkeypatch):
         else:
             second_inside.set()
             first_done.wait(10)
-        seen[name] = seed
+        seen[name] = temperature
         return {"iref_na": 1.0}
 
     monkeypatch.setattr(sim, "run_deck", lambda *arguments, **keywords: "")
     monkeypatch.setattr(sim.measure, "run", post)
-    first = threading.Thread(target=sim.run_bench, args=(tmp_path / "1", "dc"), kwargs={"seed": 1})
-    second = threading.Thread(target=sim.run_bench, args=(tmp_path / "2", "dc"), kwargs={"seed": 2})
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    first = threading.Thread(target=sim.run_bench, args=(tmp_path / "1", "dc"), kwargs={"temp": -20})
+    second = threading.Thread(target=sim.run_bench, args=(tmp_path / "2", "dc"), kwargs={"temp": 27})
     first.start()
     first_inside.wait(10)
     second.start()
     first.join(10)
     first_done.set()
     second.join(10)
-    assert seen == {"1": 1, "2": 2}
+    assert seen == {"1": -20, "2": 27}
 
 
 class _Finished:
@@ -157,15 +158,17 @@ def test_unit_beyond_fitted_length_is_refused(kit):
         Library(new_layout(), kit).mos("nmos", 20, 25)
 
 
-def test_post_step_judges_the_sizing_that_ran(kit, tmp_path):
-    """At mr = 4 the supply carries 7 x Iout; judged with the committed mr of 5 the run is refused."""
+def test_post_step_needs_no_word_of_the_sizing(kit, tmp_path):
+    """At mr = 4 the supply carries 7 x Iout, and the post step reads the point as it holds, told nothing of mr."""
     size = nabias.sizing()
     assert size["mr"] != 4
     size["mr"] = 4
     current = sim.run_bench(tmp_path, "dc", size)["iref_na"]
     assert 1.0 < current < 10.0
-    with pytest.raises(measure.MeasureError, match=r"supply current .* \(3 \+ 5\)"):
-        measure.run("dc", tmp_path, mr=5, temperature=27, seed="")
+    table = measure.read_table(tmp_path / "dc.txt")
+    supply = -measure.column(table, "i(vdd)")[-1]
+    assert supply == pytest.approx(7 * current * 1e-9, rel=0.01)
+    assert measure.run("dc", tmp_path, temperature=27)["iref_na"] == current
 
 
 # units written apart
@@ -331,7 +334,7 @@ def test_sensitivities_are_central_differences(tmp_path, monkeypatch):
 
 def _refused(folder, size, text, devices, parameter, value):
     if devices and parameter == "factuo":
-        raise measure.MeasureError("branch M15 carries 1.2e-8 A, not 5 x Iout within 1%")
+        raise measure.MeasureError("the operating point does not hold")
     return 3.5
 
 

@@ -1,16 +1,8 @@
-"""Post steps of the bias cell's benches: fits, settling time and the consistency of operating points.
-
-Each bench deck writes its vectors with wrdata into its run folder. `python3 -m inulay.bias.measure BENCH`
-runs there as the bench's post step, refuses a run whose operating point can't be trusted and prints
-the bench's figures as "name = value". The checks find their transistors by their terminal nets in the
-run's cells.spice, because extraction renumbers them. Each deck first runs `measure.py probes`, which
-lists the probes of every transistor for it.
-"""
+"""Post steps of the bias cell's benches: fits, settling times and the hold of operating points."""
 
 import math
 import os
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,9 +10,6 @@ import numpy as np
 
 from inulay.sim import MeasureError, band, column, print_figures, read_table
 
-SIZING = Path(__file__).resolve().with_name("sizing.toml")
-
-KIRCHHOFF_TOLERANCE = 0.01
 SETTLING_BAND = 0.05
 FINAL_TOLERANCE = 0.01
 # ngspice prints this when gmin and source stepping both failed and it fell back to a transient
@@ -51,24 +40,86 @@ def _close(value, reference, tolerance):
     return abs(value - reference) <= tolerance * abs(reference)
 
 
-def check_kirchhoff(idd, iout, mr, branches=(), sources=None):
-    """Supply current against (3 + mr) x Iout, and each named branch against its expected share of
-    Iout, all within 1%. Under mismatch the branches differ, so sources (the PMOS mirror currents) are
-    summed against the supply current instead and branches are not compared."""
-    if iout <= 0:
-        raise MeasureError(f"output current {iout:.4g} A is not positive")
-    if sources is None:
-        expected = (3 + mr) * iout
-        if not _close(idd, expected, KIRCHHOFF_TOLERANCE):
-            raise MeasureError(f"supply current {idd:.5g} A is not (3 + {mr}) x Iout = {expected:.5g} A within 1%")
-    else:
-        total = sum(abs(current) for current in sources)
-        if not _close(idd, total, KIRCHHOFF_TOLERANCE):
-            raise MeasureError(f"supply current {idd:.5g} A is not the mirrors' sum {total:.5g} A within 1%")
-        branches = ()
-    for name, current, share in branches:
-        if not _close(current, share * iout, KIRCHHOFF_TOLERANCE):
-            raise MeasureError(f"branch {name} carries {current:.5g} A, not {share} x Iout within 1%")
+# hold of an operating point
+
+HOLD_TIME = 1e-3
+HOLD_STEP = 10e-6
+# At reltol = 1e-4 a point's nodes are known to about 0.1 mV, 0.3% of a subthreshold current, and the
+# first step after the release moved valid points by up to 0.12% at ss, -20 C.
+HOLD_TOLERANCE = 0.01
+
+
+def hold_parameter(node):
+    """The deck's parameter that holds a node in the hold's .ic: v(x1.pg) -> at_x1_pg."""
+    name = node.strip().lower()
+    if not (name.startswith("v(") and name.endswith(")")) or len(name) < 4:
+        raise MeasureError(f"{node!r} is not a node voltage v(...)")
+    return "at_" + "".join(character if character.isalnum() else "_" for character in name[2:-1])
+
+
+def deck_alters(deck):
+    """The alter and altermod commands of the deck, which the hold's reset would undo. A deck that resets
+    after one is refused, since the hold could not tell which are still in force."""
+    alters = []
+    for line in deck.splitlines():
+        command = line.split()[:1]
+        if command and command[0].lower() in ("alter", "altermod"):
+            alters.append(line.strip())
+        elif command and command[0].lower() == "reset" and alters:
+            raise MeasureError(f"the deck resets after '{alters[-1]}', so the hold can't tell which alters hold")
+    return alters
+
+
+def hold_script(path, deck):
+    """ngspice script that holds the last point of the temperature sweep at path: alterparam sets the .ic
+    of each node voltage in the table to its value there, and a transient of HOLD_TIME from that .op, at
+    the point's temperature and with the deck's alters made again, writes the table's currents to
+    hold_NAME."""
+    path = Path(path)
+    table = read_table(path)
+    temperature = column(table, "temp-sweep")[-1]
+    nodes = [name for name in table if name.lower().startswith("v(")]
+    currents = [name for name in table if name.lower().startswith("i(")]
+    if not nodes:
+        raise MeasureError(f"{path.name} holds no node voltage to hold")
+    if not currents:
+        raise MeasureError(f"{path.name} holds no current to watch")
+    lines = ["*ng_script"]
+    lines += [f"alterparam {hold_parameter(node)} = {table[node][-1]:.10g}" for node in nodes]
+    lines += [
+        "alterparam hold = 1",
+        "reset",
+        *deck_alters(deck),
+        # after a .dc temp sweep, option temp left the transient at the deck's .temp; set temp takes
+        f"set temp={temperature:.10g}",
+        "save " + " ".join(currents),
+        f"tran {HOLD_STEP:g} {HOLD_TIME:g} 0 {HOLD_STEP:g}",
+        f"wrdata hold_{path.name} " + " ".join(currents),
+        # in effect from the deck's next reset
+        "alterparam hold = 0",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def check_hold(point, held):
+    """The last point of a dc table is an equilibrium: in a transient that starts from it, every current
+    of the table stays within HOLD_TOLERANCE of its value there for HOLD_TIME."""
+    times = column(held, "time")
+    if times.size < 2 or np.any(np.diff(times) <= 0):
+        raise MeasureError("the hold's times do not increase")
+    if times[0] != 0 or not math.isclose(times[-1], HOLD_TIME, rel_tol=1e-3):
+        raise MeasureError(f"the hold runs from {times[0]:g} to {times[-1] * 1e3:g} ms, "
+                           f"not from 0 to {HOLD_TIME * 1e3:g} ms")
+    currents = [name for name in point if name.lower().startswith("i(")]
+    if not currents:
+        raise MeasureError("the operating point holds no current")
+    for name in currents:
+        reference = float(point[name][-1])
+        moved = float(np.max(np.abs(exact(held, name) - reference)))
+        if not moved <= HOLD_TOLERANCE * abs(reference):
+            share = moved / abs(reference) if reference else math.inf
+            raise MeasureError(f"the operating point does not hold: {name} moves {share:.3%} from its "
+                               f"{reference:.5g} A within {HOLD_TIME * 1e3:g} ms, more than {HOLD_TOLERANCE:.1%}")
 
 
 def slope(temperatures, currents):
@@ -238,11 +289,19 @@ def transistors(text, cell, instance):
     return found
 
 
-def read_cells(folder):
-    path = Path(folder) / "cells.spice"
+def _run_file(folder, name, what):
+    path = Path(folder) / name
     if not path.is_file():
-        raise MeasureError("cells.spice, the netlist as run, is missing")
+        raise MeasureError(f"{name}, {what}, is missing")
     return path.read_text(errors="replace")
+
+
+def read_cells(folder):
+    return _run_file(folder, "cells.spice", "the netlist as run")
+
+
+def read_deck(folder):
+    return _run_file(folder, "run.sp", "the deck as run")
 
 
 def probe(device, parameter):
@@ -265,12 +324,9 @@ class Rule:
                 and not any(getattr(device, terminal) == net for terminal, net in self.off))
 
 
-M14_1 = Rule("M14_1", "nmos", (("drain", "s"), ("gate", "g")))
-M15_1 = Rule("M15_1", "nmos", (("drain", "g"), ("gate", "g"), ("bulk", "vss")), (("source", "vss"),))
 M18 = Rule("M18", "pmos", (("drain", "arm"),))
 M1_1 = Rule("M1_1", "nmos", (("drain", "pc"), ("gate", "su")))
 M21_1 = Rule("M21_1", "nmos", (("drain", "pc"), ("gate", "arm")))
-MIRROR_SOURCES = Rule("a PMOS mirror device on VDD", "pmos", (("gate", "pg"), ("source", "vdd")))
 
 
 def every(devices, rule):
@@ -296,33 +352,19 @@ def probe_script(text, parameters, instances):
 
 # bench post steps
 
-def _mr():
-    with open(SIZING, "rb") as handle:
-        return tomllib.load(handle)["mr"]
-
-
 @dataclass(frozen=True)
 class Conditions:
-    mr: int
     temperature: float
-    seed: str
 
 
-def _operating_point(folder, name, conditions, index=-1, cell=1, sense="i(vsense)", supply="i(vdd)"):
-    """Output and supply current of one point of a dc continuation, after the consistency checks.
-    cell, sense and supply pick the instance x<cell> of a bench that holds more than one."""
-    mr = conditions.mr
+def _operating_point(folder, name, sense="i(vsense)", supply="i(vdd)"):
+    """The dc table at folder/name, once its last point has held, with the output and supply current there."""
     table = read_table(folder / name)
-    iout = column(table, sense)[index]
-    idd = -column(table, supply)[index]
-    devices = transistors(read_cells(folder), CELL, f"x{cell}")
-    m14 = exact(table, probe(pick(devices, M14_1), "ids"))[index]
-    m15 = exact(table, probe(pick(devices, M15_1), "ids"))[index]
-    sources = None
-    if conditions.seed:
-        sources = [exact(table, probe(device, "ids"))[index] for device in every(devices, MIRROR_SOURCES)]
-    check_kirchhoff(idd, iout, mr, branches=[("M14", m14, 1), ("M15", m15, mr)], sources=sources)
-    return table, iout, idd
+    check_hold(table, read_table(folder / f"hold_{name}"))
+    iout = column(table, sense)[-1]
+    if iout <= 0:
+        raise MeasureError(f"output current {iout:.4g} A is not positive")
+    return table, iout, -column(table, supply)[-1]
 
 
 def _target(table, conditions):
@@ -333,13 +375,13 @@ def _target(table, conditions):
 
 
 def bench_dc(folder, conditions):
-    table, iout, _ = _operating_point(folder, "dc.txt", conditions)
+    table, iout, _ = _operating_point(folder, "dc.txt")
     _target(table, conditions)
     return {"iref_na": iout * 1e9}
 
 
 def bench_supply(folder, conditions):
-    table, _, idd = _operating_point(folder, "supply.txt", conditions)
+    table, _, idd = _operating_point(folder, "supply.txt")
     _target(table, conditions)
     return {"idd_na": idd * 1e9}
 
@@ -347,11 +389,11 @@ def bench_supply(folder, conditions):
 def bench_tempco(folder, conditions):
     temperatures, currents = [], []
     for name in ("tempco_cold.txt", "tempco_hot.txt"):
-        table = read_table(folder / name)
-        for index in range(len(column(table, "temp-sweep"))):
-            _, iout, _ = _operating_point(folder, name, conditions, index)
-            temperatures.append(column(table, "temp-sweep")[index])
-            currents.append(iout)
+        table, _, _ = _operating_point(folder, name)
+        temperatures += list(column(table, "temp-sweep"))
+        currents += list(column(table, "i(vsense)"))
+    if min(currents) <= 0:
+        raise MeasureError(f"output current {min(currents):.4g} A is not positive")
     if min(temperatures) > -20 + 1e-6 or max(temperatures) < 85 - 1e-6:
         raise MeasureError("the temperature sweeps do not span -20 to 85 C")
     return {"slope_pa_per_k": slope(temperatures, currents) * 1e12}
@@ -363,7 +405,7 @@ def bench_line(folder, conditions):
     if len(files) < 2:
         raise MeasureError("line regulation found fewer than two supply points")
     for path in files:
-        table, iout, _ = _operating_point(folder, path.name, conditions)
+        table, iout, _ = _operating_point(folder, path.name)
         _target(table, conditions)
         try:
             supplies.append(float(path.name.split("_", 1)[1]))
@@ -374,7 +416,7 @@ def bench_line(folder, conditions):
 
 
 def bench_startup(folder, conditions):
-    table, final, _ = _operating_point(folder, "startup_op.txt", conditions)
+    table, final, _ = _operating_point(folder, "startup_op.txt")
     _target(table, conditions)
     figures = {}
     for ramp in ("fast", "slow"):
@@ -410,7 +452,7 @@ def final_state(times, currents, nodes, final):
 
 
 def bench_final(folder, conditions):
-    table, final, _ = _operating_point(folder, "final_op.txt", conditions)
+    table, final, _ = _operating_point(folder, "final_op.txt")
     _target(table, conditions)
     wave = read_table(folder / "final.txt")
     nodes = {name: column(wave, name) for name in STARTUP_NODES}
@@ -432,7 +474,7 @@ def static_share(iout, drains):
 
 
 def bench_static(folder, conditions):
-    table, iout, _ = _operating_point(folder, "static.txt", conditions)
+    table, iout, _ = _operating_point(folder, "static.txt")
     _target(table, conditions)
     devices = transistors(read_cells(folder), CELL, "x1")
     drains = [exact(table, probe(pick(devices, rule), "ide"))[-1] for rule in STARTUP_DRAINS]
@@ -455,11 +497,9 @@ def _value_at(times, values, time):
 def bench_disturb(folder, conditions):
     finals = {}
     for cell, sense, supply in ((1, "i(vsense)", "i(vdd)"), (2, "i(vsense2)", "i(vstep)")):
-        table, finals[cell], _ = _operating_point(folder, "disturb_op.txt", conditions, cell=cell, sense=sense,
-                                                  supply=supply)
+        table, finals[cell], _ = _operating_point(folder, "disturb_op.txt", sense=sense, supply=supply)
         _target(table, conditions)
-    low, before_step, _ = _operating_point(folder, "disturb_low.txt", conditions, cell=2, sense="i(vsense2)",
-                                           supply="i(vstep)")
+    low, before_step, _ = _operating_point(folder, "disturb_low.txt", sense="i(vsense2)", supply="i(vstep)")
     _target(low, conditions)
 
     wave = read_table(folder / "disturb.txt")
@@ -500,7 +540,7 @@ def restart_time(times, currents, final, event=COLLAPSE_TIME):
 
 
 def bench_collapse(folder, conditions):
-    table, final, _ = _operating_point(folder, "collapse_op.txt", conditions)
+    table, final, _ = _operating_point(folder, "collapse_op.txt")
     _target(table, conditions)
     wave = read_table(folder / "collapse.txt")
     restart = restart_time(column(wave, "time"), column(wave, "i(vsense)"), final)
@@ -514,7 +554,7 @@ BROWNOUT_RETURN = 13.01e-3
 
 
 def bench_brownout(folder, conditions):
-    table, final, _ = _operating_point(folder, "brownout_op.txt", conditions)
+    table, final, _ = _operating_point(folder, "brownout_op.txt")
     _target(table, conditions)
     wave = read_table(folder / "brownout.txt")
     settle = settling_time(column(wave, "time"), column(wave, "i(vsense)"), final, start=BROWNOUT_RETURN)
@@ -525,7 +565,7 @@ def bench_brownout(folder, conditions):
 
 
 def bench_noise(folder, conditions):
-    _, iout, _ = _operating_point(folder, "noise_op.txt", conditions)
+    _, iout, _ = _operating_point(folder, "noise_op.txt")
     spectrum = read_table(folder / "noise.txt")
     rms = integrated_rms(column(spectrum, "frequency"), column(spectrum, "onoise_spectrum"))
     return {"inoise_pct": 100 * rms / iout}
@@ -553,9 +593,8 @@ BENCHES = {
 }
 
 
-def run(bench, folder, mr=None, temperature=None, seed=None):
-    """Figures of one run folder. mr, temperature and seed default to the committed sizing and to
-    signoff's SIGNOFF_TEMP and SIGNOFF_SEED."""
+def run(bench, folder, temperature=None):
+    """Figures of one run folder. temperature defaults to signoff's SIGNOFF_TEMP."""
     folder = Path(folder)
     if bench not in BENCHES:
         raise MeasureError(f"unknown bench {bench!r}")
@@ -563,18 +602,20 @@ def run(bench, folder, mr=None, temperature=None, seed=None):
     if not log.is_file():
         raise MeasureError("run.log is missing")
     check_log(log.read_text(errors="replace"))
-    conditions = Conditions(
-        _mr() if mr is None else mr,
-        float(os.environ.get("SIGNOFF_TEMP", "nan")) if temperature is None else float(temperature),
-        os.environ.get("SIGNOFF_SEED", "") if seed is None else str(seed),
-    )
-    return BENCHES[bench](folder, conditions)
+    if temperature is None:
+        temperature = os.environ.get("SIGNOFF_TEMP", "nan")
+    return BENCHES[bench](folder, Conditions(float(temperature)))
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["probes"]:
-        return probes_main(argv[1:])
+        # ngspice's shell command turns commas into spaces
+        return _write_script("probes", argv[1:], (2, None), "PARAMETER[+PARAMETER] INSTANCE...",
+                             lambda parameters, *instances: probe_script(read_cells("."), parameters.split("+"),
+                                                                         instances))
+    if argv[:1] == ["hold"]:
+        return _write_script("hold", argv[1:], (1, 1), "TABLE", lambda table: hold_script(table, read_deck(".")))
     if len(argv) != 1:
         print("usage: python3 -m inulay.bias.measure BENCH", file=sys.stderr)
         return 2
@@ -591,20 +632,22 @@ def main(argv=None):
     return 0
 
 
-def probes_main(argv):
-    """Writes probes.cir into the run folder, from inside the deck."""
-    # a list left from an earlier run must not stand in for this one
-    Path("probes.cir").unlink(missing_ok=True)
-    if len(argv) < 2:
-        print("usage: measure.py probes PARAMETER[+PARAMETER] INSTANCE...", file=sys.stderr)
+def _write_script(name, argv, counts, usage, make):
+    """Writes the ngspice script NAME.cir that make(*argv) gives into the run folder, from inside the deck.
+    counts holds the least and the most arguments, None for no most."""
+    path = Path(f"{name}.cir")
+    # a script left from an earlier run or point must not stand in for this one
+    path.unlink(missing_ok=True)
+    least, most = counts
+    if len(argv) < least or (most is not None and len(argv) > most):
+        print(f"usage: measure.py {name} {usage}", file=sys.stderr)
         return 2
     try:
-        # ngspice's shell command turns commas into spaces
-        script = probe_script(read_cells("."), argv[0].split("+"), argv[1:])
+        script = make(*argv)
     except MeasureError as error:
-        print(f"measure: no probes: {error}", file=sys.stderr)
+        print(f"measure: no {name}: {error}", file=sys.stderr)
         return 1
-    Path("probes.cir").write_text(script)
+    path.write_text(script)
     return 0
 
 

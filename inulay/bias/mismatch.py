@@ -233,8 +233,8 @@ def _shifted_iref(folder, size, text, devices, parameter, value):
     cells_path.write_text(text)
     run = folder / "run"
     sim.run_deck(run, body.replace(marker, marker + lines), size, cells_path, process="tt", temp=27)
-    # each shift stays small enough for the post step's nominal checks of Kirchhoff's law
-    return measure.run("dc", run, mr=size["mr"], temperature=27, seed="")["iref_na"]
+    # the hold makes the alters again after its reset, so the shifted point is held on the shifted cell
+    return measure.run("dc", run, temperature=27)["iref_na"]
 
 
 SHIFT_V = 2e-4

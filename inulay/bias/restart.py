@@ -56,7 +56,7 @@ def run(job):
     except RuntimeError as error:
         stopped = [line for line in str(error).splitlines() if "Timestep too small" in line]
         return ("failed: " + (stopped[0].strip() if stopped else f"see {folder}/run.log")), None, None
-    figures = measure.run("collapse", folder, mr=size["mr"], temperature=temp, seed="")
+    figures = measure.run("collapse", folder, temperature=temp)
     wave = measure.read_table(folder / "collapse.txt")
     times, arm = measure.column(wave, "time"), measure.column(wave, "v(x1.arm)")
     peak = float(arm[times >= measure.COLLAPSE_TIME].max())

@@ -85,9 +85,7 @@ def run_bench(folder, bench, size=None, netlist=None, **conditions):
     """One bench deck of benches/ and its post step, as signoff would run them."""
     body = (ROOT / "benches" / f"{bench}.sp").read_text()
     run_deck(folder, body, size, netlist, **conditions)
-    mr = (size or nabias.sizing())["mr"]
-    return measure.run(bench, folder, mr=mr, temperature=conditions.get("temp", 27),
-                       seed=conditions.get("seed") or "")
+    return measure.run(bench, folder, temperature=conditions.get("temp", 27))
 
 
 SETTLED = """nabias settled: a supply ramp of 1 ms, then held until the output current no longer moves

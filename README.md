@@ -75,9 +75,9 @@ Every transistor generator takes W and L from 3 to 10 um on the 5 nm grid, and 1
 | inulay/bias/size.py, mismatch.py, pole.py, leakage.py, restart.py | the sizing study and the characterisation runs behind doc/design.rst, run outside CI |
 | inulay/bias/attempts/ | sizings of the start-up attempts that doc/design.rst records, for `python3 -m inulay.bias.size --startup-only --sizing FILE` |
 | inulay/sim.py | our own ngspice runner and the reader of the tables that wrdata writes |
-| inulay/bias/measure.py | post steps of the bias cell's benches: fits, settling, operating-point checks |
+| inulay/bias/measure.py | post steps of the bias cell's benches: fits, settling, the hold of each operating point |
 | inulay/mirrors.py | the mirror bench that signoff runs on every mirror case: ratio, load line, output resistance, its 0.707 frequency and compliance, beside the hand model from the schematic's .op |
-| benches/ | ngspice decks of the bias cell; each lists the probes of its transistors from the netlist it runs, with `inulay/bias/measure.py probes` |
+| benches/ | ngspice decks of the bias cell; each holds its operating point in a short transient with `inulay/bias/measure.py hold`, and the static bench lists the probes of its transistors from the netlist it runs with `inulay/bias/measure.py probes` |
 | inulay/checks/centroid.py | centroid check on built layout |
 | inulay/checks/guard_ring.py | guard rings on built layout: closed around the gates they guard, no point more than 0.19 um from a contact, Metal1 labelled with the ring's net |
 | inulay/checks/latchup.py | LU.b on built layout: every part of N+ Activ within 20 um of a substrate tie, where the kit's deck judges whole shapes |
