@@ -725,7 +725,7 @@ def _wave(folder, name, times, columns):
     _table(folder / name, {"time": times, **columns})
 
 
-def _disturb_tables(folder, before_dip=3.5e-9, low_moves=()):
+def _disturb_tables(folder, before_dip=3.5e-9, missing=None, low_moves=()):
     _log(folder)
     high, low = 3.5e-9, 3.48e-9
     operating_point(folder, "disturb_op.txt", {"temp-sweep": np.array([27.0]), "i(vsense)": np.array([high]),
@@ -751,6 +751,12 @@ def _disturb_tables(folder, before_dip=3.5e-9, low_moves=()):
     second = np.full(times.size, low)
     second[(times > 7e-3) & (times <= 8.6e-3)] = 1.2 * high
     second[times > 8.6e-3] = high
+    if missing == "dip_ms":
+        first[(times > 12.5e-3) & (times <= 13e-3)] = 0.9 * high
+    elif missing == "brownout_ms":
+        first[times > 23.5e-3] = 0.9 * high
+    elif missing == "step_ms":
+        second[times > 23.5e-3] = 0.9 * high
     _wave(folder, "disturb.txt", times, {"i(vsense)": first, "i(vsense2)": second})
 
 
@@ -764,7 +770,7 @@ def test_disturb_settling_by_hand(tmp_path):
 
 def test_disturb_refuses_a_cell_not_settled_before_the_event(tmp_path):
     _disturb_tables(tmp_path, before_dip=3.3e-9)
-    with pytest.raises(MeasureError, match="before the event"):
+    with pytest.raises(measure.MissingFigure, match="dip_ms has no value: the cell carries .* before the event"):
         measure.run("disturb", tmp_path, temperature=27)
 
 
@@ -779,6 +785,89 @@ def test_disturb_refuses_a_low_point_of_the_second_cell_that_moves(tmp_path):
     _disturb_tables(tmp_path, low_moves=[("i(vstep)", 1.01 * measure.HOLD_TOLERANCE)])
     with pytest.raises(MeasureError, match="i\\(vstep\\)"):
         measure.run("disturb", tmp_path, temperature=27)
+
+
+# figures without a value
+
+def startup_folder(folder, missing=()):
+    _log(folder)
+    operating_point(folder, "startup_op.txt", _point())
+    times = np.linspace(0, 6e-3, 601)
+    for ramp in ("fast", "slow"):
+        current = np.where(times < 1e-3, 0.0, 3.5e-9)
+        if ramp in missing:
+            current = np.where(times < 5.5e-3, current, 3.0e-9)
+        _wave(folder, f"startup_{ramp}.txt", times, {"i(vsense)": current})
+    return folder
+
+
+@pytest.mark.parametrize("missing", [("fast",), ("slow",), ("fast", "slow")])
+def test_startup_without_a_settling_time_fails_and_names_it(tmp_path, missing):
+    startup_folder(tmp_path, missing)
+    with pytest.raises(measure.MissingFigure) as caught:
+        measure.run("startup", tmp_path, temperature=27)
+    assert sorted(caught.value.missing) == sorted(f"settle_{ramp}_ms" for ramp in missing)
+    for ramp in missing:
+        assert f"settle_{ramp}_ms has no value" in str(caught.value)
+    assert sorted(caught.value.figures) == sorted(f"settle_{ramp}_ms" for ramp in {"fast", "slow"} - set(missing))
+
+
+def test_startup_with_both_settling_times_passes(tmp_path):
+    figures = measure.run("startup", startup_folder(tmp_path), temperature=27)
+    assert figures == {"settle_fast_ms": pytest.approx(1.0, abs=0.011), "settle_slow_ms": pytest.approx(1.0, abs=0.011)}
+
+
+def test_post_step_of_a_missing_figure_exits_non_zero_and_names_it(tmp_path, monkeypatch, capsys):
+    startup_folder(tmp_path, ("slow",))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["startup"]) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert "settle_slow_ms has no value" in err
+
+
+@pytest.mark.parametrize("missing", ["dip_ms", "brownout_ms", "step_ms"])
+def test_disturb_without_a_settling_time_fails_and_names_it(tmp_path, missing):
+    _disturb_tables(tmp_path, missing=missing)
+    with pytest.raises(measure.MissingFigure, match=f"{missing} has no value") as caught:
+        measure.run("disturb", tmp_path, temperature=27)
+    # a dip that has not settled by 13 ms leaves the brown-out, which starts there, without a value too
+    assert sorted(caught.value.missing) == (["brownout_ms", "dip_ms"] if missing == "dip_ms" else [missing])
+    assert not set(caught.value.figures) & set(caught.value.missing)
+
+
+def brownout_folder(folder, settles):
+    _log(folder)
+    operating_point(folder, "brownout_op.txt", _point())
+    times = np.linspace(0, 19.01e-3, 1902)
+    current = np.where((times > 8e-3) & (times < 14.5e-3), 0.0, 3.5e-9)
+    if not settles:
+        current[times > 18.5e-3] = 3.0e-9
+    _wave(folder, "brownout.txt", times, {"i(vsense)": current})
+    return folder
+
+
+def test_brownout_without_a_settling_time_fails_and_names_it(tmp_path):
+    with pytest.raises(measure.MissingFigure, match="settle_ms has no value"):
+        measure.run("brownout", brownout_folder(tmp_path, settles=False), temperature=27)
+    figures = measure.run("brownout", brownout_folder(tmp_path, settles=True), temperature=27)
+    assert figures["settle_ms"] == pytest.approx(14.5 - 13.01, abs=0.011)
+
+
+def collapse_folder(folder, back):
+    _log(folder)
+    operating_point(folder, "collapse_op.txt", _point())
+    times, currents = _collapse(1e-12, back)
+    _wave(folder, "collapse.txt", times[::10], {"i(vsense)": currents[::10]})
+    return folder
+
+
+def test_collapse_without_a_restart_fails_and_names_it(tmp_path):
+    with pytest.raises(measure.MissingFigure, match="restart_s has no value"):
+        measure.run("collapse", collapse_folder(tmp_path, 2.0), temperature=27)
+    figures = measure.run("collapse", collapse_folder(tmp_path, 0.25), temperature=27)
+    assert figures["restart_s"] == pytest.approx(0.25 - 6e-3, abs=2e-4)
 
 
 # against the simulator

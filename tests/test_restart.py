@@ -42,3 +42,28 @@ def test_gmin_probe_comes_after_the_header():
     title, second = text.splitlines()[:2]
     assert title.startswith("nabias collapse") and second == ".options gmin=1e-17"
     assert ".options gmin" not in restart.deck(12)
+
+
+def test_collapse_without_a_restart_counts_as_none(tmp_path, monkeypatch):
+    def post(bench, folder, temperature=None):
+        raise measure.MissingFigure({"restart_s": "the loop does not come back"}, {})
+
+    times = np.linspace(0, 5, 501)
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "collapse.txt").write_text(
+        "time i(vsense) v(x1.g) v(x1.arm)\n" + "".join(f"{t:g} 1e-12 0 {0.01 * t:g}\n" for t in times))
+    monkeypatch.setattr(sim, "run_deck", lambda *arguments, **keywords: "")
+    monkeypatch.setattr(measure, "run", post)
+    restart_s, rate, peak = restart.run((tmp_path / "run", "fs", "bcs", -20, 3.3, 5.0, {"mr": 5}, None))
+    assert restart_s is None and rate is None
+    assert peak == pytest.approx(0.05)
+
+
+def test_collapse_that_fails_otherwise_is_raised(tmp_path, monkeypatch):
+    def post(bench, folder, temperature=None):
+        raise measure.MeasureError("the operating point does not hold")
+
+    monkeypatch.setattr(sim, "run_deck", lambda *arguments, **keywords: "")
+    monkeypatch.setattr(measure, "run", post)
+    with pytest.raises(measure.MeasureError, match="does not hold"):
+        restart.run((tmp_path / "run", "fs", "bcs", -20, 3.3, 5.0, {"mr": 5}, None))

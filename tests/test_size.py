@@ -2,7 +2,7 @@ import tomllib
 
 import pytest
 
-from inulay.bias import nabias, size
+from inulay.bias import measure, nabias, size
 from inulay.netlist import SizeError
 
 
@@ -180,3 +180,17 @@ def test_startup_only_prints_a_failed_condition_and_exits_non_zero(tmp_path, mon
     assert any(line.startswith("ss bcs   85 C 2.97 V  failed in") for line in out)
     assert out[-1] == (f"worst 2.00 ms on {len(size.STARTUP_CONDITIONS) - 1} conditions (aim 2.5 ms, "
                        "10 stands for no value), 1 failed")
+
+
+def test_run_without_a_settling_time_leaves_it_out(tmp_path, monkeypatch):
+    def run_bench(folder, bench, trial, **conditions):
+        raise measure.MissingFigure({"settle_slow_ms": "the transient does not end within 1% of the .op"},
+                                    {"settle_fast_ms": 1.5})
+
+    monkeypatch.setattr(size.sim, "run_bench", run_bench)
+    job = (tmp_path / "run", "startup", nabias.sizing(), {})
+    result = size._run(job)
+    assert result == {"settle_fast_ms": 1.5}
+    assert size.figure(job, result, "settle_slow_ms", size.NO_VALUE_MS) == size.NO_VALUE_MS
+    with pytest.raises(size.StudyError, match="printed no settle_slow_ms"):
+        size.figure(job, result, "settle_slow_ms")

@@ -36,6 +36,15 @@ def check_log(text):
         raise MeasureError(f"the simulator log holds an error: {errors[0].strip()}")
 
 
+class MissingFigure(MeasureError):
+    """A figure of the bench has no value. figures holds those that have one."""
+
+    def __init__(self, missing, figures):
+        super().__init__("; ".join(f"{name} has no value: {reason}" for name, reason in missing.items()))
+        self.missing = dict(missing)
+        self.figures = dict(figures)
+
+
 def _close(value, reference, tolerance):
     return abs(value - reference) <= tolerance * abs(reference)
 
@@ -415,19 +424,25 @@ def bench_line(folder, conditions):
     return {"iref_change_pct": line_change_pct(supplies, currents)}
 
 
+def _settled(figures, missing):
+    """The figures, or MissingFigure when any of them has no value."""
+    if missing:
+        raise MissingFigure(missing, figures)
+    return figures
+
+
 def bench_startup(folder, conditions):
     table, final, _ = _operating_point(folder, "startup_op.txt")
     _target(table, conditions)
-    figures = {}
+    figures, missing = {}, {}
     for ramp in ("fast", "slow"):
         wave = read_table(folder / f"startup_{ramp}.txt")
         settle = settling_time(column(wave, "time"), column(wave, "i(vsense)"), final)
-        if settle is not None:
-            figures[f"settle_{ramp}_ms"] = settle * 1e3
+        if settle is None:
+            missing[f"settle_{ramp}_ms"] = "the transient does not end within 1% of the .op"
         else:
-            print(f"settle_{ramp}_ms has no value: the transient does not end within 1% of the .op",
-                  file=sys.stderr)
-    return figures
+            figures[f"settle_{ramp}_ms"] = settle * 1e3
+    return _settled(figures, missing)
 
 
 FINAL_TIME = 31e-3
@@ -505,19 +520,19 @@ def bench_disturb(folder, conditions):
     wave = read_table(folder / "disturb.txt")
     times = column(wave, "time")
     currents = {1: column(wave, "i(vsense)"), 2: column(wave, "i(vsense2)")}
-    figures = {}
+    figures, missing = {}, {}
     for name, cell, event, start, stop in DISTURBANCES:
         settled = before_step if name == "step_ms" else finals[cell]
         before = _value_at(times, currents[cell], event)
         if not _close(before, settled, FINAL_TOLERANCE):
-            raise MeasureError(f"{name[:-3]}: the cell carries {before:.4g} A before the event, "
-                               f"not its .op of {settled:.4g} A within 1%")
+            missing[name] = f"the cell carries {before:.4g} A before the event, not its .op of {settled:.4g} A within 1%"
+            continue
         settle = settling_time(times, currents[cell], finals[cell], start=start, stop=stop)
         if settle is None:
-            print(f"{name} has no value: the current does not end within 1% of the .op", file=sys.stderr)
+            missing[name] = "the current does not end within 1% of the .op"
         else:
             figures[name] = settle * 1e3
-    return figures
+    return _settled(figures, missing)
 
 
 COLLAPSE_TIME = 6e-3
@@ -543,10 +558,10 @@ def bench_collapse(folder, conditions):
     table, final, _ = _operating_point(folder, "collapse_op.txt")
     _target(table, conditions)
     wave = read_table(folder / "collapse.txt")
-    restart = restart_time(column(wave, "time"), column(wave, "i(vsense)"), final)
+    times = column(wave, "time")
+    restart = restart_time(times, column(wave, "i(vsense)"), final)
     if restart is None:
-        print("restart_s has no value: the loop does not come back within 1% of the .op", file=sys.stderr)
-        return {}
+        return _settled({}, {"restart_s": f"the loop does not come back within 1% of the .op by {times[-1]:g} s"})
     return {"restart_s": restart}
 
 
@@ -559,8 +574,7 @@ def bench_brownout(folder, conditions):
     wave = read_table(folder / "brownout.txt")
     settle = settling_time(column(wave, "time"), column(wave, "i(vsense)"), final, start=BROWNOUT_RETURN)
     if settle is None:
-        print("settle_ms has no value: the transient does not end within 1% of the .op", file=sys.stderr)
-        return {}
+        return _settled({}, {"settle_ms": "the transient does not end within 1% of the .op"})
     return {"settle_ms": settle * 1e3}
 
 
@@ -594,7 +608,8 @@ BENCHES = {
 
 
 def run(bench, folder, temperature=None):
-    """Figures of one run folder. temperature defaults to signoff's SIGNOFF_TEMP."""
+    """Figures of one run folder. temperature defaults to signoff's SIGNOFF_TEMP. A figure without a
+    value raises MissingFigure, which carries the others."""
     folder = Path(folder)
     if bench not in BENCHES:
         raise MeasureError(f"unknown bench {bench!r}")

@@ -56,11 +56,14 @@ def run(job):
     except RuntimeError as error:
         stopped = [line for line in str(error).splitlines() if "Timestep too small" in line]
         return ("failed: " + (stopped[0].strip() if stopped else f"see {folder}/run.log")), None, None
-    figures = measure.run("collapse", folder, temperature=temp)
+    try:
+        restart = measure.run("collapse", folder, temperature=temp)["restart_s"]
+    except measure.MissingFigure:
+        restart = None
     wave = measure.read_table(folder / "collapse.txt")
     times, arm = measure.column(wave, "time"), measure.column(wave, "v(x1.arm)")
     peak = float(arm[times >= measure.COLLAPSE_TIME].max())
-    return figures.get("restart_s"), arm_rate(times, arm), peak
+    return restart, arm_rate(times, arm), peak
 
 
 def main(argv=None):

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from inulay.bias import nabias, sim
+from inulay.bias import measure, nabias, sim
 
 LIMITS = nabias.limits()
 # the middle of the nominal window
@@ -60,6 +60,9 @@ def _run(job):
     folder, bench, size, conditions = job
     try:
         return sim.run_bench(folder, bench, size, **conditions)
+    except measure.MissingFigure as error:
+        # the figures that have a value; figure() counts or names the others
+        return error.figures
     except Exception as error:  # handed back so that the caller can name the run
         return {"error": str(error).splitlines()[0][:200]}
 
