@@ -74,12 +74,17 @@ class Ring:
             cell.shapes(index("NWell")).insert(self.outer_box())
 
 
-def tie_row(cell, library, ring, y):
-    """A straight tie from the ring's left side to its right side, centred on y, of the ring's kind."""
+def tie_row(cell, library, ring, y, right=None):
+    """A straight tie from the ring's left side to its right side (or to right), centred on y, of the
+    ring's kind."""
     index = library.index
-    cell.shapes(index("Activ")).insert(db.Box(ring.left, y - ACTIV_HALF, ring.right, y + ACTIV_HALF))
-    cell.shapes(index("Metal1")).insert(db.Box(ring.left, y - METAL_HALF, ring.right, y + METAL_HALF))
-    _contacts(cell, index("Cont"), ring.left + GRID, ring.right - GRID, y, True)
+    # a row that stops short of the ring gets a contact as near its free end as the ring's side has, and
+    # its own implant around that end
+    last, beyond = (ring.right - GRID, 0) if right is None else (right - ACTIV_HALF, PSD_ENCLOSURE)
+    right = ring.right if right is None else right
+    cell.shapes(index("Activ")).insert(db.Box(ring.left, y - ACTIV_HALF, right, y + ACTIV_HALF))
+    cell.shapes(index("Metal1")).insert(db.Box(ring.left, y - METAL_HALF, right, y + METAL_HALF))
+    _contacts(cell, index("Cont"), ring.left + GRID, last, y, True)
     if ring.kind == "p":
         grow = ACTIV_HALF + PSD_ENCLOSURE
-        cell.shapes(index("pSD")).insert(db.Box(ring.left, y - grow, ring.right, y + grow))
+        cell.shapes(index("pSD")).insert(db.Box(ring.left, y - grow, right + beyond, y + grow))

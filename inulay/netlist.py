@@ -15,6 +15,11 @@ LONGEST_UM = 10.0
 WIDEST_UM = 10.0
 # units of one device: a unit count beyond this belongs in a stack or a larger unit
 UNITS_MOST = 64
+# Our own ceilings for a kit poly resistor: a segment beside a mirror of 10 um units, and a serpentine
+# of at most this many straight segments. The floors are the kit's.
+RESISTOR_LONGEST_UM = 50.0
+RESISTOR_WIDEST_UM = 2.0
+SEGMENTS_MOST = 16
 
 
 class SizeError(ValueError):
@@ -114,6 +119,47 @@ class Mim:
         return {"plus": self.plus, "minus": self.minus}
 
 
+def resistor_range_um(model, what):
+    """(least, greatest) W or L of one straight segment of a kit poly resistor: the PCell's minimum, our
+    ceiling."""
+    value = kit.load().rules.get(f"{model}_min{what}")
+    if not isinstance(value, str) or not value.endswith("u"):
+        raise SizeError(f"{model}: the kit gives no minimum {what}")
+    return float(value[:-1]), RESISTOR_WIDEST_UM if what == "W" else RESISTOR_LONGEST_UM
+
+
+@dataclass
+class Resistor:
+    """A kit poly resistor (rhigh) of straight segments in series, each W by L, its body on bulk."""
+
+    name: str
+    plus: str
+    minus: str
+    bulk: str
+    w: float
+    l: float
+    segments: int = 1
+    model: str = "rhigh"
+
+    def __post_init__(self):
+        if self.model != "rhigh":
+            raise SizeError(f"{self.name}: resistor model {self.model!r}; only rhigh is drawn")
+        self.w = length_um(self.name, "W", self.w, *resistor_range_um(self.model, "W"))
+        self.l = length_um(self.name, "L", self.l, *resistor_range_um(self.model, "L"))
+        self.segments = whole(self.name, "segments", self.segments, 1, SEGMENTS_MOST)
+
+    def nets(self):
+        return {"plus": self.plus, "minus": self.minus, "bulk": self.bulk}
+
+    def chain(self):
+        """(instance name, first net, second net) of each segment, plus to minus."""
+        if self.segments == 1:
+            return [(self.name, self.plus, self.minus)]
+        inner = [f"{self.name.lower()}_{index}" for index in range(1, self.segments)]
+        ends = [self.plus] + inner + [self.minus]
+        return [(f"{self.name}_{index + 1}", ends[index], ends[index + 1]) for index in range(self.segments)]
+
+
 @dataclass
 class Instance:
     """One instance of a subcircuit of our own; never multiplied with m=."""
@@ -178,6 +224,11 @@ def _subckt(circuit):
     for device in circuit.devices:
         if isinstance(device, Mim):
             lines.append(f"X{device.name} {device.plus} {device.minus} cap_cmim w={_um(device.w)} l={_um(device.l)}")
+            continue
+        if isinstance(device, Resistor):
+            for name, first, second in device.chain():
+                lines.append(f"X{name} {first} {second} {device.bulk} {device.model} w={_um(device.w)} "
+                             f"l={_um(device.l)} b=0")
             continue
         lines.append(
             f"X{device.name} {device.d} {device.g} {device.s} {device.b} {device.model} "

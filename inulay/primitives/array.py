@@ -7,6 +7,7 @@ import klayout.db as db
 from inulay import placement, route
 from inulay.devices import GRID, HALF_PAD, Library, ceil_grid, new_layout
 from inulay.guard import ACTIV_HALF, Ring, tie_row
+from inulay.netlist import Mos
 
 ARRAY_GAP = GRID
 RING_MARGIN = 750
@@ -138,6 +139,10 @@ class ArrayLayout:
         """Greatest distance (nm) we allow from a unit's Activ to a tie: LU.a in an n-well, LU.b outside."""
         return self.library.kit.nm("LU.a" if self.kind == "pmos" else "LU.b") - TIE_MARGIN
 
+    def tie_end(self, ring):
+        """Right end (nm) of the tie rows; None runs them into the ring's right side."""
+        return None
+
     def tie_distance(self, ring):
         """Greatest distance (nm) from a unit's Activ to the nearest tie above or below it."""
         ties = sorted([ring.bottom + ACTIV_HALF, ring.top - ACTIV_HALF]
@@ -187,7 +192,7 @@ class ArrayLayout:
         ring = self._ring()
         ring.draw(self.cell, self.library)
         for y in self.tie_rows:
-            tie_row(self.cell, self.library, ring, y)
+            tie_row(self.cell, self.library, ring, y, self.tie_end(ring))
         outer = ring.outer_box()
         beyond = self.library.kit.nm("TGO.a")
         oxide = outer.enlarged(beyond, beyond) if self.kind == "nmos" else outer
@@ -243,6 +248,7 @@ class ArrayLayout:
         self.cell.shapes(index("Metal1.text")).insert(db.Text(self.supply, db.Trans(x, y)))
 
     def match_spec(self, ports):
-        devices = {device.name: {"d": device.d, "g": device.g, "s": device.s} for device in self.circuit.devices}
+        devices = {device.name: {"d": device.d, "g": device.g, "s": device.s} for device in self.circuit.devices
+                   if isinstance(device, Mos)}
         return {"cell": self.circuit.name, "devices": devices, "ports": list(ports), "groups": self.groups,
                 "ring": {"kind": self.ring.kind, "net": self.supply}}
