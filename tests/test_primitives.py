@@ -2,7 +2,7 @@ import pytest
 
 from inulay.netlist import SizeError
 from inulay import kit as kit_module
-from inulay.primitives import capacitor, matched, mirror, pair, ring, stack
+from inulay.primitives import capacitor, matched, mirror, pair, ring, stack, widlar
 
 
 def nets(circuit):
@@ -184,3 +184,97 @@ def test_bias_cell_stacks_follow_the_sizing():
     m14, m15 = nabias.stacks(size)
     assert len(m14.devices) == size["stack"]["m14_units"] and len(m15.devices) == size["stack"]["m15_units"]
     assert all(device.l == size["stack"]["unit_l"] for device in m14.devices + m15.devices)
+
+
+def test_cascode_output_puts_one_cascode_on_m2():
+    found = nets(mirror.cascode_output("nmos", 3, 3, 4, 4, 1, 2))
+    assert found == {"M1": ("IN", "IN", "VSS", "VSS", 1), "M2": ("b", "IN", "VSS", "VSS", 2),
+                     "M3": ("OUT", "BIAS", "b", "VSS", 2)}
+    assert mirror.cascode_output("pmos", 3, 3, 4, 4, 1, 2).ports == ["IN", "OUT", "BIAS", "VDD"]
+
+
+def test_widlar_puts_r1_between_m2s_source_and_the_rail():
+    from inulay.netlist import spice
+
+    drawn = widlar.widlar("pmos", 5, 5, 1, 4, 0.5, 20, segments=3)
+    m2 = drawn.device("M2")
+    assert (m2.d, m2.g, m2.s, m2.b, m2.units) == ("OUT", "IN", "s2", "VDD", 4)
+    assert drawn.device("R1").nets() == {"plus": "s2", "minus": "VDD", "bulk": "VDD"}
+    lines = [line for line in spice(drawn).splitlines() if line.startswith("XR1")]
+    assert lines == ["XR1_1 s2 r1_1 VDD rhigh w=0.5u l=20u b=0", "XR1_2 r1_1 r1_2 VDD rhigh w=0.5u l=20u b=0",
+                     "XR1_3 r1_2 VDD VDD rhigh w=0.5u l=20u b=0"]
+
+
+@pytest.mark.parametrize("make, message", [
+    (lambda: widlar.widlar("nmos", 3, 3, 1, 2, 0.495, 10), "mirror_widlar R1: W = 0.495 um is out of range; W must "
+                                                          "be a number of um from 0.5 to 2"),
+    (lambda: widlar.widlar("nmos", 3, 3, 1, 2, 2.005, 10), "mirror_widlar R1: W = 2.005 um is out of range"),
+    (lambda: widlar.widlar("nmos", 3, 3, 1, 2, 0.5, 0.955), "mirror_widlar R1: L = 0.955 um is out of range; L must "
+                                                           "be a number of um from 0.96 to 50"),
+    (lambda: widlar.widlar("nmos", 3, 3, 1, 2, 0.5, 50.005), "mirror_widlar R1: L = 50.005 um is out of range"),
+    (lambda: widlar.widlar("nmos", 3, 3, 1, 2, 0.5, 10.001), "mirror_widlar R1: L = 10.001 um is off the grid"),
+    (lambda: widlar.widlar("nmos", 3, 3, 1, 2, 0.5, 10, 0), "mirror_widlar R1: segments = 0 is out of range; "
+                                                           "segments must be a whole number from 1 to 16"),
+    (lambda: widlar.widlar("nmos", 3, 3, 1, 2, 0.5, 10, 17), "mirror_widlar R1: segments = 17 is out of range"),
+    (lambda: widlar.widlar("nmos", 3, 3, 1, 2, 0.5, 10, 2.0), "mirror_widlar R1: segments = 2.0 is not a whole"),
+    (lambda: widlar.widlar("nmos", 2.995, 3, 1, 2, 0.5, 10), "mirror_widlar M1: W = 2.995 um is out of range"),
+    (lambda: widlar.widlar("nmos", 3, 3, 1, 17, 0.5, 10), "mirror_widlar M2: units = 17 is out of range"),
+    (lambda: widlar.widlar("pnp", 3, 3, 1, 2, 0.5, 10), "mirror_widlar: kind = 'pnp'"),
+    (lambda: mirror.cascode_output("nmos", 3, 3, 10.005, 3, 1, 2),
+     "mirror_cascode_output M3: W = 10.005 um is out of range"),
+    (lambda: mirror.cascode_output("pmos", 3, 3, 3, 3, 1, 0), "mirror_cascode_output M2: units = 0 is out of range"),
+])
+def test_new_mirror_sizes_outside_the_range_are_refused_naming_the_cell_and_device(make, message):
+    with pytest.raises(SizeError, match=message):
+        make()
+
+
+def test_new_mirror_layout_options_that_the_units_cannot_take_are_refused():
+    with pytest.raises(SizeError, match="mirror_widlar M1, M2: units M1 1, M2 3 in 1 row"):
+        widlar.layout(widlar.widlar("nmos", 3, 3, 1, 3, 0.5, 10))
+    with pytest.raises(SizeError, match="mirror_cascode_output M1, M2: units M1 2, M2 3 in 2 row"):
+        mirror.layout(mirror.cascode_output("nmos", 3, 3, 3, 3, 2, 3), rows=2)
+
+
+@pytest.mark.parametrize("segments, ends", [(1, ((0, 0), (0, 1))), (2, ((0, 0), (1, 0))), (3, ((0, 0), (2, 1))),
+                                            (4, ((0, 0), (3, 0)))])
+def test_resistor_ends_are_the_pins_that_the_serial_segments_leave_free(segments, ends):
+    assert widlar.free_ends(widlar.widlar("nmos", 3, 3, 1, 2, 0.5, 10, segments).device("R1")) == ends
+
+
+@pytest.mark.parametrize("segments", [1, 2, 3])
+def test_widlar_router_pads_sit_on_r1s_free_pins(segments):
+    import klayout.db as db
+
+    drawn_circuit = widlar.widlar("nmos", 3, 3, 1, 2, 0.5, 7.005, segments)
+    drawn = widlar.layout(drawn_circuit)
+    drawn.build(drawn_circuit.ports)
+    metal = db.Region(drawn.cell.begin_shapes_rec(drawn.library.index("Metal1"))).merged()
+    pins = db.Region(drawn.cell.begin_shapes_rec(drawn.library.index("Metal1.pin")))
+    for (i, j), _ in drawn.resistor_pins:
+        pad = db.Box(i * 500 - 145, j * 500 - 145, i * 500 + 145, j * 500 + 145)
+        assert not (pins & db.Region(pad)).is_empty()
+        assert (db.Region(pad) - metal).is_empty()
+    # the router lands a Via1 on both ends
+    assert len(drawn.resistor_pins) == 2 and all(node in drawn.result.via1 for node, _ in drawn.resistor_pins)
+
+
+def test_tall_r1_beside_two_rows_gets_a_tie_row_that_stops_short_of_it():
+    import klayout.db as db
+
+    drawn_circuit = widlar.widlar("pmos", 10, 10, 16, 16, 2, 50, 16)
+    drawn = widlar.layout(drawn_circuit, rows=2)
+    drawn.build(drawn_circuit.ports)
+    assert len(drawn.tie_rows) == 1
+    y = drawn.tie_rows[0]
+    tie = [shape.box for shape in drawn.cell.shapes(drawn.library.index("Activ")).each()
+           if shape.is_box() and shape.box.bottom < y < shape.box.top and shape.box.height() < 1000]
+    assert len(tie) == 1 and tie[0].left == drawn.ring.left and tie[0].right < drawn.resistor_left
+
+
+def test_new_mirror_types_have_five_cases_or_more_in_both_kinds():
+    from inulay import cases
+
+    for kind in ("cascode_output", "widlar"):
+        found = [entry for entry in cases.read(cases.MIRRORS) if entry["type"] == kind]
+        assert len(found) >= 5 and {entry["kind"] for entry in found} == {"nmos", "pmos"}

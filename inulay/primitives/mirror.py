@@ -1,5 +1,5 @@
-"""Current mirrors, NMOS on VSS or PMOS on VDD: simple, cascode and wide-swing cascode, input at IN and
-output at OUT."""
+"""Current mirrors, NMOS on VSS or PMOS on VDD: simple, cascode output, cascode and wide-swing cascode,
+input at IN and output at OUT."""
 
 # M1 and M2 share one common-centroid block, the cascodes M3 and M4 another. The wide-swing mirror's own
 # bias diode M5 takes its current at BIAS. In strong inversion M5 at a quarter of the cascodes' W/L puts
@@ -24,6 +24,20 @@ def simple(kind, w, l, units_in, units_out, name="mirror_simple"):
         mirror.devices = [
             Mos("M1", kind, "IN", "IN", supply, supply, w, l, counts["M1"]),
             Mos("M2", kind, "OUT", "IN", supply, supply, w, l, counts["M2"]),
+        ]
+    return mirror
+
+
+def cascode_output(kind, w, l, cascode_w, cascode_l, units_in, units_out, name="mirror_cascode_output"):
+    """M1:M2 a simple mirror, with one cascode M3 on M2 whose gate is the port BIAS."""
+    supply, counts = _entry(name, kind, units_in, units_out)
+    mirror = Circuit(name, ["IN", "OUT", "BIAS", supply],
+                     title=f"{name}: {kind} mirror with cascode output, {units_in}:{units_out}")
+    with in_cell(name):
+        mirror.devices = [
+            Mos("M1", kind, "IN", "IN", supply, supply, w, l, counts["M1"]),
+            Mos("M2", kind, "b", "IN", supply, supply, w, l, counts["M2"]),
+            Mos("M3", kind, "OUT", "BIAS", "b", supply, cascode_w, cascode_l, counts["M2"]),
         ]
     return mirror
 
@@ -61,12 +75,15 @@ def wide_swing(kind, w, l, cascode_w, cascode_l, bias_w, bias_l, units_in, units
 
 
 def layout(mirror, rows=1):
-    """M1 and M2 in rows (1 or 2) of one common centroid, the cascodes M3 and M4 in as many of another."""
+    """M1 and M2 in rows (1 or 2) of one common centroid, the cascodes (M3 and M4, or M3 alone) in as many
+    of another."""
     rows = common.order(mirror.name, common.counts(mirror, ["M1", "M2"]), rows)
     blocks = [Block("mirror", ["M1", "M2"], "common_centroid", rows=rows)]
     names = {device.name for device in mirror.devices}
-    if "M3" in names:
+    if "M4" in names:
         blocks.append(Block("cascode", ["M3", "M4"], "common_centroid", rows=rows))
+    elif "M3" in names:
+        blocks.append(Block("cascode", ["M3"], "common_centroid", rows=rows))
     if "M5" in names:
         blocks.append(Block("bias", ["M5"], "interdigitated", rows=1, dummies=False))
     return ArrayLayout(mirror, blocks, mirror.devices[0].b)
