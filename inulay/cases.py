@@ -8,7 +8,7 @@ from pathlib import Path
 
 from inulay import mirror_bounds, netlist, spec
 from inulay.bias import cells
-from inulay.primitives import capacitor, matched, mirror, pair, ring, stack
+from inulay.primitives import capacitor, matched, mirror, pair, ring, stack, widlar
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -22,6 +22,8 @@ KEYS = {"ncore": {"name", "cell", "w", "l", "cascode_w", "cascode_l", "units"},
         "pmirror": {"name", "cell", "w", "l", "cascode_w", "cascode_l", "units", "mr"}}
 MIRROR_KEYS = {"simple": {"name", "type", "kind", "w", "l", "units_in", "units_out", "rows", "iin_ua"}}
 MIRROR_KEYS["cascode"] = MIRROR_KEYS["simple"] | {"cascode_w", "cascode_l"}
+MIRROR_KEYS["cascode_output"] = MIRROR_KEYS["cascode"]
+MIRROR_KEYS["widlar"] = MIRROR_KEYS["simple"] | {"resistor_w", "resistor_l", "segments"}
 MIRROR_KEYS["wide_swing"] = MIRROR_KEYS["cascode"] | {"bias_w", "bias_l", "bias_units"}
 # table: (keys, cell name prefix); a table whose keys depend on a field maps that field's values
 TABLES = {
@@ -109,9 +111,14 @@ def circuit(case):
                  "name": name}
         if case["type"] == "simple":
             return mirror.simple(case["kind"], **sizes)
+        if case["type"] == "widlar":
+            return widlar.widlar(case["kind"], resistor_w=case["resistor_w"], resistor_l=case["resistor_l"],
+                                 segments=case["segments"], **sizes)
         sizes.update(cascode_w=case["cascode_w"], cascode_l=case["cascode_l"])
         if case["type"] == "cascode":
             return mirror.cascode(case["kind"], **sizes)
+        if case["type"] == "cascode_output":
+            return mirror.cascode_output(case["kind"], **sizes)
         return mirror.wide_swing(case["kind"], bias_w=case["bias_w"], bias_l=case["bias_l"],
                                  bias_units=case["bias_units"], **sizes)
     if kind == "pair":
@@ -131,6 +138,8 @@ def circuit(case):
 def layout(case, circuit):
     """The case's layout object, with its layout options (rows, order) where the generator takes them."""
     kind = case["cell"]
+    if kind == "mirror" and case["type"] == "widlar":
+        return widlar.layout(circuit, rows=case["rows"])
     if kind in ("mirror", "pair", "stack"):
         return {"mirror": mirror.layout, "pair": pair.layout, "stack": stack.layout}[kind](circuit, rows=case["rows"])
     if kind == "matched":
@@ -202,7 +211,10 @@ MIRROR_ROWS = [
     ("ratio", "ratio_err_pct", "Ratio error against the requested ratio", (None, "ratio_err_pct"), "%"),
     ("rout", "rout_mohm", "Least output resistance", ("rout_mohm", None), "Mohm"),
     ("vcomp", "vcomp_v", "Greatest compliance voltage from the mirror's rail", (None, "vcomp_v"), "V"),
+    ("iout", "iout_ua", "Output current against its fitted value", ("iout_ua_min", "iout_ua_max"), "uA"),
 ]
+# R1 sets the Widlar's output current, so its current row stands in place of the ratio row
+CURRENT_SET_BY_RESISTOR = {"widlar"}
 SPICE = f"""
 [spice]
 options = "{mirror_bounds.SPICE_OPTIONS}"
@@ -214,7 +226,10 @@ def _mirror_rows(case, corners, fits):
     cell = cell_name(case)
     bounds = mirror_bounds.limits(case, case["name"], corners, fits)
     text = MIRROR_BENCH.format(bench=bench, cell=cell)
+    left_out = "ratio" if case["type"] in CURRENT_SET_BY_RESISTOR else "iout"
     for row, figure, about, (low, high), unit in MIRROR_ROWS:
+        if row == left_out:
+            continue
         lines = ["", "[[spec]]", f'name = "{row}_{case["name"]}"', f'about = "{about}, {cell}"',
                  f'figure = "{bench}.{figure}"']
         for key, bound in (("min", low), ("max", high)):
@@ -290,8 +305,12 @@ def draw(seed, count):
             units_in, units_out = counts(2, rows)
             values = dict(name=name, type=kind_of_mirror, kind=kind, w=width(), l=length(), units_in=units_in,
                           units_out=units_out, rows=rows, iin_ua=round(generator.uniform(0.1, 10), 2))
-            if kind_of_mirror != "simple":
+            if kind_of_mirror in ("cascode", "cascode_output", "wide_swing"):
                 values.update(cascode_w=width(), cascode_l=length())
+            if kind_of_mirror == "widlar":
+                values.update(resistor_w=length(*netlist.resistor_range_um(widlar.MODEL, "W")),
+                              resistor_l=length(*netlist.resistor_range_um(widlar.MODEL, "L")),
+                              segments=generator.randint(1, netlist.SEGMENTS_MOST))
             if kind_of_mirror == "wide_swing":
                 values.update(bias_w=width(), bias_l=length(), bias_units=generator.randint(1, 4))
             lines = ["[[mirror]]"] + fields(**values)

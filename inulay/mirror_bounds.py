@@ -11,6 +11,7 @@ from scipy.optimize import brentq
 
 from inulay import kit as kitmodule
 from inulay import sim
+from inulay.primitives.widlar import MODEL as RESISTOR
 
 ROOT = Path(__file__).resolve().parent.parent
 FITS = ROOT / "inulay" / "mirror_fits.csv"
@@ -36,9 +37,15 @@ LINE_TOLERANCE = 0.01
 
 # the fitted ratio error and output resistance are moved by this factor against the mirror
 MARGIN = 2.0
+# The Widlar's output current may stray this fraction beyond its fitted range over the corners. The fit
+# composes the same kit models as the bench, so only the drawn resistor can move it (signoff's LVS does not
+# compare resistor bodies), and a factor of 2 in R1 moves it by far more in every case that R1 degenerates.
+CURRENT_MARGIN = 0.05
+# the Widlar's source sweep, in V
+SOURCE_STEP = 0.001
 
 # only the gate voltage of the wide-swing bias diode M5 is used
-SWEPT = ("unit", "cascode")
+SWEPT = ("unit", "cascode", "output")
 
 
 class FitError(RuntimeError):
@@ -65,8 +72,10 @@ class Unit:
     w: float
     l: float
     current: float
-    # where the source sits: on the rail, on the unit diode's voltage, or on a follower from the bias diode
+    # where the source sits: on the rail, on the unit diode's voltage, on a follower from the bias diode, or
+    # lifted from the rail by lift volts
     source: str = "rail"
+    lift: float = 0.0
 
 
 def units(case):
@@ -74,8 +83,8 @@ def units(case):
     at its own drain current in A."""
     per_unit = case["iin_ua"] * 1e-6 / case["units_in"]
     found = [Unit("unit", case["kind"], case["w"], case["l"], per_unit)]
-    if case["type"] != "simple":
-        source = "unit" if case["type"] == "cascode" else "follower"
+    if case["type"] in ("cascode", "cascode_output", "wide_swing"):
+        source = "follower" if case["type"] == "wide_swing" else "unit"
         found.append(Unit("cascode", case["kind"], case["cascode_w"], case["cascode_l"], per_unit, source))
     if case["type"] == "wide_swing":
         found.append(Unit("bias", case["kind"], case["bias_w"], case["bias_l"],
@@ -99,6 +108,8 @@ def _unit_lines(unit, vdd):
     lines = []
     if unit.source == "unit":
         lines.append(f"E_{role} {source} 0 g_unit 0 1")
+    elif unit.source == "lifted":
+        lines.append("V_{0} {1} {2} DC {3:.6g}".format(role, *_held(unit.kind, source, rail, unit.lift)))
     elif unit.source == "follower":
         # a follower on the bias diode's gate, carrying the unit's current, finds the cascode's source
         lines += [f"XF_{role} f_drain g_bias f_source {rail} {model}",
@@ -122,12 +133,35 @@ def _unit_lines(unit, vdd):
     return lines, steps
 
 
-def deck(name, unit_list, corner):
+def _widlar_lines(case, vdd):
+    """One unit of M2 on the unit diode's gate, its drain at the bench's output voltage and its source
+    swept away from the rail, and R1 across the same sweep; the two currents cross at the mirror's
+    operating point."""
+    kind = case["kind"]
+    rail = "0" if kind == "nmos" else "rail"
+    model = f"sg13_hv_{kind} w={case['w']:g}u l={case['l']:g}u ng=1 m=1"
+    vop = operating_voltage(vdd)
+    lines = [f"XW_output w_drain g_unit w_source {rail} {model}",
+             "VW_drain {} {} DC {:.6g}".format(*_held(kind, "w_drain", rail, vop)),
+             "VW_source {} {} DC 0".format(*_held(kind, "w_source", rail, 0)),
+             "EW_resistor w_resistor 0 w_source 0 1",
+             "VW_sense w_resistor w_chain0 DC 0"]
+    segments = case["segments"]
+    for index in range(segments):
+        end = rail if index == segments - 1 else f"w_chain{index + 1}"
+        lines.append(f"XW_resistor{index} w_chain{index} {end} {rail} {RESISTOR} w={case['resistor_w']:g}u "
+                     f"l={case['resistor_l']:g}u b=0")
+    steps = [f"dc VW_source 0 {vop:.6g} {SOURCE_STEP}", "wrdata widlar.txt i(vw_drain) i(vw_sense)"]
+    return lines, steps
+
+
+def deck(name, unit_list, corner, more=None):
     """Each unit twice: a diode fed its current, and a copy whose gate follows the diode and whose drain is
-    swept from its source across the supply."""
+    swept from its source across the supply. more adds (lines, steps) of its own."""
     vdd = corner["vdd"]
     models = kitmodule.load().ngspice_models
     lines = [f"unit fits of {name} at {corner['name']}", f".lib {models / 'cornerMOShv.lib'} mos_{corner['process']}",
+             f".lib {models / 'cornerRES.lib'} res_{corner.get('res', 'typ')}",
              f".temp {corner['temp']}", f".options {SPICE_OPTIONS}"]
     steps = ["set num_threads=1", "set wr_vecnames", "set wr_singlescale", "set numdgt=12"]
     if any(unit.kind == "pmos" for unit in unit_list):
@@ -136,17 +170,20 @@ def deck(name, unit_list, corner):
         more_lines, more_steps = _unit_lines(unit, vdd)
         lines += more_lines
         steps += more_steps
+    if more:
+        lines += more[0]
+        steps += more[1]
     return "\n".join(lines + [".control", *steps, ".endc", ".end"]) + "\n"
 
 
-def simulate(name, unit_list, corner, folder):
+def simulate(name, unit_list, corner, folder, more=None, deck_name="fit"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # a run never reads the tables of an earlier one
     for table in folder.glob("*.txt"):
         table.unlink()
     sim.spiceinit(folder)
-    log = sim.ngspice(folder, deck(name, unit_list, corner), error=FitError, timeout=TIMEOUT, name="fit")
+    log = sim.ngspice(folder, deck(name, unit_list, corner, more), error=FitError, timeout=TIMEOUT, name=deck_name)
     errors = [line for line in log.splitlines() if line.strip().lower().startswith(("error", "doanalyses"))]
     if errors:
         raise FitError(f"ngspice reported errors in {folder}: {errors[:3]}")
@@ -279,6 +316,9 @@ class Fit:
     law_a: float | None
     law_b: float | None
     knee: float | None
+    # A transistor is fitted as one unit. The Widlar's resistor is fitted as its segments in series, with
+    # its current and the voltage across it in current and vgs, and its conductance in gm.
+    units: int = 1
 
     @property
     def law(self):
@@ -302,10 +342,56 @@ def fit_unit(folder, name, unit, corner):
                corner["temp"], vdd, vgs, gm, source, *swept)
 
 
+def operating_point(path, outputs):
+    """(current of R1 in A, voltage across it in V, its conductance in S) where outputs units of M2 and R1
+    carry one current, from the Widlar sweep."""
+    volts, unit, resistor = _columns(path, "v-sweep", "i(vw_drain)", "i(vw_sense)")
+    unit, resistor = outputs * np.abs(unit), np.abs(resistor)
+    if volts.size < 10 or np.any(np.diff(volts) <= 0):
+        raise FitError(f"{path}: the source sweep needs ten or more rising voltages")
+    if np.any(np.diff(resistor) <= 0):
+        raise FitError(f"{path}: R1's current does not rise with its voltage")
+    above = np.nonzero(resistor >= unit)[0]
+    if above.size == 0 or above[0] == 0:
+        raise FitError(f"{path}: M2 and R1 carry one current nowhere between {volts[0]:g} and {volts[-1]:g} V")
+    index = int(above[0])
+    low, high = volts[index - 1], volts[index]
+    if unit[index - 1] <= 0 or unit[index] <= 0:
+        raise FitError(f"{path}: M2 carries no current where it meets R1, at {low:g} V")
+
+    # M2's current exponential and R1's linear within one step of the sweep
+    def excess(volt):
+        fraction = (volt - low) / (high - low)
+        through_unit = unit[index - 1] * (unit[index] / unit[index - 1]) ** fraction
+        through_resistor = resistor[index - 1] + fraction * (resistor[index] - resistor[index - 1])
+        return through_resistor - through_unit
+
+    volt = brentq(excess, low, high)
+    current = float(np.interp(volt, volts, resistor))
+    conductance = float(np.interp(volt, volts, np.gradient(resistor, volts)))
+    return current, float(volt), conductance
+
+
 def fit_case(name, case, corner, folder):
     unit_list = units(case)
-    simulate(name, unit_list, corner, folder)
-    return [fit_unit(folder, name, unit, corner) for unit in unit_list]
+    if case["type"] != "widlar":
+        simulate(name, unit_list, corner, folder)
+        return [fit_unit(folder, name, unit, corner) for unit in unit_list]
+
+    # the Widlar's operating point first, then M2's unit at its current and source voltage
+    simulate(name, unit_list, corner, folder, more=_widlar_lines(case, corner["vdd"]))
+    found = [fit_unit(folder, name, unit, corner) for unit in unit_list]
+    try:
+        current, volts, conductance = operating_point(Path(folder) / "widlar.txt", case["units_out"])
+    except FitError as error:
+        raise FitError(f"{name} at {corner['name']}: {error}") from None
+    output = Unit("output", case["kind"], case["w"], case["l"], current / case["units_out"], "lifted", volts)
+    simulate(name, [output], corner, folder, deck_name="output")
+    found.append(fit_unit(folder, name, output, corner))
+    found.append(Fit(name, corner["name"], "resistor", RESISTOR, case["resistor_w"], case["resistor_l"], current,
+                     corner["process"], corner["temp"], corner["vdd"], volts, conductance, 0.0, None, None, None,
+                     case["segments"]))
+    return found
 
 
 def fit_all(named_cases, corners, folder=None, jobs=2):
@@ -340,6 +426,10 @@ def _value(name, text, role):
     number = float(text)
     if not math.isfinite(number):
         raise ValueError(f"{name} is not finite")
+    if name == "units":
+        if number != int(number) or number < 1:
+            raise ValueError(f"units = {text} is not a whole number of units")
+        return int(number)
     return number
 
 
@@ -378,6 +468,15 @@ def read_fits(path=None):
     return found
 
 
+def _derived(case):
+    """{role: (kind, W, L, units)} of the fits whose current follows from the others: the Widlar's M2 unit and
+    R1."""
+    if case["type"] != "widlar":
+        return {}
+    return {"output": (case["kind"], case["w"], case["l"], 1),
+            "resistor": (RESISTOR, case["resistor_w"], case["resistor_l"], case["segments"])}
+
+
 def stale(name, case, corners, found):
     """Why the table's fits of a case do not match its parameters and the corners; None when they do."""
     for corner in corners.values():
@@ -385,24 +484,31 @@ def stale(name, case, corners, found):
         if fitted is None:
             return f"no fit of {name} at {corner['name']}"
         expected = units(case)
-        if set(fitted) != {unit.role for unit in expected}:
+        derived = _derived(case)
+        if set(fitted) != {unit.role for unit in expected} | set(derived):
             return f"the fits of {name} at {corner['name']} are of {sorted(fitted)}"
-        for unit in expected:
-            fit = fitted[unit.role]
-            given = (fit.kind, fit.process)
-            wanted = (unit.kind, corner["process"])
-            numbers = [(fit.w, unit.w), (fit.l, unit.l), (fit.current, unit.current), (fit.temp, corner["temp"]),
-                       (fit.vdd, corner["vdd"])]
-            if given != wanted or not all(math.isclose(a, b, rel_tol=1e-5) for a, b in numbers):
-                return f"the {unit.role} fit of {name} at {corner['name']} is of other parameters"
+        given = {unit.role: (unit.kind, unit.w, unit.l, 1, unit.current) for unit in expected}
+        given.update({role: (*sizes, None) for role, sizes in derived.items()})
+        for role, (kind, w, l, count, current) in given.items():
+            fit = fitted[role]
+            numbers = [(fit.w, w), (fit.l, l), (fit.temp, corner["temp"]), (fit.vdd, corner["vdd"])]
+            if current is not None:
+                numbers.append((fit.current, current))
+            if (fit.kind, fit.process, fit.units) != (kind, corner["process"], count) or \
+                    not all(math.isclose(a, b, rel_tol=1e-5) for a, b in numbers):
+                return f"the {role} fit of {name} at {corner['name']} is of other parameters"
+        if derived and not math.isclose(fitted["output"].current * case["units_out"], fitted["resistor"].current,
+                                        rel_tol=1e-5):
+            return f"the output and resistor fits of {name} at {corner['name']} carry different currents"
     return None
 
 
 # figures and bounds
 
-def _band_edge(fitted, knee_v, vop, band):
-    """Drain voltage below vop at which the unit's current has fallen by band, but never below its knee."""
-    drop = -math.log(1 - band)
+def _band_edge(fitted, knee_v, vop, band, degeneration=1.0):
+    """Drain voltage below vop at which the unit's current has fallen by band, but never below its knee. A
+    source resistor divides the fall by its degeneration 1 + gm R."""
+    drop = -math.log(1 - band) * degeneration
     if fitted.rise(knee_v, vop) <= drop:
         return knee_v
     return brentq(lambda volts: fitted.rise(volts, vop) - drop, knee_v, vop)
@@ -415,6 +521,8 @@ def figures(case, fitted, vdd, band=sim.COMPLIANCE_BAND):
     unit = fitted["unit"]
     current = case["iin_ua"] * 1e-6 / case["units_in"]
     outputs = case["units_out"]
+    if case["type"] == "widlar":
+        return _widlar_figures(case, fitted, vop, band)
     if case["type"] == "simple":
         rise = unit.law.rise(unit.vgs, vop)
         carried = current * math.exp(rise)
@@ -422,8 +530,9 @@ def figures(case, fitted, vdd, band=sim.COMPLIANCE_BAND):
                 "rout_mohm": 1 / (outputs * carried * unit.law.conductance(vop)) / 1e6,
                 "vcomp_v": _band_edge(unit.law, unit.knee, vop, band), "knee_v": unit.knee}
     cascode = fitted["cascode"]
-    if case["type"] == "cascode":
-        # the cascodes' drains sit at IN (two diodes) and OUT
+    if case["type"] in ("cascode", "cascode_output"):
+        # The cascodes' drains sit at IN (two diodes) and OUT. The bench holds the cascode output's BIAS at
+        # the same two diodes, so its M2 sits where the cascode mirror's does.
         drain = cascode.source
         spread = vop - unit.vgs - cascode.vgs
     else:
@@ -439,24 +548,51 @@ def figures(case, fitted, vdd, band=sim.COMPLIANCE_BAND):
             "vcomp_v": drain + cascode.knee, "knee_v": cascode.knee}
 
 
+def _widlar_figures(case, fitted, vop, band):
+    """Output current (uA), output resistance (Mohm), compliance (V) and M2's knee (V) of a Widlar mirror.
+    R1 degenerates M2, so rout = R + ro2 (1 + gm2 R) with gmb2 left out, which only lowers it."""
+    output, resistor = fitted["output"], fitted["resistor"]
+    outputs = case["units_out"]
+    across = vop - output.source
+    resistance = 1 / resistor.gm
+    gm = outputs * output.gm
+    ro = 1 / (outputs * output.current * output.law.conductance(across))
+    degeneration = 1 + gm * resistance
+    edge = _band_edge(output.law, output.knee, across, band, degeneration)
+    return {"iout_ua": resistor.current * 1e6, "rout_mohm": (resistance + ro * degeneration) / 1e6,
+            "vcomp_v": output.source + edge, "knee_v": output.knee}
+
+
 def worst(case, name, corners, found):
     """The worst corner's fitted figures: the greatest ratio error, the least output resistance, the
-    greatest compliance and the greatest knee."""
+    greatest compliance and the greatest knee; for a Widlar mirror the least and greatest output current
+    in place of the ratio error."""
     each = [figures(case, found[(name, corner["name"])], corner["vdd"]) for corner in corners.values()]
-    return {"ratio_err_pct": max(entry["ratio_err_pct"] for entry in each),
-            "rout_mohm": min(entry["rout_mohm"] for entry in each),
-            "vcomp_v": max(entry["vcomp_v"] for entry in each),
-            "knee_v": max(entry["knee_v"] for entry in each)}
+    extremes = {"rout_mohm": min(entry["rout_mohm"] for entry in each),
+                "vcomp_v": max(entry["vcomp_v"] for entry in each),
+                "knee_v": max(entry["knee_v"] for entry in each)}
+    if case["type"] == "widlar":
+        extremes.update(iout_ua_min=min(entry["iout_ua"] for entry in each),
+                        iout_ua_max=max(entry["iout_ua"] for entry in each))
+    else:
+        extremes["ratio_err_pct"] = max(entry["ratio_err_pct"] for entry in each)
+    return extremes
 
 
 def limits(case, name, corners, found):
-    """Bounds of the ratio, output resistance and compliance rows of a case: the worst corner's fit, moved by
-    the margin against the mirror. The compliance takes the output device's knee margin times, since the fit
-    ends saturation 1% off the conductance law and the bench 1% off the current at the operating point."""
+    """Bounds of the ratio (or the Widlar's output current), output resistance and compliance rows of a
+    case: the worst corner's fit, moved by the margin against the mirror. The compliance takes the output
+    device's knee margin times, since the fit ends saturation 1% off the conductance law and the bench 1% off
+    the current at the operating point."""
     reason = stale(name, case, corners, found)
     if reason:
         raise FitError(f"{reason}; run python3 -m inulay.cases --fit")
     fitted = worst(case, name, corners, found)
-    return {"ratio_err_pct": max(MARGIN * fitted["ratio_err_pct"], resolution_pct()),
-            "rout_mohm": fitted["rout_mohm"] / MARGIN,
-            "vcomp_v": fitted["vcomp_v"] + (MARGIN - 1) * fitted["knee_v"]}
+    bounds = {"rout_mohm": fitted["rout_mohm"] / MARGIN,
+              "vcomp_v": fitted["vcomp_v"] + (MARGIN - 1) * fitted["knee_v"]}
+    if case["type"] == "widlar":
+        bounds.update(iout_ua_min=fitted["iout_ua_min"] * (1 - CURRENT_MARGIN),
+                      iout_ua_max=fitted["iout_ua_max"] * (1 + CURRENT_MARGIN))
+    else:
+        bounds["ratio_err_pct"] = max(MARGIN * fitted["ratio_err_pct"], resolution_pct())
+    return bounds

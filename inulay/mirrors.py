@@ -12,6 +12,7 @@ import numpy as np
 
 from inulay import cases, sim
 from inulay.mirror_bounds import operating_voltage
+from inulay.primitives import widlar
 
 ROOT = Path(__file__).resolve().parent.parent
 AC_VOLTS = 5e-3
@@ -33,6 +34,20 @@ def find_case(cell):
     raise BenchError(f"{cell} is no mirror case of tests/cases/mirrors.toml")
 
 
+def _replica(case, rail, model):
+    """BIAS of the cascode output from a replica of the cascode mirror's input: a unit of M1 under a unit of
+    M3, both diodes at M1's unit current, buffered by an ideal source. M2's drain then sits at M1's own
+    voltage, as in the cascode mirror."""
+    nmos = case["kind"] == "nmos"
+    current = case["iin_ua"] * 1e-6 / case["units_in"]
+    return [f"IREPLICA vdd replica_top DC {current:.6g}" if nmos else f"IREPLICA replica_top 0 DC {current:.6g}",
+            f"XREPLICA3 replica_top replica_top replica_middle {rail} {model} w={case['cascode_w']:g}u "
+            f"l={case['cascode_l']:g}u ng=1 m=1",
+            f"XREPLICA1 replica_middle replica_middle {rail} {rail} {model} w={case['w']:g}u l={case['l']:g}u "
+            f"ng=1 m=1",
+            "EBIAS bias 0 replica_top 0 1"]
+
+
 def _setup(case, vdd):
     """Instance line and sources: an NMOS mirror takes its input current from VDD, a PMOS one gives it to VSS."""
     cell = cases.cell_name(case)
@@ -44,6 +59,9 @@ def _setup(case, vdd):
     if case["type"] == "wide_swing":
         nodes.append("bias")
         lines.append(f"IBIAS vdd bias DC {iin}" if nmos else f"IBIAS bias 0 DC {iin}")
+    if case["type"] == "cascode_output":
+        nodes.append("bias")
+        lines += _replica(case, rail, "sg13_hv_nmos" if nmos else "sg13_hv_pmos")
     lines.append(f"IIN vdd in DC {iin}" if nmos else f"IIN in 0 DC {iin}")
     lines.append(f"X1 {' '.join(nodes)} {rail} {cell}")
     return lines
@@ -62,14 +80,18 @@ def bench_deck(case, header, netlist, vdd):
 
 
 PARAMETERS = ("gm", "gmb", "gds", "cdd", "cgdol", "cjd")
+# the device on OUT of each type, and the one below it where there is one
+TOP = {"simple": "m2", "widlar": "m2", "cascode_output": "m3", "cascode": "m4", "wide_swing": "m4"}
 
 
 def hand_deck(case, header, schematic, vdd):
     """The schematic at the bench's operating point, printing what the hand model needs of each device."""
     vop = operating_voltage(vdd)
     model = "nsg13_hv_nmos" if case["kind"] == "nmos" else "nsg13_hv_pmos"
-    devices = ("m1", "m2") if case["type"] == "simple" else ("m1", "m2", "m4")
+    devices = sorted({"m1", "m2", TOP[case["type"]]})
     probes = [f"@n.x1.x{device}.{model}[{name}]" for device in devices for name in PARAMETERS]
+    if case["type"] == "widlar":
+        probes += [f"v(x1.{widlar.SOURCE})", "i(vout)"]
     lines = ["mirror hand model", f".include {header}", f".include {schematic}", *_setup(case, vdd),
              f"VOUT out 0 DC {vop}", ".control", "set num_threads=1", "op", f"print {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -127,7 +149,16 @@ def compliance(volts, currents, vop, rail_at_zero):
     return low if rail_at_zero else float(volts[-1]) - high
 
 
-def hand_model(case, log, wiring=None):
+def source_resistance(case, log, vdd):
+    """R1 of a Widlar mirror in ohm, from the voltage across it and the output current at the .op."""
+    rail = 0.0 if case["kind"] == "nmos" else vdd
+    current = abs(printed(log, "i(vout)"))
+    if current <= 0:
+        raise BenchError("the Widlar's output current is zero at the operating point")
+    return abs(printed(log, f"v(x1.{widlar.SOURCE})") - rail) / current
+
+
+def hand_model(case, log, wiring=None, vdd=None):
     """Output resistance (ohm) and 0.707 frequency (Hz) from the schematic's operating point, with the
     extracted capacitance from OUT to other nets (wiring, by net) where there is one."""
     model = "nsg13_hv_nmos" if case["kind"] == "nmos" else "nsg13_hv_pmos"
@@ -136,16 +167,22 @@ def hand_model(case, log, wiring=None):
         return printed(log, f"@n.x1.x{device}.{model}[{name}]")
 
     ro2 = 1 / value("m2", "gds")
-    top = "m2" if case["type"] == "simple" else "m4"
+    top = TOP[case["type"]]
+    gain2 = value("m2", "gm")
     if case["type"] == "simple":
         resistance = ro2
+    elif case["type"] == "widlar":
+        # R1 in M2's source: the cascode's form with R1 below M2
+        degeneration = source_resistance(case, log, vdd)
+        resistance = degeneration + ro2 + (gain2 + value("m2", "gmb")) * ro2 * degeneration
+        gain2 /= 1 + (gain2 + value("m2", "gmb")) * degeneration
     else:
-        ro4 = 1 / value("m4", "gds")
-        resistance = ro2 + ro4 + (value("m4", "gm") + value("m4", "gmb")) * ro4 * ro2
+        ro4 = 1 / value(top, "gds")
+        resistance = ro2 + ro4 + (value(top, "gm") + value(top, "gmb")) * ro4 * ro2
     # The output device's gate-drain overlap feeds the input node. Where that node drives M2's gate
-    # through M1's 1/gm1 (simple and cascode), M2 returns gm2/gm1 times the current; the wide-swing
-    # cascode's gate sits on the bias diode and returns next to nothing.
-    miller = 1.0 if case["type"] == "wide_swing" else 1 + value("m2", "gm") / value("m1", "gm")
+    # through M1's 1/gm1 (simple, Widlar and cascode), M2 returns gm2/gm1 times the current, less by the
+    # Widlar's degeneration; the other cascodes' gates sit on BIAS and return next to nothing.
+    miller = 1.0 if case["type"] in ("wide_swing", "cascode_output") else 1 + gain2 / value("m1", "gm")
     capacitance = abs(value(top, "cdd")) + value(top, "cjd") + value(top, "cgdol") * miller
     for net, farad in (wiring or {}).items():
         capacitance += farad * (miller if net == "IN" else 1.0)
@@ -203,7 +240,8 @@ def run(cell, header, netlist, vdd, folder):
         raise BenchError(f"the schematic {schematic} is missing; run make build")
     schematic = laid_out(schematic, netlist, folder)
     log = _ngspice(folder, "bench", bench_deck(case, header, netlist, vdd))
-    ratio = abs(printed(log, "i(vout)")) / (case["iin_ua"] * 1e-6)
+    iout = abs(printed(log, "i(vout)"))
+    ratio = iout / (case["iin_ua"] * 1e-6)
     wanted = case["units_out"] / case["units_in"]
     load = sim.read_table(folder / "load.txt")
     volts = sim.column(load, "v-sweep")
@@ -211,12 +249,17 @@ def run(cell, header, netlist, vdd, folder):
     wave = sim.read_table(folder / "ac.txt")
     rout, corner = output_resistance(sim.column(wave, "frequency"), sim.column(wave, "mag(i(vout))"))
     hand_rout, hand_corner = hand_model(case, _ngspice(folder, "hand", hand_deck(case, header, schematic, vdd)),
-                                        coupling(netlist))
+                                        coupling(netlist), vdd)
     if corner is None:
         raise BenchError(f"the output resistance does not fall to 0.707 of itself below {FREQUENCIES[1]:g} Hz")
-    return {"ratio_err_pct": 100 * abs(ratio / wanted - 1), "rout_mohm": rout / 1e6,
-            "rout_hand_mohm": hand_rout / 1e6, "rout_over_hand": rout / hand_rout, "vcomp_v": comply,
-            "f707_khz": corner / 1e3, "f707_hand_khz": hand_corner / 1e3, "f707_over_hand": corner / hand_corner}
+    figures = {"iout_ua": iout * 1e6}
+    # R1 sets the Widlar's current, so it has no ratio to miss
+    if case["type"] != "widlar":
+        figures["ratio_err_pct"] = 100 * abs(ratio / wanted - 1)
+    figures.update({"rout_mohm": rout / 1e6, "rout_hand_mohm": hand_rout / 1e6, "rout_over_hand": rout / hand_rout,
+                    "vcomp_v": comply, "f707_khz": corner / 1e3, "f707_hand_khz": hand_corner / 1e3,
+                    "f707_over_hand": corner / hand_corner})
+    return figures
 
 
 def main(argv=None):

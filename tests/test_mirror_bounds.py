@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy.special import lambertw
 
 from inulay import cases, mirror_bounds, spec
 from inulay.mirror_bounds import Fit, FitError
@@ -16,6 +17,9 @@ def case(kind="simple", **changes):
         found.update(cascode_w=3.0, cascode_l=5.0)
     if kind == "wide_swing":
         found.update(bias_w=3.0, bias_l=10.0, bias_units=1)
+    if kind == "widlar":
+        del found["cascode_w"], found["cascode_l"]
+        found.update(units_in=2, units_out=16, iin_ua=0.1, resistor_w=0.5, resistor_l=17.0, segments=4)
     found.update(changes)
     return found
 
@@ -138,25 +142,36 @@ def test_every_ratio_row_fails_a_one_to_two_mirror_that_delivers_one_to_one_poin
     rows = spec.rows(cases.CONFIG)
     error = 100 * abs(1.6 / 2 - 1)
     for entry in mirror_cases():
+        if entry["type"] == "widlar":
+            assert f"ratio_{entry['name']}" not in rows and f"iout_{entry['name']}" in rows
+            continue
+        assert f"iout_{entry['name']}" not in rows
         low, high = rows[f"ratio_{entry['name']}"]
         assert low is None and error > high, entry["name"]
 
 
-@pytest.mark.parametrize("row, key", [("ratio", "ratio_err_pct"), ("rout", "rout_mohm"), ("vcomp", "vcomp_v")])
+@pytest.mark.parametrize("row, key", [("ratio", "ratio_err_pct"), ("rout", "rout_mohm"), ("vcomp", "vcomp_v"),
+                                      ("iout", "iout_ua_min"), ("iout", "iout_ua_max")])
 def test_written_rows_hold_the_bounds_and_fail_just_past_them(row, key):
     rows = spec.rows(cases.CONFIG)
     corners_found = spec.corners(cases.LIMITS)
     found = mirror_bounds.read_fits()
+    checked = 0
     for entry in mirror_cases():
-        bound = mirror_bounds.limits(entry, entry["name"], corners_found, found)[key]
+        bounds = mirror_bounds.limits(entry, entry["name"], corners_found, found)
+        if key not in bounds:
+            continue
         low, high = rows[f"{row}_{entry['name']}"]
-        written = low if key == "rout_mohm" else high
-        assert (low is None) != (high is None)
-        assert written == pytest.approx(bound, rel=1e-3)
-        past = written * (0.999 if low is not None else 1.001)
-        inside = written * (1.001 if low is not None else 0.999)
+        lower = key in ("rout_mohm", "iout_ua_min")
+        written = low if lower else high
+        assert (low is None) != (high is None) or row == "iout"
+        assert written == pytest.approx(bounds[key], rel=1e-3)
+        past = written * (0.999 if lower else 1.001)
+        inside = written * (1.001 if lower else 0.999)
         assert not (low or -math.inf) <= past <= (high or math.inf)
         assert (low or -math.inf) <= inside <= (high or math.inf)
+        checked += 1
+    assert checked >= 5
 
 
 # fits from sweeps
@@ -264,7 +279,8 @@ def test_table_round_trip(tmp_path):
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: "", "does not begin"),
-    (lambda text: text.replace(",knee\n", ",elbow\n"), "columns"),
+    (lambda text: text.replace(",knee,", ",elbow,"), "columns"),
+    (lambda text: text.replace(",0.2,1\n", ",0.2,1.5\n", 1), "not a whole number of units"),
     (lambda text: text.replace(",0.7,", ",lots,", 1), "not a fit"),
     (lambda text: text.replace(",0.7,", ",nan,", 1), "not finite"),
     (lambda text: text.replace(",0.85,1e-05,0,,,", ",0.85,1e-05,0,0.03,0,0.2", 1), "unswept"),
@@ -296,3 +312,154 @@ def test_committed_fits_are_what_ngspice_gives_now(tmp_path):
             value = getattr(found, name)
             assert value is None and getattr(kept, name) is None or value == pytest.approx(getattr(kept, name),
                                                                                           rel=1e-5, abs=1e-9)
+
+
+# the Widlar mirror
+
+def widlar_fits(corner="tt", output_current=1e-8, conductance=5e-6, law_a=0.03):
+    """M2's unit at 10 nA with its source at 40 mV, 16 of them on a 200 kohm R1, gds/Id constant."""
+    output = Fit("t", corner, "output", "nmos", 3.0, 5.0, output_current, corner, 27, 3.3, 0.45, 3e-7, 0.04,
+                 law_a, 0.0, 0.1)
+    resistor = Fit("t", corner, "resistor", "rhigh", 0.5, 17.0, 16 * output_current, corner, 27, 3.3, 0.04,
+                   conductance, 0.0, None, None, None, 4)
+    return {"unit": fit("unit", corner=corner, current=5e-8, w=3.0, l=5.0), "output": output, "resistor": resistor}
+
+
+def test_widlar_mirror_by_hand():
+    # A2 = 16 x 0.3 uS x 200 kohm = 0.96; ro2 = 1 / (16 x 10 nA x 0.03) = 208.3 Mohm
+    figures = mirror_bounds.figures(case("widlar"), widlar_fits(), 3.3)
+    assert figures["iout_ua"] == pytest.approx(0.16)
+    assert figures["rout_mohm"] == pytest.approx(0.2 + 208.333 * 1.96, rel=1e-5)
+    # 1% lost over 1.96 x 0.01005 / 0.03 V below M2's 1.61 V
+    assert figures["vcomp_v"] == pytest.approx(0.04 + 1.61 + 1.96 * math.log(0.99) / 0.03)
+    assert "ratio_err_pct" not in figures
+
+
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_widlar_current_bound_takes_the_least_and_greatest_corner_in_either_order(order):
+    found = {("t", "tt"): widlar_fits("tt", 1.0e-8), ("t", "ss"): widlar_fits("ss", 1.2e-8)}
+    found[("t", "ss")]["unit"] = fit("unit", corner="ss", current=5e-8)
+    bounds = mirror_bounds.limits(case("widlar", w=3.0, l=5.0), "t", corners(*order), found)
+    assert bounds["iout_ua_min"] == pytest.approx(0.16 * 0.95)
+    assert bounds["iout_ua_max"] == pytest.approx(0.192 * 1.05)
+    assert "ratio_err_pct" not in bounds
+
+
+def widlar_case():
+    return case("widlar", w=3.0, l=5.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"resistor_l": 17.005}, "resistor fit of t at tt is of other parameters"),
+    ({"segments": 5}, "resistor fit of t at tt is of other parameters"),
+    ({"resistor_w": 0.6}, "resistor fit of t at tt is of other parameters"),
+    ({"w": 3.5}, "fit of t at tt is of other parameters"),
+])
+def test_widlar_fits_of_other_parameters_are_refused(change, message):
+    with pytest.raises(FitError, match=message):
+        mirror_bounds.limits({**widlar_case(), **change}, "t", corners("tt"), {("t", "tt"): widlar_fits()})
+
+
+def test_widlar_fits_that_carry_two_currents_are_refused():
+    fitted = widlar_fits()
+    fitted["output"] = Fit(*[1.1e-8 if name == "current" else getattr(fitted["output"], name)
+                             for name in mirror_bounds.COLUMNS])
+    with pytest.raises(FitError, match="carry different currents"):
+        mirror_bounds.limits(widlar_case(), "t", corners("tt"), {("t", "tt"): fitted})
+
+
+def widlar_table(folder, crossing=0.04, resistance=200e3, outputs=16, points=200):
+    """M2's unit current falling by e every 26 mV from 20 nA, and R1 a plain resistor: 16 units cross R1
+    where 16 x 20 nA x exp(-V / 26 mV) = V / R."""
+    volts = np.arange(points) * 0.001
+    unit = 20e-9 * np.exp(-volts / 0.026)
+    resistor = volts / resistance
+    rows = "\n".join(f"{v:.12e} {u:.12e} {r:.12e}" for v, u, r in zip(volts, unit, resistor))
+    return write_table(folder, "widlar.txt", "v-sweep i(vw_drain) i(vw_sense)\n" + rows + "\n")
+
+
+def test_widlar_operating_point_is_where_m2_and_r1_carry_one_current(tmp_path):
+    current, volts, conductance = mirror_bounds.operating_point(widlar_table(tmp_path), 16)
+    # V / 200 kohm = 320 nA exp(-V / 26 mV) at V = 26 mV W(64 mV / 26 mV) = 24.726 mV, with Lambert's W
+    assert volts * 1e3 == pytest.approx(26 * lambertw(64 / 26).real, abs=0.005)
+    assert current == pytest.approx(volts / 200e3, rel=1e-6)
+    assert conductance == pytest.approx(5e-6, rel=1e-6)
+
+
+def test_widlar_sweep_that_never_crosses_fails(tmp_path):
+    with pytest.raises(FitError, match="carry one current nowhere"):
+        mirror_bounds.operating_point(widlar_table(tmp_path, points=20), 16)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("v-sweep i(vw_drain) i(vw_sense)\n", "no data"),
+    ("v-sweep i(vw_drain) i(vw_sense)\n0 1e-8 lots\n", "not numeric"),
+    ("v-sweep i(vw_drain)\n0 1e-8\n0.001 1e-8\n", "no single column"),
+])
+def test_widlar_fit_refuses_a_missing_or_garbled_table(tmp_path, text, message):
+    if text is not None:
+        write_table(tmp_path, "widlar.txt", text)
+    with pytest.raises(FitError, match=message):
+        mirror_bounds.operating_point(tmp_path / "widlar.txt", 16)
+
+
+def widlar_cases():
+    return [entry for entry in mirror_cases() if entry["type"] == "widlar"]
+
+
+SMALL_R1 = pytest.mark.xfail(strict=True, reason="R1 of 3.4 kohm hardly degenerates M2: halved, it raises the "
+                                                 "current by 4.6%, inside the row's 5% (doubled, -7.8%, it fails)")
+
+
+@pytest.mark.parametrize("name", [pytest.param("widlar_n_smallest", marks=SMALL_R1), "widlar_p_large",
+                                  "widlar_n_offgrid", "widlar_p_odd", "widlar_n_ratio"])
+def test_widlar_current_row_fails_r1_doubled_or_halved(tmp_path, name):
+    # the fit's own sweep at tt, with R1's current halved or doubled
+    entry = next(entry for entry in widlar_cases() if entry["name"] == name)
+    corner = spec.corners(cases.LIMITS)["tt"]
+    unit_list = mirror_bounds.units(entry)
+    mirror_bounds.simulate(name, unit_list, corner, tmp_path, more=mirror_bounds._widlar_lines(entry, corner["vdd"]))
+    table = (tmp_path / "widlar.txt").read_text().splitlines()
+    low, high = spec.rows(cases.CONFIG)[f"iout_{name}"]
+    for scale in (0.5, 2.0):
+        rows = [table[0]] + [" ".join([*line.split()[:2], f"{float(line.split()[2]) * scale:.12e}"])
+                             for line in table[1:]]
+        write_table(tmp_path, "scaled.txt", "\n".join(rows) + "\n")
+        current = mirror_bounds.operating_point(tmp_path / "scaled.txt", entry["units_out"])[0] * 1e6
+        assert not low <= current <= high, (scale, current)
+
+
+def test_committed_widlar_fits_are_what_ngspice_gives_now(tmp_path):
+    entry = next(entry for entry in widlar_cases() if entry["name"] == "widlar_p_odd")
+    corner = spec.corners(cases.LIMITS)["ff"]
+    again = mirror_bounds.fit_case(entry["name"], entry, corner, tmp_path)
+    committed = mirror_bounds.read_fits()[(entry["name"], "ff")]
+    assert {found.role for found in again} == set(committed) == {"unit", "output", "resistor"}
+    for found in again:
+        for name in mirror_bounds.COLUMNS:
+            value, kept = getattr(found, name), getattr(committed[found.role], name)
+            if isinstance(value, float):
+                assert value == pytest.approx(kept, rel=1e-5, abs=1e-12), (found.role, name)
+            else:
+                assert value == kept, (found.role, name)
+
+
+def test_widlar_resistor_current_that_does_not_rise_fails(tmp_path):
+    path = widlar_table(tmp_path)
+    lines = path.read_text().splitlines()
+    fields = lines[5].split()
+    lines[5] = " ".join([*fields[:2], "0"])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(FitError, match="does not rise"):
+        mirror_bounds.operating_point(path, 16)
+
+
+def test_widlar_m2_without_current_at_the_crossing_fails(tmp_path):
+    path = widlar_table(tmp_path)
+    lines = path.read_text().splitlines()
+    # M2 cut off from 20 mV, below the 24.7 mV where it would meet R1
+    lines[21:] = [" ".join([line.split()[0], "0", line.split()[2]]) for line in lines[21:]]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(FitError, match="M2 carries no current where it meets R1"):
+        mirror_bounds.operating_point(path, 16)

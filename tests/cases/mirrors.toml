@@ -284,3 +284,169 @@ units_in = 3
 units_out = 6
 rows = 1
 iin_ua = 5.0
+
+# The lab's mirror with cascode output: M1:M2 a simple mirror, one cascode M3 on M2, its gate on BIAS. The
+# bench drives BIAS from a replica of the cascode mirror's input (a unit of M1 under a unit of M3 at M1's
+# unit current), so the fits and bounds are those of the cascode mirror of the same sizes.
+
+# the smallest legal set
+[[mirror]]
+name = "cascode_output_n_smallest"
+type = "cascode_output"
+kind = "nmos"
+w = 3.0
+l = 3.0
+cascode_w = 3.0
+cascode_l = 3.0
+units_in = 1
+units_out = 2
+rows = 1
+iin_ua = 1.0
+
+# large PMOS units in two rows
+[[mirror]]
+name = "cascode_output_p_large"
+type = "cascode_output"
+kind = "pmos"
+w = 10.0
+l = 10.0
+cascode_w = 10.0
+cascode_l = 5.0
+units_in = 4
+units_out = 4
+rows = 2
+iin_ua = 1.0
+
+# W and L off the 0.5 um pitch, odd input count
+[[mirror]]
+name = "cascode_output_n_offgrid"
+type = "cascode_output"
+kind = "nmos"
+w = 6.105
+l = 8.335
+cascode_w = 4.995
+cascode_l = 3.005
+units_in = 3
+units_out = 2
+rows = 1
+iin_ua = 1.0
+
+# PMOS, odd input count
+[[mirror]]
+name = "cascode_output_p_odd"
+type = "cascode_output"
+kind = "pmos"
+w = 4.0
+l = 4.0
+cascode_w = 3.0
+cascode_l = 3.0
+units_in = 5
+units_out = 2
+rows = 1
+iin_ua = 1.0
+
+# NMOS 1:4 in two rows
+[[mirror]]
+name = "cascode_output_n_ratio"
+type = "cascode_output"
+kind = "nmos"
+w = 10.0
+l = 10.0
+cascode_w = 10.0
+cascode_l = 3.0
+units_in = 2
+units_out = 8
+rows = 2
+iin_ua = 1.0
+
+# The Widlar mirror: M1:M2 with R1, a kit rhigh of resistor_w by resistor_l um in each of its segments
+# (straight, in series), from M2's source to the rail. R1's W runs from the kit's 0.5 um to 2 um, its
+# segment L from the kit's 0.96 um to 50 um, its segments from 1 to 16. R1 sets the output current, so the
+# ratio row gives way to a row of the output current. `python3 -m inulay.cases --fit` finds the operating
+# point from one unit of M2 on the unit diode's gate, its drain at VDD/2 and its source swept away from
+# the rail, beside R1 swept over the same voltage: Iout is where n units of M2 and R1 carry one current,
+# Vs the voltage there and R = 1/gR R1's conductance there. It then fits a unit of M2 at Iout/n with its
+# source at Vs, as above. With A2 = n gm2 R:
+#   output current   the fitted Iout, held within 5% beyond its least and greatest over the corners
+#   output resistance R + ro2 (1 + A2), gmb2 left out, at half the least over the corners
+#   compliance       Vs + the drain voltage at which the law has lost (1 + A2) x 1%, or the knee if that is
+#                    higher, with the knee counted twice
+# The smallest set's R1 (3.4 kohm) hardly degenerates M2, so there R1 halved raises the current by 4.6%,
+# inside the row's 5% (doubled, it lowers it by 7.8%); every other set fails its current row by 35% or more
+# with R1 doubled or halved (tt).
+
+# the smallest legal set
+[[mirror]]
+name = "widlar_n_smallest"
+type = "widlar"
+kind = "nmos"
+w = 3.0
+l = 3.0
+units_in = 1
+units_out = 2
+rows = 1
+iin_ua = 1.0
+resistor_w = 0.5
+resistor_l = 0.96
+segments = 1
+
+# the largest units, counts and resistor
+[[mirror]]
+name = "widlar_p_large"
+type = "widlar"
+kind = "pmos"
+w = 10.0
+l = 10.0
+units_in = 16
+units_out = 16
+rows = 2
+iin_ua = 1.0
+resistor_w = 2.0
+resistor_l = 50.0
+segments = 16
+
+# W and L off the 0.5 um pitch, odd input count
+[[mirror]]
+name = "widlar_n_offgrid"
+type = "widlar"
+kind = "nmos"
+w = 7.335
+l = 4.125
+units_in = 3
+units_out = 6
+rows = 1
+iin_ua = 1.0
+resistor_w = 0.715
+resistor_l = 12.345
+segments = 3
+
+# PMOS, odd input count, odd segment count
+[[mirror]]
+name = "widlar_p_odd"
+type = "widlar"
+kind = "pmos"
+w = 5.0
+l = 5.0
+units_in = 1
+units_out = 4
+rows = 1
+iin_ua = 0.5
+resistor_w = 0.5
+resistor_l = 20.0
+segments = 5
+
+# NMOS 2:16 in two rows, in weak inversion (M1 at 50 nA and M2 near 12 nA per 10/3 um unit): the point
+# at which tests/test_mirrors.py holds the output current to the weak-inversion hand value
+[[mirror]]
+name = "widlar_n_ratio"
+type = "widlar"
+kind = "nmos"
+w = 10.0
+l = 3.0
+units_in = 2
+units_out = 16
+rows = 2
+iin_ua = 0.1
+resistor_w = 0.5
+resistor_l = 17.0
+segments = 4
