@@ -11,9 +11,10 @@ from inulay import cases, spec
 ROOT = Path(__file__).resolve().parent.parent
 VALUES = ROOT / "build" / "signoff" / "primitives" / "spec" / "values.csv"
 DOC = ROOT / "doc" / "primitives.rst"
-COMMAND = "signoff run signoff/primitives.toml -j 2"
-ROWS = [("ratio", "Ratio error (%)"), ("rout", "Output resistance (Mohm)"), ("vcomp", "Compliance (V)"),
-        ("rout_hand", "Output resistance over the hand model"), ("f707_hand", "0.707 frequency over the hand model")]
+COMMAND = "signoff run signoff/primitives.toml -j 3"
+ROWS = [("ratio", "Ratio error (%)"), ("iout", "Output current (uA)"), ("rout", "Output resistance (Mohm)"),
+        ("vcomp", "Compliance (V)"), ("rout_hand", "Output resistance over the hand model"),
+        ("f707_hand", "0.707 frequency over the hand model")]
 
 HEAD = """Mirror primitives
 =================
@@ -21,20 +22,29 @@ HEAD = """Mirror primitives
 .. This file is written by ``python3 -m inulay.primitives_doc`` from build/signoff/primitives/spec/values.csv;
    edit the generator, not this file.
 
-Every mirror case of ``tests/cases/mirrors.toml`` is measured by ``python3 -m inulay.mirrors``, which
-``signoff run signoff/primitives.toml`` calls at every corner of ``signoff/primitives.limits.toml`` on the
-netlist extracted from each cell's layout. The bench feeds the case's input current into IN, holds OUT at
-half the supply for the ratio, sweeps OUT from 0 V to the supply for the load line and drives it with a
-small AC voltage for the output resistance. The hand model is built from the schematic's .op: 1/gds for a
-simple mirror, ro2 + ro4 + (gm4 + gmb4) ro4 ro2 for the cascodes, and the output node's drain junction,
-overlap (with the input's Miller term where the input node drives M2) and extracted wiring for the 0.707
-frequency. On an extracted netlist the .op reads the schematic's devices marked pre_layout=0, as the
-extracted ones are, so that the kit's estimate of overlap and fringe is not counted beside the wiring.
-The limits of the first three rows follow from the case's parameters and ngspice fits of single units of
-the kit's devices (inulay/mirror_fits.csv), with a margin of 2; tests/cases/mirrors.toml gives how. A
-figure outside its limit fails its row in signoff.
+The mirror cases of ``tests/cases/mirrors.toml`` are the lab's reference set in MOS form: the simple mirror,
+the mirror with cascode output (M3 on M2 only, its gate on BIAS), the cascode mirror and the Widlar mirror
+(a kit rhigh resistor R1 in M2's source), with the wide-swing cascode beside them. Each case is measured
+by its own signoff bench ``m_NAME``, which runs ``python3 -m inulay.mirrors mirror_NAME`` on the netlist
+extracted from the cell's layout. The bench feeds the case's input current into IN, holds OUT at half the
+supply for the ratio and the output current, sweeps OUT from 0 V to the supply for the load line and
+drives it with a small AC voltage for the output resistance. The wide-swing cascode's bias diode takes
+the input current at BIAS. The cascode output's BIAS is held by an ideal source at the voltage of a unit
+of M1 under a unit of M3, both at M1's unit current, so M2's drain sits at M1's own voltage.
 
-The figures below come from ``{command}`` on commit {commit}.
+The hand model is built from the schematic's .op: 1/gds for a simple mirror, ro2 + roc + (gmc + gmbc) roc
+ro2 with the cascode on OUT (M3 or M4), R + ro2 + (gm2 + gmb2) ro2 R for the Widlar with R from the
+voltage across R1 and its current, and the output node's drain junction, overlap (with the input's
+Miller term where the input node drives M2) and extracted wiring for the 0.707 frequency. On an
+extracted netlist the .op reads the schematic's devices marked pre_layout=0, as the extracted ones are,
+so that the kit's estimate of overlap and fringe is not counted beside the wiring. The limits of the ratio,
+output current, output resistance and compliance rows follow from the case's parameters and ngspice fits
+of single units of the kit's devices and of R1 (inulay/mirror_fits.csv), with a margin of 2 (5% on the
+Widlar's current); tests/cases/mirrors.toml gives how. A figure outside its limit fails its row in
+signoff.
+
+The figures below come from ``{command}`` on commit {commit}, after extraction, with one column for each
+corner of ``signoff/primitives.limits.toml`` ({conditions}).
 """
 
 
@@ -62,6 +72,23 @@ def limits(config):
 
 def corners(limits_file=None):
     return list(spec.corners(limits_file or cases.LIMITS))
+
+
+def conditions(limits_file=None):
+    """The corners' process, supply and temperature, as words."""
+    return ", ".join(f"{name} at {corner['vdd']:g} V and {corner['temp']:g} C"
+                     for name, corner in spec.corners(limits_file or cases.LIMITS).items())
+
+
+def title(case):
+    """The case's cell and sizes."""
+    text = f"{cases.cell_name(case)}: {case['type'].replace('_', ' ')} {case['kind']}, {case['w']:g}/{case['l']:g} um"
+    if "cascode_w" in case:
+        text += f", cascode {case['cascode_w']:g}/{case['cascode_l']:g} um"
+    text += f", {case['units_in']}:{case['units_out']}, {case['iin_ua']:g} uA"
+    if case["type"] == "widlar":
+        text += f", R1 {case['segments']} x {case['resistor_w']:g}/{case['resistor_l']:g} um"
+    return text
 
 
 def _git(root, *arguments):
@@ -92,18 +119,19 @@ def _limit(bounds):
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
-def write(values, bounds, corner_names, command=COMMAND, stamp="(none)"):
+def write(values, bounds, corner_names, command=COMMAND, stamp="(none)", conditions_text=None):
     missing = sorted(set(bounds) - {row for row, _ in values})
     if missing:
         raise KeyError(f"values.csv has no row {', '.join(missing[:5])}")
-    lines = [HEAD.format(command=command, commit=stamp)]
+    lines = [HEAD.format(command=command, commit=stamp, conditions=conditions_text or conditions())]
     for case in cases.read(cases.MIRRORS):
-        cell = cases.cell_name(case)
-        title = f"{cell}: {case['type'].replace('_', '-')} {case['kind']}, {case['w']:g}/{case['l']:g} um, " \
-                f"{case['units_in']}:{case['units_out']}, {case['iin_ua']:g} uA"
-        lines += [title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
-                  "   * - Row", "     - Limit"] + [f"     - {corner}" for corner in corner_names]
+        heading = title(case)
+        lines += [heading, "-" * len(heading), "", f"Bench ``m_{case['name']}``.", "", ".. list-table::",
+                  "   :header-rows: 1", "", "   * - Row", "     - Limit"] + [f"     - {corner}" for corner in corner_names]
+        left_out = "ratio" if case["type"] in cases.CURRENT_SET_BY_RESISTOR else "iout"
         for row, label in ROWS:
+            if row == left_out:
+                continue
             name = f"{row}_{case['name']}"
             if name not in bounds:
                 raise KeyError(f"signoff/primitives.toml has no row {name}")

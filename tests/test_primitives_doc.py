@@ -43,8 +43,13 @@ def test_every_mirror_row_and_corner_is_written_with_its_run():
     bounds = primitives_doc.limits(cases.CONFIG)
     text = primitives_doc.write(full_values(), bounds, CORNERS, "signoff run signoff/primitives.toml -j 2", "abc1234")
     mirrors = [case for case in cases.read() if case["cell"] == "mirror"]
-    assert text.count("   * - Ratio error (%)") == len(mirrors) > 0
-    assert "``signoff run signoff/primitives.toml -j 2`` on commit abc1234." in text
+    widlars = [case for case in mirrors if case["type"] == "widlar"]
+    assert text.count("   * - Ratio error (%)") == len(mirrors) - len(widlars) > 0
+    assert text.count("   * - Output current (uA)") == len(widlars) > 0
+    assert text.count("   * - Compliance (V)") == len(mirrors)
+    assert all(f"Bench ``m_{case['name']}``." in text for case in mirrors)
+    assert "``signoff run signoff/primitives.toml -j 2`` on commit abc1234, after extraction" in text
+    assert "tt at 3.3 V and 27 C" in text
 
 
 def test_a_missing_corner_fails():
