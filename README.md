@@ -47,6 +47,8 @@ Each generator returns a circuit (the schematic, as `inulay.netlist.Circuit`), a
 | `inulay.bias.cells.pmirror_circuit`, `pmirror_layout` | the same, and mr | none | `pmirror_layout(pmirror_circuit(3.0, 6.0, 3.0, 6.0, 2, 5))` |
 | `inulay.primitives.mirror.simple`, `layout` | kind (nmos on VSS, pmos on VDD), W, L, units of input M1 and output M2 | rows (1 or 2) | `layout(simple("pmos", 3.5, 6.25, 2, 6), rows=2)` |
 | `inulay.primitives.mirror.cascode`, `layout` | as simple, and W, L of the cascodes M3 and M4 | rows | `layout(cascode("nmos", 3.0, 3.0, 3.0, 3.0, 1, 2))` |
+| `inulay.primitives.mirror.cascode_output`, `layout` | as simple, and W, L of the cascode M3 on M2 only, its gate on the port BIAS | rows | `layout(cascode_output("nmos", 3.0, 3.0, 3.0, 3.0, 1, 2))` |
+| `inulay.primitives.widlar.widlar`, `layout` | as simple, and W, L and segments of R1, a kit rhigh from M2's source to the rail (W 0.5 to 2 um, L of a straight segment 0.96 to 50 um, 1 to 16 segments in series) | rows | `layout(widlar("nmos", 10.0, 3.0, 2, 16, 0.5, 17.0, segments=4), rows=2)` |
 | `inulay.primitives.mirror.wide_swing`, `layout` | as cascode, and W, L and units of the bias diode M5 (port BIAS) | rows | `layout(wide_swing("nmos", 10.0, 5.0, 10.0, 5.0, 3.0, 6.0, 2, 4, bias_units=2), rows=2)` |
 | `inulay.primitives.pair.circuit`, `layout` | kind, W, L, units of each side | rows | `layout(circuit("nmos", 3.0, 3.0, 2))` |
 | `inulay.primitives.stack.circuit`, `layout` | kind, W, unit L, units in series (2 to 128) | rows (a divisor of units, at most units / 2) | `layout(circuit("nmos", 3.0, 10.0, 100), rows=10)` |
