@@ -79,8 +79,9 @@ class Unit:
 
 
 def units(case):
-    """The units that a case's bounds are fitted on: M1 and M2 (unit), M3 and M4 (cascode), M5 (bias), each
-    at its own drain current in A."""
+    """The units that a case's bounds are fitted on at a current known beforehand: M1 and M2 (unit), the
+    cascodes (cascode), M5 (bias), each at its own drain current in A. The Widlar's M2 and R1 follow from
+    its operating point."""
     per_unit = case["iin_ua"] * 1e-6 / case["units_in"]
     found = [Unit("unit", case["kind"], case["w"], case["l"], per_unit)]
     if case["type"] in ("cascode", "cascode_output", "wide_swing"):

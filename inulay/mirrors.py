@@ -1,4 +1,5 @@
-"""Mirror bench and hand model: ratio, load line, output resistance, its 0.707 frequency and compliance."""
+"""Mirror bench and hand model: ratio or output current, load line, output resistance, its 0.707 frequency and
+compliance."""
 
 # signoff runs this once per mirror cell and corner on the netlist it hands over. The hand model reads the
 # schematic's operating point, since device parameters keep their names only there.

@@ -260,6 +260,8 @@ def test_fit_refuses_a_missing_or_garbled_table(tmp_path, text, message):
         mirror_bounds.diode(path, unit(), 3.3)
     with pytest.raises(FitError, match=message):
         mirror_bounds.output(path)
+    with pytest.raises(FitError, match=message):
+        mirror_bounds.operating_point(path, 16)
 
 
 def test_fit_of_a_run_that_left_no_drain_sweep_is_refused(tmp_path):
@@ -391,25 +393,12 @@ def test_widlar_sweep_that_never_crosses_fails(tmp_path):
         mirror_bounds.operating_point(widlar_table(tmp_path, points=20), 16)
 
 
-@pytest.mark.parametrize("text, message", [
-    (None, "missing"),
-    ("v-sweep i(vw_drain) i(vw_sense)\n", "no data"),
-    ("v-sweep i(vw_drain) i(vw_sense)\n0 1e-8 lots\n", "not numeric"),
-    ("v-sweep i(vw_drain)\n0 1e-8\n0.001 1e-8\n", "no single column"),
-])
-def test_widlar_fit_refuses_a_missing_or_garbled_table(tmp_path, text, message):
-    if text is not None:
-        write_table(tmp_path, "widlar.txt", text)
-    with pytest.raises(FitError, match=message):
-        mirror_bounds.operating_point(tmp_path / "widlar.txt", 16)
-
-
 def widlar_cases():
     return [entry for entry in mirror_cases() if entry["type"] == "widlar"]
 
 
 SMALL_R1 = pytest.mark.xfail(strict=True, reason="R1 of 3.4 kohm hardly degenerates M2: halved, it raises the "
-                                                 "current by 4.6%, inside the row's 5% (doubled, -7.8%, it fails)")
+                                                 "current by less than the row's 5%")
 
 
 @pytest.mark.parametrize("name", [pytest.param("widlar_n_smallest", marks=SMALL_R1), "widlar_p_large",

@@ -278,3 +278,10 @@ def test_new_mirror_types_have_five_cases_or_more_in_both_kinds():
     for kind in ("cascode_output", "widlar"):
         found = [entry for entry in cases.read(cases.MIRRORS) if entry["type"] == kind]
         assert len(found) >= 5 and {entry["kind"] for entry in found} == {"nmos", "pmos"}
+
+
+def test_a_resistor_other_than_rhigh_is_refused():
+    from inulay.netlist import Resistor
+
+    with pytest.raises(SizeError, match="R1: resistor model 'rppd'; only rhigh is drawn"):
+        Resistor("R1", "a", "b", "VSS", 0.5, 10.0, 1, "rppd")

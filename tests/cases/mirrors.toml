@@ -1,5 +1,6 @@
 # Parameter sets of the current mirrors, each built by make as its own cell (mirror_NAME) and signed off
-# in signoff/primitives.toml. type is simple, cascode or wide_swing; kind nmos (on VSS) or pmos (on VDD).
+# in signoff/primitives.toml. type is simple, cascode_output, cascode, wide_swing or widlar; kind nmos (on
+# VSS) or pmos (on VDD).
 # W and L in um (3 to 10 each, on the 5 nm grid); units of the input (M1, M3) and output (M2, M4)
 # from 1 to 16 in common-centroid order: in one row at most one count may be odd, in two rows every
 # count is even. The wide-swing mirror's bias diode M5 has its own W, L and units. iin_ua is the input
@@ -371,9 +372,9 @@ iin_ua = 1.0
 #   output resistance R + ro2 (1 + A2), gmb2 left out, at half the least over the corners
 #   compliance       Vs + the drain voltage at which the law has lost (1 + A2) x 1%, or the knee if that is
 #                    higher, with the knee counted twice
-# The smallest set's R1 (3.4 kohm) hardly degenerates M2, so there R1 halved raises the current by 4.6%,
-# inside the row's 5% (doubled, it lowers it by 7.8%); every other set fails its current row by 35% or more
-# with R1 doubled or halved (tt).
+# The smallest set's R1 (3.4 kohm in the fits) hardly degenerates M2, so there R1 halved raises the current
+# by less than the row's 5%; every other set fails its current row with R1 doubled or halved
+# (tests/test_mirror_bounds.py, which keeps the smallest set as a listed miss).
 
 # the smallest legal set
 [[mirror]]
