@@ -471,16 +471,30 @@ part and its row in ``signoff/pending``.
        ``disturb*`` covered disturb_dip and disturb_step, and a start-up or
        disturbance bench that printed no value read as open.
      - serious
-     - W3_FIX
-     - W3_COVER
+     - Each pending row names exactly what fails (``startup_slow``,
+       ``disturb_brownout*``). A start-up, disturbance or restart figure
+       without a value fails its run, and the post step names it.
+     - ``tests/test_measure.py`` (each bench with one figure missing fails and
+       names it, and the post step exits non-zero). In ``signoff run
+       signoff/nabias.toml -j 5`` at RUNCOMMIT the stretch row startup_rearm
+       reads "not measured", since the restart at fs, -20 C has no value
+       within 5 s.
    * - W4. The planted start-up cap short is voided, not caught
      - Fourth review. With C1 shorted in both views the cell runs at
        6.75 uA, but the benches' .nodeset named the node that the fault
        removes, and the post step refused the valid point because the supply
        current was not (3 + mr) x Iout.
      - serious
-     - W4_FIX
-     - W4_COVER
+     - The benches guess no node that the fault removes. A DC point is
+       judged by holding it: a transient of 1 ms that starts from the point
+       must keep every current within 1%, in place of the (3 + mr) x Iout
+       and branch checks. The transient-op fallback is still refused.
+     - ``tests/test_measure.py`` (a hold just past 1% fails in both
+       directions, a valid point of a faulted cell holds, the false point of
+       a transient-op fallback at ss, -20 C moves in its hold, a garbled or
+       short hold fails). The fault startup_cap_short_both fails
+       iref_nominal on its figure and is caught in ``signoff run
+       signoff/nabias.toml -j 5`` at RUNCOMMIT (faults 6 of 6).
    * - W5. The mismatch figure differs by a third between the two views
      - Fourth review. 30 samples gave 0.238 on the schematic (units written
        with m) and 0.182 after extraction (one instance a unit).
