@@ -25,7 +25,7 @@ of single units of the kit's devices and of R1 (inulay/mirror_fits.csv), with a 
 Widlar's current); tests/cases/mirrors.toml gives how. A figure outside its limit fails its row in
 signoff.
 
-The figures below come from ``signoff run signoff/primitives.toml -j 3`` on commit 23a9986, after extraction, with one column for each
+The figures below come from ``signoff run signoff/primitives.toml -j 2`` on commit 2e08085, after extraction, with one column for each
 corner of ``signoff/primitives.limits.toml`` (tt at 3.3 V and 27 C, ss at 3.3 V and 27 C, ff at 3.3 V and 27 C).
 
 mirror_simple_n_smallest: simple nmos, 3/3 um, 1:2, 1 uA
