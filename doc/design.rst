@@ -942,12 +942,12 @@ the first two results were printed by the same functions on the sizing above.
 Results on the schematic
 ------------------------
 
-From ``signoff run signoff/nabias.toml`` on the committed sizing, with the DC
-re-arm in, before the cell had a layout, so every row was measured on the
-schematic. Margins are taken against the nearer limit. The last such run
-(``-j 3``, with the collapse bench that holds g for 1 ms) gave every figure
-below; only startup_rearm moved from the run before it. The figures after
-extraction are under Schematic against extraction at the end.
+These figures come from ``signoff run signoff/nabias.toml -j 3`` on the
+committed sizing, with the DC re-arm in, before the cell had a layout, so
+every row was measured on the schematic. That run's commit was not recorded.
+It lies between 13d6a63 (the DC re-arm) and ad213ab (the layout). Margins are
+taken against the nearer limit. Today's figures, on the schematic and after
+extraction, are under Schematic against extraction at the end.
 
 .. list-table::
    :header-rows: 1
@@ -1176,9 +1176,10 @@ Schematic against extraction
 
 With the layout in place, ``signoff run signoff/nabias.toml`` runs every
 bench on the netlist that Magic extracts, with the wiring capacitance. The
-table gives the worst figure of each row in the run of this change (``-j 7``)
-beside the same benches on the schematic (``signoff sim signoff/nabias.toml
-BENCH --schematic -j 7``).
+table gives the worst figure of each row in ``signoff run
+signoff/nabias.toml -j 4`` at 2e08085, beside the same benches on the
+schematic in ``signoff sim signoff/nabias.toml BENCH --schematic -j 4`` at
+the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -1206,11 +1207,11 @@ BENCH --schematic -j 7``).
    * - startup_fast
      - 3 ms
      - 3.03 ms (sf, -20 C, 3.63 V), 1 of 45 over
-     - 3.16 ms (ss, -20 C, 3.63 V), 11 of 45 over
+     - 3.16 ms (ss, -20 C, 3.63 V), 10 of 45 over
    * - startup_slow
      - 3 ms
      - 3.19 ms (sf, -20 C, 3.63 V), 2 of 45 over
-     - 3.26 ms (sf, -20 C, 3.63 V), 4 of 45 over
+     - 3.25 ms (sf, -20 C, 3.63 V), 4 of 45 over
    * - noise
      - 1%
      - 0.221%
@@ -1218,7 +1219,7 @@ BENCH --schematic -j 7``).
    * - startup_slow_brownout
      - 3 ms
      - 2.69 ms (sf, -20 C)
-     - 2.73 ms (sf, -20 C)
+     - 2.72 ms (sf, -20 C)
    * - startup_final
      - 0.5%
      - 0.0015% (ss, -20 C)
@@ -1238,24 +1239,41 @@ BENCH --schematic -j 7``).
    * - disturb_brownout
      - 3 ms
      - 2.92 ms (sf, -20 C)
-     - 3.04 ms (sf, -20 C), 2 of 15 over
+     - 3.03 ms (sf, -20 C), 2 of 15 over
    * - disturb_step
      - 3 ms
      - 2.04 ms (ff, -20 C)
-     - 2.10 ms (ff, -20 C)
+     - 2.09 ms (ff, -20 C)
    * - iref_range (stretch)
      - 2 to 5 nA
      - 2.62 to 4.33 nA
      - 2.62 to 4.33 nA
+   * - startup_rearm (stretch)
+     - 3 ms
+     - 13 ms (ff, 85 C) to 1.7 s (ss, 27 C); none within 5 s at ss and fs, -20 C, and no value at tt, -20 C (the timestep at xpm.a6)
+     - 23 ms (ff, 85 C) to 3.5 s (ss, -20 C); none within 5 s at fs, -20 C
    * - width, height (stretch)
      - 150 um
      - \
-     - 141.4 and 148.3 um
+     - 131.1 and 148.3 um
+
+The restart times of startup_rearm come from the post logs of the collapse
+bench. signoff prints the row as not measured, since a run without a value
+fails.
+
+The four cap pairings outside the corners (ss and fs with wcs, ff and sf
+with bcs) were run after extraction once, at -20 C and 2.97 and 3.63 V, by
+``signoff sim`` with the startup bench on a copy of the configuration that
+adds them as corners (kept in build/, not in the repository), at 2e08085.
+startup_fast misses at 5 of 8 (worst 3.18 ms at ss with wcs, 3.63 V) and
+startup_slow at 2 of 8 (3.23 ms at ss with wcs and 3.09 ms at fs with wcs,
+3.63 V).
 
 The DC rows barely move. The start-up gets slower by about 5% at -20 C, which
-takes startup_fast from one condition over 3 ms to eleven. We ran plain
-ngspice by hand on copies of the extracted netlist (not a project command),
-with the fast ramp at tt, -20 C, 3.63 V. Leaving out the wiring capacitance
+takes startup_fast from one condition over 3 ms to ten. At ad213ab, with the
+stacks' row-end dummies still drawn, we ran plain ngspice on copies of the
+extracted netlist (not a project command), with the fast ramp at tt, -20 C,
+3.63 V. Leaving out the wiring capacitance
 took the settling from 3.02 to 2.86 ms. About half of that comes from the 1 pF of
 wiring on node g and half from the 80 fF on pc, the line that M1 pulls down
 (each left out alone gave 2.94 ms).
@@ -1272,11 +1290,12 @@ at tt, -20 C (startup_rearm, a stretch row), and at fs, -20 C not within the
 5 s window. Which of the two overlap values holds in silicon is a question
 for the kit's measurements, which we do not have.
 
-The mismatch stretch row reads 0.18 after extraction against 0.24 on the
-schematic. The schematic gives a device of several units one instance with
-m, while the extracted netlist has an instance for each unit. We have not
-checked how the kit's mismatch model treats m, and 30 samples leave about 13%
-of uncertainty on a sigma.
+The mismatch stretch row reads 0.217 after extraction in the run above, and
+0.238 on the schematic. Both are 30 samples, within the intervals of the
+200-sample runs in Mismatch and area (about 0.20 in both views). The figure
+after extraction moved from 0.182 when the stacks lost their row-end dummies,
+since the draws of the kit's mismatch models follow the devices in the
+netlist.
 
 Implants and ties
 ~~~~~~~~~~~~~~~~~
@@ -1350,10 +1369,10 @@ units, and our own spread over W, L, units and mr. ``make`` builds each as a
 cell of its own (``array_NAME``), runs our centroid and LU.b checks on it, and
 ``signoff run signoff/primitives.toml`` runs DRC, LVS and extraction on all of
 them. That configuration is written from the cases by ``python3 -m
-inulay.cases``. In the run of this change all 21 passed DRC, LVS and
-extraction, and the LU.b check gave at most 16.25 um (ncore_tall_short and
-ncore_largest). Its spec check stays open, since the arrays carry only stretch
-rows of their area until the mirror benches exist.
+inulay.cases``. In ``signoff run signoff/primitives.toml -j 2`` at 2e08085
+every case passed DRC, LVS and extraction, and ``make check`` gave an LU.b
+distance of at most 17.75 um (array_ncore_largest and array_ncore_wide). The
+arrays carry only stretch rows of their area.
 
 Random sets are drawn by ``python3 -m inulay.cases --draw SEED COUNT`` for a
 review and are never a gate in CI.

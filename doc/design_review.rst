@@ -28,14 +28,16 @@ part and its row in ``signoff/pending``.
        engaged until the loop current is established. C1 is sized over the
        whole grid with both cap corners, which the locked corners now pair
        with the process extremes.
-     - Schematic only. M16 (5 units of 3/10 um, gate g) is in series with
-       M17 on the NMOS gate line x. ``make size`` searches C1, C2, M16, M17
-       and M20 over six conditions with both ramps and the cap corner of each
-       process corner, and the startup rows run at all 45 conditions in
-       ``signoff run signoff/nabias.toml``. They still miss 3 ms at 3 and 4 of
-       45 conditions, all at -20 C (3.04 and 3.17 ms worst, no value at ss,
-       3.3 and 3.63 V). ``tests/test_pole.py`` measures the slow pole of node
-       g that sets these times.
+     - M16 (5 units of 3/10 um, gate g) is in series with M17 on the NMOS
+       gate line x. ``make size`` searches C1, C2, M16, M17 and M20 over six
+       conditions with both ramps and the cap corner of each process corner,
+       and the startup rows run at all 45 conditions in ``signoff run
+       signoff/nabias.toml``. At 2e08085 they miss 3 ms after extraction at
+       10 and 4 of 45 conditions (3.16 ms at ss, -20 C, 3.63 V and 3.25 ms at
+       sf, -20 C, 3.63 V), and on the schematic at 1 and 2 (3.03 and 3.19 ms).
+       Open under ``nabias:spec:startup_fast*`` and
+       ``nabias:spec:startup_slow``. ``tests/test_pole.py`` measures the slow
+       pole of node g that sets these times.
    * - R2. Slope set by mr x L15 and met only at the window edge
      - Sizing by L15/mr of about 200 um gives 16 to 17 pA/K at mr = 2. With
        cascodes, mr x L15 = 3,600 um gives 12.9 pA/K, only 0.1 pA/K inside the
@@ -228,10 +230,10 @@ part and its row in ``signoff/pending``.
        through M16 (gate g) in series with M17 (gate x), and x falls with the
        loop current, so charge on g can't hold the start-up off. Our row
        ``startup_slow_brownout`` runs ``benches/brownout.sp`` at every corner
-       and -20, 27 and 85 C. It settles within 2.60 ms at 13 of 15 conditions.
-       At ss, -20 C the tail is too slow for a value, and at sf, -20 C ngspice
-       stops on a timestep too small. A DC re-arm is not built. Both are open
-       under ``nabias:spec:startup_slow*`` and ``inulay:cell:nabias``.
+       and -20, 27 and 85 C, and settles within 2.72 ms after extraction at
+       all 15 conditions (sf, -20 C worst; ``signoff run signoff/nabias.toml
+       -j 4`` at 2e08085). The DC re-arm (M18, M19, M21) is built. Its
+       restart times are open under ``inulay:cell:nabias`` (U4).
    * - S2. Mirror rows judge a mirror by its own operating point
      - The hand model of each mirror is built from that mirror's own operating
        point, so a mirror whose lower device is in triode (output resistance
@@ -276,9 +278,10 @@ part and its row in ``signoff/pending``.
        join its search and, where they still fail, the configuration as rows.
      - The pairings are in the start-up conditions of ``make size``
        (``inulay/bias/size.py``), and ``python3 -m inulay.bias.size
-       --startup-only`` runs them on the committed sizing. They still miss at
-       3.63 V (open items ``inulay:study:crossings`` and
-       ``nabias:spec:startup_*``).
+       --startup-only`` runs them on the committed sizing. After extraction,
+       at -20 C and 2e08085, startup_fast misses at 5 of 8 pairing
+       conditions (3.18 ms at ss with wcs, 3.63 V) and startup_slow at 2 of
+       8 (3.23 ms). Open under ``inulay:study:crossings``.
    * - T3. Start-up benches stop at cold corners
      - ff with bcs, -20 C, 2.97 V after the slow ramp, and the brown-out bench
        at sf, -20 C, stop with 'timestep too small'.
@@ -411,9 +414,12 @@ part and its row in ``signoff/pending``.
        every corner but ss and fs, -20 C. There the simulated restart (6 to
        7.5 s) comes from gmin with arm below 31 mV, and by M18's own leakage
        it would take tens of seconds to minutes (doc/design.rst, Start-up).
-     - The stretch row startup_rearm (benches/collapse.sp) prints the restart
-       time, and ``python3 -m inulay.bias.restart`` runs longer windows and
-       the gmin probe; open item ``nabias:spec:startup_*``.
+     - The stretch row startup_rearm (benches/collapse.sp) runs the
+       restart, and ``python3 -m inulay.bias.restart`` runs longer windows and
+       the gmin probe. After extraction at 2e08085 the loop restarts in
+       23 ms (ff, 85 C) to 3.5 s (ss, -20 C), and not within 5 s at fs,
+       -20 C, so the row prints as not measured. Open under
+       ``inulay:cell:nabias``.
    * - U5. Release in series and charge left by a brown-out
      - Third review. Brown-outs with returns of 10 us to 100 ms, dips to 1.2
        and 1.6 V, and ramps of 10 and 100 ms all started and settled; no stuck
@@ -476,7 +482,7 @@ part and its row in ``signoff/pending``.
        without a value fails its run, and the post step names it.
      - ``tests/test_measure.py`` (each bench with one figure missing fails and
        names it, and the post step exits non-zero). In ``signoff run
-       signoff/nabias.toml -j 5`` at RUNCOMMIT the stretch row startup_rearm
+       signoff/nabias.toml -j 5`` at 2e08085 the stretch row startup_rearm
        reads "not measured", since the restart at fs, -20 C has no value
        within 5 s.
    * - W4. The planted start-up cap short is voided, not caught
@@ -494,7 +500,7 @@ part and its row in ``signoff/pending``.
        a transient-op fallback at ss, -20 C moves in its hold, a garbled or
        short hold fails). The fault startup_cap_short_both fails
        iref_nominal on its figure and is caught in ``signoff run
-       signoff/nabias.toml -j 5`` at RUNCOMMIT (faults 6 of 6).
+       signoff/nabias.toml -j 5`` at 2e08085 (faults 6 of 6).
    * - W5. The mismatch figure differs by a third between the two views
      - Fourth review. 30 samples gave 0.238 on the schematic (units written
        with m) and 0.182 after extraction (one instance a unit).

@@ -76,8 +76,10 @@ Every transistor generator takes W and L from 3 to 10 um on the 5 nm grid, and 1
 | inulay/bias/nabias.py, sizing.toml | the bias cell's schematic and its committed sizing |
 | inulay/bias/size.py, mismatch.py, pole.py, leakage.py, restart.py | the sizing study and the characterisation runs behind doc/design.rst, run outside CI |
 | inulay/bias/attempts/ | sizings of the start-up attempts that doc/design.rst records, for `python3 -m inulay.bias.size --startup-only --sizing FILE` |
-| inulay/sim.py | our own ngspice runner and the reader of the tables that wrdata writes |
+| inulay/sim.py | our own ngspice runner, the reader of the tables that wrdata writes and the current band of a load line |
+| inulay/spec.py | rows and corners of a signoff configuration or limits file |
 | inulay/bias/measure.py | post steps of the bias cell's benches: fits, settling, the hold of each operating point |
+| inulay/mirror_bounds.py, mirror_fits.csv | the mirror rows' bounds, from ngspice fits of single units at each case's sizes and current (`python3 -m inulay.cases --fit` writes the table) |
 | inulay/mirrors.py | the mirror bench that signoff runs on every mirror case: ratio, load line, output resistance, its 0.707 frequency and compliance, beside the hand model from the schematic's .op |
 | benches/ | ngspice decks of the bias cell; each holds its operating point in a short transient with `inulay/bias/measure.py hold`, and the static bench lists the probes of its transistors from the netlist it runs with `inulay/bias/measure.py probes` |
 | inulay/checks/centroid.py | centroid check on built layout |
