@@ -98,8 +98,10 @@ part and its row in ``signoff/pending``.
      - The project's configuration carries binding rows for each mirror cell,
        the bench's deviation from the hand model, tight enough to catch a
        factor of 2. The rows are locked once they exist.
-     - ``signoff run signoff/primitives.toml``: 75 mirror rows, five for each
-       of the 15 mirror cases, judged after extraction at tt, ss and ff.
+     - ``signoff run signoff/primitives.toml -j 2`` at 2e08085: 135 mirror
+       rows, five for each of the 27 mirror cases, judged after extraction
+       at tt, ss and ff. 129 are met, and the six NMOS wide-swing rows of W2
+       are open.
    * - R7. Centroid check passed the planted swap
      - An adjacent swap turns ABBA into BABA and moves the centroids exactly
        one step apart, which a one-step tolerance accepts. The same tolerance
@@ -136,7 +138,11 @@ part and its row in ``signoff/pending``.
        extracted ones are, so the hand model counted that estimate and the
        wiring both (corners 1.05 to 1.45 times the hand ones); it now reads
        the schematic with the same mark when the bench runs on an extracted
-       netlist.
+       netlist. With the 27 cases of today, ``signoff run
+       signoff/primitives.toml -j 2`` at 2e08085 gives 0.94 to 1.00 and 0.85
+       to 1.07 after extraction, and ``signoff sim signoff/primitives.toml
+       BENCH --schematic -j 3`` on all 27 benches at d376f61 gives 0.94 to
+       1.00 and 0.97 to 1.06.
    * - R9. MIM plates above the routing metals
      - The plates of the cmim PCell are on Metal5 and TopMetal1, out of reach
        of a router that stays on Metal1 to Metal3.
@@ -243,10 +249,10 @@ part and its row in ``signoff/pending``.
        against the requested ratio, least output resistance and greatest
        compliance voltage. Their limits come from the parameter set, never
        from the simulated operating point.
-     - The planted fault wide_swing_triode (bias diode twice as wide, M1 and
-       M2 at about 30 mV) fails rout_wide_n_smallest (24.7 to 26.0 Mohm
-       against 30) while the hand rows pass (0.999 and 0.95 to 0.98), in
-       ``signoff run signoff/primitives.toml``.
+     - The planted fault wide_swing_triode (bias diode twice as wide) fails
+       rout_wide_p_large (92.8 to 102.8 Gohm against at least 441.3 Gohm) in
+       ``signoff run signoff/primitives.toml -j 2`` at 2e08085. The bounds
+       come from fits of the kit's units since W2.
    * - S3. Crossing runs blind to a start-up miss
      - For the four cap pairings that the locked corners do not hold (ss and
        fs with wcs, ff and sf with bcs), the crossing runs would use the dc

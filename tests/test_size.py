@@ -85,10 +85,19 @@ def test_missing_dc_figure_is_named(tmp_path, missing):
         size.dc_figures(FakeStudy(tmp_path, answer), nabias.sizing(), "t")
 
 
+def _locked():
+    with open(nabias.LIMITS, "rb") as handle:
+        return {row["name"]: (row.get("min"), row.get("max")) for row in tomllib.load(handle)["spec"]}
+
+
+LOCKED = _locked()
+
+
 def test_limits_come_from_the_locked_table():
-    assert size.TARGET_NA == pytest.approx(3.5)
-    assert size.LIMITS["ptat_slope"] == (7.0, 13.0)
-    assert size.LIMITS["supply_current"] == (None, 40.0)
+    low, high = LOCKED["iref_nominal"]
+    assert size.TARGET_NA == pytest.approx((low + high) / 2)
+    assert size.LIMITS["ptat_slope"] == LOCKED["ptat_slope"]
+    assert size.LIMITS["supply_current"] == LOCKED["supply_current"]
 
 
 def test_startup_worst_takes_the_largest_in_both_orders(tmp_path):
@@ -122,10 +131,16 @@ def test_search_returns_its_least_worst_trial(tmp_path):
 GOOD = {"slope_pa_per_k": 10.0, "line_pct": 0.5, "idd_na": 30.0}
 
 
+SLOPE = LOCKED["ptat_slope"]
+LINE = LOCKED["line_reg"][1]
+SUPPLY = LOCKED["supply_current"][1]
+STARTUP = LOCKED["startup_fast"][1]
+
+
 @pytest.mark.parametrize("changes, startup_ms, sign", [
-    ({"slope_pa_per_k": 13.01}, 2.0, -1), ({"slope_pa_per_k": 12.99}, 2.0, 1),
-    ({"slope_pa_per_k": 6.99}, 2.0, -1), ({"line_pct": 1.001}, 2.0, -1),
-    ({"idd_na": 40.01}, 2.0, -1), ({}, 3.01, -1), ({}, 2.99, 1),
+    ({"slope_pa_per_k": SLOPE[1] + 0.01}, 2.0, -1), ({"slope_pa_per_k": SLOPE[1] - 0.01}, 2.0, 1),
+    ({"slope_pa_per_k": SLOPE[0] - 0.01}, 2.0, -1), ({"line_pct": LINE + 0.001}, 2.0, -1),
+    ({"idd_na": SUPPLY + 0.01}, 2.0, -1), ({}, STARTUP + 0.01, -1), ({}, STARTUP - 0.01, 1),
 ])
 def test_least_margin_just_past_each_limit(changes, startup_ms, sign):
     assert size.least_margin({**GOOD, **changes}, startup_ms) * sign > 0
