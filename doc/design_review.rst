@@ -1,10 +1,10 @@
 Design review
 =============
 
-The library and the bias cell were reviewed five times: the architecture
-(R1 to R17), three cases of a second review (S1 to S3), the sizing study and
-the matched arrays (T1 to T11), the redesigned start-up (U1 to U7) and the
-whole cell with the primitives (W1 to W13). Each row gives the failing case,
+The findings below come from five reviews of the library and the bias cell:
+the architecture (R1 to R17), three cases of a second review (S1 to S3), the
+sizing study and the matched arrays (T1 to T11), the redesigned start-up (U1
+to U7) and the whole cell with the primitives (W1 to W13). Each row gives the failing case,
 its severity, the fix the design now carries and the test or run that covers
 it. Where the part that carries the fix is not built yet, the row names that
 part and its row in ``signoff/pending``.
