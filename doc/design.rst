@@ -884,21 +884,25 @@ a settled transient gives 2.6 nA, in the design review's runs, R3). Every DC
 figure is therefore reached by continuation: the first point
 of a .dc temp sweep is solved at 27 C from a .nodeset of the main nodes, which
 track the supply, and the sweep walks to the run's temperature in 1 C steps.
-The post step then refuses a run whose log shows the transient-op fallback, or
-whose point breaks Kirchhoff's law: the supply current must be (3 + mr) x Iout
-within 1%, M14 must carry Iout and M15 mr x Iout. The units of one stack are
-not compared with each other, since they are in series and carry one current
-at any point that ngspice returns. Under mismatch the branches differ, so the
-supply current is held to the sum of the four PMOS mirror currents instead.
+The post step then refuses a run whose log shows the transient-op fallback,
+and it holds the last point of every continuation: a transient of 1 ms that
+starts from the point, with pg, pc, nc, x, g and s held there until it starts,
+must keep every current of the table within 1%. A false point is no
+equilibrium and moves (a fallback at ss, -20 C went from 7.38 to 3.96 nA
+within the hold), while the valid points of the run at 2e08085 moved at most
+0.12%. The hold assumes nothing of the healthy cell's topology, so it also
+reads the point of a broken circuit, such as the planted short of C1, which
+runs at 6.75 uA. The hold replays the deck's alter lines, since its reset would
+undo them. tempco holds both ends of its two sweeps, and the compliance bench
+has no hold.
 
-Extraction renumbers the transistors, so no deck names a device. Each deck
-first runs ``python3 inulay/bias/measure.py probes``, which reads the netlist of
-its own run and lists the drain current of every transistor of the cell, and
-the post step picks the devices it needs by their nets: M14_1 is the NMOS with
-drain s and gate g, M15_1 the NMOS with drain and gate on g whose source is
-not VSS, M18 the PMOS with drain arm, and so on. A device that is not found,
-or found twice, stops the post step. Dummies (drain and source on one net)
-are skipped.
+Extraction renumbers the transistors, so no deck names a device. The static
+bench first runs ``python3 inulay/bias/measure.py probes``, which reads the
+netlist of its own run and lists the drain current of every transistor of the
+cell, and the post step picks the devices it needs by their nets: M18 is the
+PMOS with drain arm, M1_1 and M21_1 the start-up's other drains. A device
+that is not found, or found twice, stops the post step. Dummies (drain and
+source on one net) are skipped.
 
 The dc bench must also find the operating point of a circuit far from the
 nominal one, such as the planted fault with M14 a third shorter, where Newton

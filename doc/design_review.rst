@@ -56,18 +56,17 @@ part and its row in ``signoff/pending``.
        The slope, line and start-up figures are then wrong.
      - serious
      - DC figures are reached by continuation from 27 C. The post step rejects
-       a run that fell back to transient op or breaks Kirchhoff's law (supply
-       against (3 + mr) x Iout within 1%, equal current in the units of each
-       stack). The slope is held against a settled transient, and a test keeps
-       ss at -20 C.
+       a run that fell back to transient op or whose point does not hold. The
+       slope is held against a settled transient, and a test keeps ss at
+       -20 C.
      - The benches reach every temperature by a .dc temp sweep from 27 C and
        start from a .nodeset. ``inulay/bias/measure.py`` refuses a log with the
-       transient-op fallback and a point that breaks Kirchhoff's law, supply
-       against (3 + mr) x Iout and M14 and M15 against their shares of Iout,
-       which it finds by their nets in the netlist of the run, so the check
-       holds on the extracted netlist too (``tests/test_measure.py``). The units of one stack are not compared,
-       since being in series they carry one current (T6). ``tests/test_second_methods.py`` holds the
-       ss, -20 C point to a settled transient.
+       transient-op fallback, and since W4 it holds the last point of each
+       continuation in a 1 ms transient that must keep every current within
+       1%, in place of the Kirchhoff checks, which assumed the healthy cell
+       (``tests/test_measure.py``, with the false point of a fallback at ss,
+       -20 C). ``tests/test_second_methods.py`` holds the ss, -20 C point to
+       a settled transient.
    * - R4. Mismatch far above the stretch limit
      - With 3 x 6 um core units, 30 to 100 mismatch seeds give sigma/mean of
        25 to 33% against 5%, because 1 mV of offset on M2 or M3 moves Iref
@@ -318,8 +317,11 @@ part and its row in ``signoff/pending``.
      - An array whose Activ would lie more than 18 um from its ring gets a tie
        row between every two rows: n+ in the well of a PMOS array, p+ on the
        substrate of an NMOS array.
-     - The cases ``pmirror_t5``, ``pmirror_largest`` and ``ncore_largest`` in
-       the signoff run above. ``tests/test_cells.py`` holds the rule that
+     - The cases ``pmirror_t5`` and ``pmirror_largest`` in the signoff run
+       above; since units stop at 10 um the core array needs no tie row, and
+       the NMOS tie rows are drawn in ``stack_n_tie_edge``,
+       ``mirror_cascode_n_ratio``, ``mirror_wide_n_ratio`` and
+       ``stack_n_m15``. ``tests/test_cells.py`` holds the rule that
        places tie rows. LU.b on every part of the N+, which the kit's deck
        judges only by whole shapes, is measured by ``inulay/checks/latchup.py``
        on every built cell (``tests/test_latchup.py``).
