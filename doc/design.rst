@@ -2,12 +2,12 @@ nabias design notes
 ===================
 
 nabias is a cascoded beta multiplier that sources about 3.5 nA from a 3.3 V
-supply with a PTAT slope near 10 pA/K. Two PMOS cascode mirrors force equal
-currents into an NMOS pair of ratio 1:2 (M2:M3), so the difference of their
-gate-source voltages appears across M14, a long triode NMOS stack that stands
-in for a resistor of several Mohm. The gate of M14 is node g, held by the
-diode-connected stack M15, which carries mr times the loop current in a third
-branch. A fourth branch sources the output current. Every device is a
+supply with a PTAT slope of about 12.6 pA/K. Two PMOS cascode mirrors force
+equal currents into an NMOS pair of ratio 1:2 (M2:M3), so the difference of
+their gate-source voltages appears across M14, a long triode NMOS stack that
+stands in for a resistor of several Mohm. The gate of M14 is node g, held by
+the diode-connected stack M15, which carries mr times the loop current in a
+third branch. A fourth branch sources the output current. Every device is a
 thick-oxide sg13_hv_nmos or sg13_hv_pmos with W and L of at least 3 um.
 
 Ports
@@ -97,7 +97,7 @@ the loop is off. Node x then falls with the loop current, M17 turns off and
 the next rise of the supply kicks the cell again. M20 also drains su once C1
 stops charging, so the kick ends with the ramp at the latest.
 
-A loop that collapses on a steady supply is restarted by the DC re-arm.
+The DC re-arm is there to restart a loop that collapses on a steady supply.
 M18, an hv PMOS with its gate at VDD, charges node arm with its off-state
 leakage, and M21 pulls pc down once arm rises. M19 copies about 7% of the
 M2 current and holds arm at VSS while the loop runs. Most of the leakage
@@ -138,27 +138,40 @@ drain junction, and the device's own gate-induced drain leakage there is
 currents of M1 and M21 at pc from VDD, which the startup_static row holds to
 1% of Iref.
 
-The collapse bench holds g at VSS for 1 ms on the settled cell, which empties
-the whole loop, and then waits up to 5 s. The re-arm restarts the loop in
-13 ms at ff, 85 C, 86 ms at ss, 85 C, 0.25 s at tt, 27 C and 1.2 s at tt,
--20 C (``python3 -m inulay.bias.restart RUNS --stop 5 --at tt:typ:27
-ff:wcs:85 tt:typ:-20 ss:bcs:85``). In those runs arm rises at 75.6, 1.75 and
-0.465 V/s at ff, 85 C, tt, 27 C and tt, -20 C. With M18's leakage from the
-table (22.8, 0.54 and 0.14 pA) that gives 0.30 pF on arm at all three, about
-the gate of M21's 90 um2 at the 3.3 fF/um2 of a 3/10 um unit. The loop comes
-back once arm passes 0.24 to 0.33 V.
+The collapse bench holds g at VSS for 1 ms on the settled cell and then waits
+up to 5 s. The hold does not empty the loop, because it leaves charge on x, so
+the bench times the restart of a loop whose node g alone was held. Where arm
+rose past its threshold first, the time is the re-arm's: 13 ms at ff, 85 C,
+0.25 s at tt, 27 C and 1.2 s at tt, -20 C (``python3 -m inulay.bias.restart
+RUNS --stop 5 --at tt:typ:27 ff:wcs:85 tt:typ:-20 ss:bcs:85``). In those runs
+arm rises at 75.6, 1.75 and 0.465 V/s at ff, 85 C, tt, 27 C and tt, -20 C.
+With M18's leakage from the table (22.8, 0.54 and 0.14 pA) that gives 0.30 pF
+on arm at all three, about the gate of M21's 90 um2 at the 3.3 fF/um2 of a
+3/10 um unit. The loop comes back once arm passes 0.24 to 0.33 V.
+
+At ss the charge left on x restarts the loop before arm rises, so there the
+bench times a regrowth and not the re-arm. The run above also gave 86 ms at
+ss, 85 C, which is not counted as a re-arm time, since arm's rise there was
+not recorded.
 
 At ss and fs, -20 C nothing restarts within the 5 s. Runs over 12 s
 (``--stop 12``) restarted the loop at ss after 7.2 s (bcs) and 7.5 s (wcs)
-and at fs after 6.1 s (bcs) and 6.3 s (wcs). Arm never rose above 31 mV at
-ss and 0.16 V at fs, below the 0.24 V at which the other corners restarted,
-so M21 had not pulled pc. At ss that restart comes from the simulator. With gmin set to 1e-17 S (``--gmin 1e-17``) the
-loop at ss with wcs, -20 C had not restarted after 12 s, and arm was still
-rising at about 8 mV/s, which reaches 0.25 V after about 30 s. With the
-device's own 0.66 fA on 0.30 pF the same charge takes about two minutes. At
-ss, -20 C the re-arm does act, but in tens of seconds to minutes, and a
-leakage bounded by the static row at ff, 85 C can't be made faster there
-(doc/design_review.rst, U4).
+and at fs after 6.1 s (bcs) and 6.3 s (wcs). Arm never rose above 31 mV at ss
+and 0.16 V at fs, below the 0.24 V at which the other corners restarted, so
+M21 had not pulled pc and the loop grew back from what the hold left. With
+gmin set to 1e-17 S (``--gmin 1e-17``) the loop at ss with wcs, -20 C had not
+restarted after 12 s, and arm was still rising at about 8 mV/s. At that rate
+arm would reach 0.25 V after about 30 s, and with the device's own 0.66 fA on
+0.30 pF after about two minutes. No run has followed it that far.
+
+A loop emptied at every node was tried on the extracted cell. With pc held at
+VDD and x, g and arm held at VSS together for 1 ms, it failed to restart
+within 5 s at ss, 27 C and at ss and fs, -20 C. Those runs were made for the
+review of these notes (issue 28) and are not a project bench. No requirement
+sets a restart time on a steady supply, since the start-up rows name supply
+ramps and every ramp starts the cell. M18's leakage can't be raised for ss,
+-20 C, because the static row bounds it at ff, 85 C (doc/design_review.rst,
+U4).
 
 An earlier form of the bench emptied g with an ideal 1 uA sink for 20 us.
 That drove g to -0.7 V, and g's slow return from there, not the re-arm, set
@@ -358,11 +371,11 @@ C2, a cap_cmim from g to x, cancels most of that excess, because it moves
 M3's gate with its source. The slow ramps then settle in 1.0 to 2.7 ms, but
 after a fast ramp the overshoot of g falls quickly, C2 pulls x down with it
 and the loop falls back to zero current. Without a re-arm at DC the cell then
-stays off, and the leakage re-arm that came later restarts it only after
-milliseconds to minutes. With the first start-up and C2 of 35, 45 or 52 um
-side at mr = 6, every fast ramp of the six conditions ended that way. Limiting
-the kick with a diode M20 beside M1 keeps the loop alive after most fast
-ramps, but a weak diode leaves the slow kick too weak, so the search has to
+stays off, and the leakage re-arm that came later is far too slow to save
+the start-up rows (Start-up). With the first start-up and C2 of 35, 45 or
+52 um side at mr = 6, every fast ramp of the six conditions ended that way.
+Limiting the kick with a diode M20 beside M1 keeps the loop alive after most
+fast ramps, but a weak diode leaves the slow kick too weak, so the search has to
 balance C1, M20 and C2.
 
 Start-up attempts
@@ -863,8 +876,8 @@ sizing, before gmin was set).
        .op; the cell must carry its .op within 1% before each event
    * - collapse
      - 5 s of transient with steps of at most 1 ms: an hv NMOS switch holds
-       node g at VSS from 6 to 7 ms on the settled cell, and only the DC
-       re-arm can start it again
+       node g alone at VSS from 6 to 7 ms on the settled cell, and the DC
+       re-arm or, at ss, the charge left on x starts it again
      - restart_s from 6 ms; the run is refused unless the current fell
        below 10% of the .op
    * - noise
@@ -1033,8 +1046,9 @@ extraction, are under Schematic against extraction at the end.
      - 0.96 ms (32%)
    * - startup_rearm (ours, stretch)
      - prints the restart time
-     - 0.013 s at ff, 85 C to 1.74 s at ss, 27 C
-     - no restart within 5 s at ss and fs, -20 C (see Start-up)
+     - 0.013 s at ff, 85 C to 1.74 s at ss, 27 C, with g alone held
+     - no restart within 5 s at ss and fs, -20 C. At ss the time is a
+       regrowth from the charge left on x, not the re-arm (see Start-up)
      - gates nothing
    * - mismatch (stretch)
      - at most 0.05
@@ -1254,8 +1268,8 @@ the same commit.
      - 2.62 to 4.33 nA
    * - startup_rearm (stretch)
      - 3 ms
-     - 13 ms (ff, 85 C) to 1.7 s (ss, 27 C); none within 5 s at ss and fs, -20 C, and no value at tt, -20 C (the timestep at xpm.a6)
-     - 23 ms (ff, 85 C) to 3.5 s (ss, -20 C); none within 5 s at fs, -20 C
+     - From 13 ms (ff, 85 C) with g alone held. None within 5 s at ss and fs, -20 C, and no value at tt, -20 C (the timestep at xpm.a6). At ss a regrowth from x, not the re-arm
+     - From 23 ms (ff, 85 C) with g alone held. None within 5 s at fs, -20 C. At ss a regrowth from x, not the re-arm
    * - width, height (stretch)
      - 150 um
      - \
@@ -1289,10 +1303,12 @@ current that re-arms the start-up, follows it: 12.8 pA against 35.5 pA on the
 schematic at ff, 85 C, 3.63 V, with the same channel current (1.6 pA). That
 lowers startup_static, and it slows the DC re-arm. line_reg at ff, 85 C falls
 too, which we have not traced.
-After extraction the loop restarts within 3.5 s at ss, -20 C and within 3.1 s
-at tt, -20 C (startup_rearm, a stretch row), and at fs, -20 C not within the
-5 s window. Which of the two overlap values holds in silicon is a question
-for the kit's measurements, which we do not have.
+After extraction the collapse bench, which holds g alone, sees the loop come
+back within 5 s at every corner and temperature but fs, -20 C (startup_rearm,
+a stretch row). At ss that is the regrowth from x described under Start-up,
+so these times give no worst case of the re-arm. Which of the two overlap
+values holds in silicon is a question for the kit's measurements, which we do
+not have.
 
 The mismatch stretch row reads 0.217 after extraction in the run above, and
 0.238 on the schematic. Both are 30 samples, within the intervals of the

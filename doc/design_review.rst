@@ -417,17 +417,17 @@ part and its row in ``signoff/pending``.
      - serious
      - Not fixed. A leakage bounded to 1% of Iref at ff, 85 C is below 1 fA
        at ss, -20 C, the order of the simulator's gmin. The 25 s came from
-       the bench's current sink, which drove g to -0.7 V. With g held at VSS
-       for 1 ms instead, the re-arm restarts the loop in 13 ms to 1.7 s at
-       every corner but ss and fs, -20 C. There the simulated restart (6 to
-       7.5 s) comes from gmin with arm below 31 mV, and by M18's own leakage
-       it would take tens of seconds to minutes (doc/design.rst, Start-up).
+       the bench's current sink, which drove g to -0.7 V. The bench now
+       holds g alone at VSS for 1 ms, which leaves charge on x. The re-arm
+       restarts that loop in 13 ms to 1.2 s at ff, 85 C, tt, 27 C and tt,
+       -20 C. At ss the loop grows back from x before arm rises. A loop
+       emptied at pc, x, g and arm together failed to restart within 5 s at
+       ss, 27 C and at ss and fs, -20 C (doc/design.rst, Start-up).
      - The stretch row startup_rearm (benches/collapse.sp) runs the
        restart, and ``python3 -m inulay.bias.restart`` runs longer windows and
-       the gmin probe. After extraction at 2e08085 the loop restarts in
-       23 ms (ff, 85 C) to 3.5 s (ss, -20 C), and not within 5 s at fs,
-       -20 C, so the row prints as not measured. Open under
-       ``inulay:cell:nabias``.
+       the gmin probe. After extraction at 2e08085 the bench's loop comes
+       back within 5 s at every condition but fs, -20 C, so the row prints
+       as not measured. Open under ``inulay:cell:nabias``.
    * - U5. Release in series and charge left by a brown-out
      - Third review. Brown-outs with returns of 10 us to 100 ms, dips to 1.2
        and 1.6 V, and ramps of 10 and 100 ms all started and settled; no stuck

@@ -90,12 +90,12 @@ def circuit(size=None):
         side = size["precharge"]["c3_side"]
         bias.devices.append(Mim("C3", "VDD", "g", side, side))
 
-    # Re-arm at DC. M18, off with its gate at VDD, charges node arm by its leakage (mostly
-    # gate-induced drain leakage, fA at ss and -20 C, about 20 pA at ff and 85 C), so a loop that has
-    # collapsed gets pc pulled by M21 without a supply ramp. M19 copies about 7% of the M2 current and
-    # holds arm at VSS while the loop runs, so the leakage wins only once the loop current has fallen
-    # below about 14 times the leakage. M21 is long because its off current at pc adds to the loop
-    # current and costs line regulation at ff and 85 C.
+    # Re-arm at DC. M18, off with its gate at VDD, charges node arm by its leakage (mostly gate-induced
+    # drain leakage, fA at ss and -20 C, about 20 pA at ff and 85 C), so a loop that has collapsed gets pc
+    # pulled by M21 without a supply ramp once arm has charged, which at fA takes tens of seconds or more.
+    # M19 copies about 7% of the M2 current and holds arm at VSS while the loop runs, so the leakage wins
+    # only once the loop current has fallen below about 14 times the leakage. M21 is long because its off
+    # current at pc adds to the loop current and costs line regulation at ff and 85 C.
     arm = size["rearm"]
     bias.devices.append(Mos("M18", "pmos", "arm", "VDD", "VDD", "VDD", arm["m18_w"], arm["m18_l"], 1))
     bias.devices += stack("M19", "nmos", "arm", "x", "VSS", "VSS", arm["m19_w"], arm["m19_l"],
