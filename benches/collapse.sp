@@ -1,7 +1,7 @@
 nabias collapse: node g held at VSS on the settled cell, then the restart without a supply ramp
 * The supply comes up in 1 ms and stays. From 6 to 7 ms an hv NMOS switch holds node g alone at VSS.
-* That stops the loop but leaves charge on x, and at ss the loop grows back from it before the DC
-* re-arm acts, so the restart is the re-arm's only where arm rises first. A hold of 20 us
+* That stops the loop but leaves charge on x, and at ss, 27 C and -20 C the loop grows back from it
+* before the DC re-arm acts, so the restart is the re-arm's only where arm rises first. A hold of 20 us
 * left a few percent of the current, from which the loop grew back by itself, and an ideal current sink
 * in place of the switch drove g to -0.7 V, from where g's slow return set the restart at -20 C.
 X1 vdd 0 iout nabias

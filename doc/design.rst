@@ -149,10 +149,10 @@ With M18's leakage from the table (22.8, 0.54 and 0.14 pA) that gives 0.30 pF
 on arm at all three, about the gate of M21's 90 um2 at the 3.3 fF/um2 of a
 3/10 um unit. The loop comes back once arm passes 0.24 to 0.33 V.
 
-At ss the charge left on x restarts the loop before arm rises, so there the
-bench times a regrowth and not the re-arm. The run above also gave 86 ms at
-ss, 85 C, which is not counted as a re-arm time, since arm's rise there was
-not recorded.
+At ss, 27 C and -20 C the charge left on x restarts the loop before arm
+rises, so there the bench times a regrowth and not the re-arm. The run above
+also gave 86 ms at ss, 85 C, which is not counted as a re-arm time, since
+arm's rise there was not recorded.
 
 At ss and fs, -20 C nothing restarts within the 5 s. Runs over 12 s
 (``--stop 12``) restarted the loop at ss after 7.2 s (bcs) and 7.5 s (wcs)
@@ -1047,8 +1047,8 @@ extraction, are under Schematic against extraction at the end.
    * - startup_rearm (ours, stretch)
      - prints the restart time
      - 0.013 s at ff, 85 C to 1.74 s at ss, 27 C, with g alone held
-     - no restart within 5 s at ss and fs, -20 C. At ss the time is a
-       regrowth from the charge left on x, not the re-arm (see Start-up)
+     - no restart within 5 s at ss and fs, -20 C. At ss, 27 C the time is
+       a regrowth from the charge left on x, not the re-arm (see Start-up)
      - gates nothing
    * - mismatch (stretch)
      - at most 0.05
@@ -1268,8 +1268,8 @@ the same commit.
      - 2.62 to 4.33 nA
    * - startup_rearm (stretch)
      - 3 ms
-     - From 13 ms (ff, 85 C) with g alone held. None within 5 s at ss and fs, -20 C, and no value at tt, -20 C (the timestep at xpm.a6). At ss a regrowth from x, not the re-arm
-     - From 23 ms (ff, 85 C) with g alone held. None within 5 s at fs, -20 C. At ss a regrowth from x, not the re-arm
+     - From 13 ms (ff, 85 C) with g alone held. None within 5 s at ss and fs, -20 C, and no value at tt, -20 C (the timestep at xpm.a6). At ss, 27 C a regrowth from x, not the re-arm
+     - From 23 ms (ff, 85 C) with g alone held. None within 5 s at fs, -20 C. At ss, 27 C and -20 C a regrowth from x, not the re-arm
    * - width, height (stretch)
      - 150 um
      - \
@@ -1305,8 +1305,8 @@ lowers startup_static, and it slows the DC re-arm. line_reg at ff, 85 C falls
 too, which we have not traced.
 After extraction the collapse bench, which holds g alone, sees the loop come
 back within 5 s at every corner and temperature but fs, -20 C (startup_rearm,
-a stretch row). At ss that is the regrowth from x described under Start-up,
-so these times give no worst case of the re-arm. Which of the two overlap
+a stretch row). At ss, 27 C and -20 C that is the regrowth from x described
+under Start-up, so these times give no worst case of the re-arm. Which of the two overlap
 values holds in silicon is a question for the kit's measurements, which we do
 not have.
 

@@ -420,9 +420,10 @@ part and its row in ``signoff/pending``.
        the bench's current sink, which drove g to -0.7 V. The bench now
        holds g alone at VSS for 1 ms, which leaves charge on x. The re-arm
        restarts that loop in 13 ms to 1.2 s at ff, 85 C, tt, 27 C and tt,
-       -20 C. At ss the loop grows back from x before arm rises. A loop
-       emptied at pc, x, g and arm together failed to restart within 5 s at
-       ss, 27 C and at ss and fs, -20 C (doc/design.rst, Start-up).
+       -20 C. At ss, 27 C and -20 C the loop grows back from x before arm
+       rises. A loop emptied at pc, x, g and arm together failed to restart
+       within 5 s at ss, 27 C and at ss and fs, -20 C (doc/design.rst,
+       Start-up).
      - The stretch row startup_rearm (benches/collapse.sp) runs the
        restart, and ``python3 -m inulay.bias.restart`` runs longer windows and
        the gmin probe. After extraction at 2e08085 the bench's loop comes
